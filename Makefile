@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------
+# Makefile                  build, test and sign off Yanbal
+# ----------------------------------------------------------------------
+
+SHELL   := bash
+PYTHON  ?= python3
+BUILD   := build
+
+# short form: every configuration but the full LNA form
+CONFIGS := $(filter-out lna_full,$(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+
+.PHONY: install netlists layout benches views test signoff
+
+# ----------------------------------------------------------------------
+# Install
+# ----------------------------------------------------------------------
+
+install: $(BUILD)/installed
+
+$(BUILD)/installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --editable '.[test]'
+	mkdir -p $(BUILD) && touch $@
+
+# ----------------------------------------------------------------------
+# Views from source
+# ----------------------------------------------------------------------
+
+netlists: install
+	$(PYTHON) -m yanbal.build netlists --out $(BUILD)/netlists
+
+layout: install
+	$(PYTHON) -m yanbal.build layout --out $(BUILD)/mag
+
+benches: install
+	$(PYTHON) -m yanbal.build benches --out $(BUILD)/benches
+
+# committed views, written again from a fresh build
+views: netlists
+	mkdir -p netlists
+	cp $(BUILD)/netlists/*.spice netlists/
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+test: install
+	$(PYTHON) -m pytest -q
+
+signoff: netlists layout benches
+	@failed=""; \
+	for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml | tee $(BUILD)/signoff-$$config.txt; \
+	    verdict=$$(tail -n 1 $(BUILD)/signoff-$$config.txt); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) failed="$$failed $$config" ;; \
+	    esac; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi

@@ -1,0 +1,13 @@
+dropped line
+* ----------------------------------------------------------------------
+* dropped_line.sp           resistor line without a value
+* ----------------------------------------------------------------------
+
+V1      a  0  dc 1
+R1      a  0
+
+.control
+op
+print v(a)
+.endc
+.end

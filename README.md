@@ -1,0 +1,42 @@
+# Yanbal
+
+Yanbal is a Python 3.11 library of SKY130 layout primitives and the RF
+receive blocks built from them. Release 0.1 holds the primitives and an
+inductorless single-input, differential-output balun LNA for 0.5 to 2.5 GHz.
+Release 0.2 adds a 3-bit switched attenuator behind the LNA and a bias cell
+on sky130_fd_pr__pnp_05v5. Python writes every netlist from Jinja2 templates
+and every layout as Magic Tcl, and each block is signed off after extraction
+over corners and mismatch.
+
+## 1. Commands
+
+The two commands below are run from the root of the repository.
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds every netlist, layout and bench from source, then runs `signoff run` on each configuration of the short form in `signoff/` |
+| `make test` | runs the project's tests with pytest |
+
+Both install the package first (`pip install -e '.[test]'`). `.ci/run` runs
+them in turn and prints `signoff/pending`.
+
+## 2. Tools
+
+The project needs the tools below on PATH and the sky130A kit under
+`$PDK_ROOT`.
+
+| tool | used for |
+|---|---|
+| ngspice 45 | benches and characterisation |
+| Magic 8.3 | layout from Tcl, extraction |
+| Netgen | layout against schematic |
+| KLayout Python module | reading the GDS that Magic writes |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, specification, rebuilt views and faults |
+
+## 3. Sign-off
+
+A block is signed off only when the last line of `signoff run` reads
+SIGNOFF PASS. SIGNOFF OPEN means that every failure is a row of
+`signoff/pending`, which lists what is not built or not met yet, and is not
+a sign-off. The locked limits under `signoff/*.limits.toml` are copies of the
+specification and are not edited here.
