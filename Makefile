@@ -9,7 +9,7 @@ BUILD   := build
 # short form: every configuration but the full LNA form
 CONFIGS := $(filter-out lna_full,$(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: install netlists layout benches views test signoff
+.PHONY: install netlists layout benches views test signoff datasheet
 
 # ----------------------------------------------------------------------
 # Install
@@ -57,3 +57,10 @@ signoff: netlists layout benches
 	    esac; \
 	done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
+
+# ----------------------------------------------------------------------
+# Datasheets from the last sign-off run
+# ----------------------------------------------------------------------
+
+datasheet: install
+	$(PYTHON) -m yanbal.datasheet primitives --run $(BUILD)/signoff/primitives --out doc/primitives.rst

@@ -61,8 +61,13 @@ wrdata table.txt v(gate) id_a
 # switch: Ron against a DC slope, Coff against a ramp
 # ----------------------------------------------------------------------
 
-def test_switch_ron_against_dc_slope(tmp_path):
-    figures = bench("switch_trim", tmp_path)
+@pytest.fixture(scope="module")
+def trim_figures(tmp_path_factory):
+    return bench("switch_trim", tmp_path_factory.mktemp("trim"))
+
+
+def test_switch_ron_against_dc_slope(tmp_path, trim_figures):
+    figures = trim_figures
     table = sweep("""
 Vdon    drain_on  0  dc 0
 Vctrl   ctrl_on   0  dc 1.8
@@ -77,8 +82,8 @@ wrdata table.txt v(drain_on) id_a
     assert figures["ron_coff_fs"] == pytest.approx(figures["ron_ohm"] * figures["coff_ff"], rel=1e-4)
 
 
-def test_switch_coff_against_ramp_charge(tmp_path):
-    figures = bench("switch_trim", tmp_path)
+def test_switch_coff_against_ramp_charge(tmp_path, trim_figures):
+    figures = trim_figures
     table = sweep("""
 Vdoff   drain_off  0  pwl(0 0 1n 0 2n 0.01)
 Xoff    drain_off 0 0 0  """ + TRIM.cell + """

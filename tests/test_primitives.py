@@ -145,6 +145,11 @@ def test_magic_bad_layer_fails(tmp_path):
         magic.draw(cell, tmp_path)
 
 
+def test_magic_past_its_time_fails(tmp_path):
+    with pytest.raises(magic.MagicError, match="ran past"):
+        magic.run("after 5000\nquit -noprompt\n", tmp_path, timeout_s=1)
+
+
 def test_magic_bad_command_fails(tmp_path):
     with pytest.raises(magic.MagicError):
         magic.run("nosuchcommand\nquit -noprompt\n", tmp_path)

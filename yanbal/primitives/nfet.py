@@ -99,7 +99,7 @@ def draw(device: Nfet, ports: dict[str, str] | None = None,
     # diffusion and contacts
     edge = half_contact + pdk.DIFF_OVER_LICON
     cell.paint("ndiff", (column_x(0) - edge, 0, column_x(columns) + edge, width))
-    stripe = magic.snap(pdk.VIA1_AREA / 2)
+    stripe = half_contact + pdk.M1_OVER_MCON
     for index in range(columns + 1):
         x = column_x(index)
         cell.paint("ndc", (x - half_contact, pdk.DIFF_OVER_LICON,
@@ -110,6 +110,8 @@ def draw(device: Nfet, ports: dict[str, str] | None = None,
                             x + half_contact, width - pdk.DIFF_OVER_LICON))
 
     # gate rows, poly bar with contacts
+    # The bar sits 0.15 um off the diffusion, clear of the stripe li
+    # (li.3) and of the metal1 pads above the stripes (m1.2).
     bar_gap = 0.15
     bar_height = pdk.LICON + 2 * pdk.POLY_OVER_LICON_END
     row_low = width + bar_gap + pdk.POLY_OVER_LICON_END
@@ -125,15 +127,14 @@ def draw(device: Nfet, ports: dict[str, str] | None = None,
                                 x + length / 2, width + bar_gap + bar_height))
         else:
             cell.paint("poly", (x - length / 2, -bar_gap - bar_height,
-                                x + length / 2, width + 0.13))
+                                x + length / 2, width + pdk.GATE_EXTENSION))
     for side, (low, high) in rows.items():
         cell.paint("poly", (gate_left, low - pdk.POLY_OVER_LICON_END,
                             gate_right, high + pdk.POLY_OVER_LICON_END))
         cell.paint("pc", (gate_left + pdk.POLY_OVER_LICON, low,
                           gate_right - pdk.POLY_OVER_LICON, high))
-    top_li = (column_x(first_active) - half_contact, rows["top"][0],
-              column_x(last_active) + half_contact, rows["top"][1])
-    cell.paint("li", top_li)
+    cell.paint("li", (column_x(first_active) - half_contact, rows["top"][0],
+                      column_x(last_active) + half_contact, rows["top"][1]))
     cell.paint("li", (gate_left + pdk.POLY_OVER_LICON - pdk.LI_OVER_LICON_END, rows["bottom"][0],
                       gate_right - pdk.POLY_OVER_LICON + pdk.LI_OVER_LICON_END, rows["bottom"][1]))
 
@@ -186,7 +187,7 @@ def draw(device: Nfet, ports: dict[str, str] | None = None,
     cell.paint("m1", source_bus)
 
     # gate strap on metal2
-    strap_right = stripe_left - pdk.M2_SPACE - 0.2
+    strap_right = stripe_left - bus_gap
     strap_left = strap_right - bus
     row_right = column_x(last_active) + via_half + pdk.VIA1_OVER_END
     cell.paint("m2", (strap_left, gate_rows["top"][0], row_right, gate_rows["top"][1]))
@@ -194,22 +195,27 @@ def draw(device: Nfet, ports: dict[str, str] | None = None,
     cell.paint("m2", (strap_left, gate_rows["bottom"][0], strap_right, gate_rows["top"][1]))
 
     # substrate tap
-    tap_high = source_high - bus - 0.4
-    tap_low = tap_high - 0.41
+    tap_high = source_high - bus - bus_gap - pdk.DIFF_TO_TAP
+    tap_low = tap_high - pdk.LICON - 2 * pdk.TAP_OVER_LICON
     tap_left = strap_left
     tap_right = stripe_right
+    inner = pdk.TAP_OVER_LICON
+    contact = (tap_left + inner, tap_low + inner, tap_right - inner, tap_high - inner)
+    tap_metal = (tap_left + inner - pdk.M1_OVER_MCON_END, tap_low + inner - pdk.M1_OVER_MCON,
+                 tap_right - inner + pdk.M1_OVER_MCON_END, tap_high - inner + pdk.M1_OVER_MCON)
     cell.paint("psd", (tap_left, tap_low, tap_right, tap_high))
-    cell.paint("psc", (tap_left + 0.12, tap_low + 0.12, tap_right - 0.12, tap_high - 0.12))
-    cell.paint("li", (tap_left + 0.12, tap_low + 0.04, tap_right - 0.12, tap_high - 0.04))
-    cell.paint("mcon", (tap_left + 0.12, tap_low + 0.12, tap_right - 0.12, tap_high - 0.12))
-    cell.paint("m1", (tap_left + 0.06, tap_low + 0.09, tap_right - 0.06, tap_high - 0.09))
+    cell.paint("psc", contact)
+    cell.paint("li", (contact[0], contact[1] - pdk.LI_OVER_LICON_END,
+                      contact[2], contact[3] + pdk.LI_OVER_LICON_END))
+    cell.paint("mcon", contact)
+    cell.paint("m1", tap_metal)
 
     # ports
     boxes = {
         names["D"]: ("m1", drain_bus),
         names["G"]: ("m2", (strap_left, gate_rows["bottom"][0], strap_right, gate_rows["top"][1])),
         names["S"]: ("m1", source_bus),
-        names["B"]: ("m1", (tap_left + 0.06, tap_low + 0.09, tap_right - 0.06, tap_high - 0.09)),
+        names["B"]: ("m1", tap_metal),
     }
     for name in order or [names[port] for port in device.ports]:
         cell.port(name, *boxes[name])
