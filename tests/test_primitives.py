@@ -48,7 +48,7 @@ def test_nfet_takes_smallest_sizes():
 def test_netlist_counts_fingers_and_dummies(name):
     item = build.primitives()[name]
     text = build.module(item).netlist(item)
-    device = item.device if isinstance(item, switch.Switch) else item
+    device = item.device
     assert len(re.findall(r"^XM\d+ ", text, re.MULTILINE)) == device.fingers
     assert len(re.findall(r"^XD\d+ ", text, re.MULTILINE)) == 2 * device.dummies
     assert f".subckt {item.cell} {' '.join(item.ports)}\n" in text
@@ -80,7 +80,7 @@ def test_committed_netlists_match_source():
 @pytest.mark.parametrize("name", sorted(build.primitives()))
 def test_tcl_draws_fingers_dummies_and_ports(name):
     item = build.primitives()[name]
-    device = item.device if isinstance(item, switch.Switch) else item
+    device = item.device
     tcl = build.module(item).layout_tcl(item)
     assert fingers_over_diffusion(tcl) == device.fingers + 2 * device.dummies
     assert re.findall(r"label (\S+) FreeSans", tcl) == item.ports

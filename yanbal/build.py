@@ -58,9 +58,8 @@ def benches(folder: Path) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for bench, item in primitives().items():
-        template = "switch.sp.j2" if isinstance(item, switch.Switch) else "nfet_op.sp.j2"
         path = folder / f"{bench}.sp"
-        path.write_text(spice.render(template, bench=bench, cell=item.cell, ports=item.ports))
+        path.write_text(spice.render(module(item).BENCH, bench=bench, cell=item.cell, ports=item.ports))
         written.append(path)
     return written
 

@@ -13,7 +13,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yanbal import build, spice
-from yanbal.primitives import switch
 
 
 class DatasheetError(RuntimeError):
@@ -104,9 +103,8 @@ def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.tom
     specification = {row["name"]: row for row in tomllib.loads(config.read_text())["spec"]}
     cells = []
     for bench, item in build.primitives().items():
-        device = item.device if isinstance(item, switch.Switch) else item
         cells.append({
-            "bench": bench, "cell": item.cell, "use": USES[bench], "device": device,
+            "bench": bench, "cell": item.cell, "use": USES[bench], "device": item.device,
             "ports": " ".join(item.ports),
             "area_um2": figure(run, f"{item.cell}.area_um2"),
             "wiring_ff": figure(run, f"{item.cell}.wiring_fF"),

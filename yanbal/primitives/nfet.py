@@ -8,6 +8,7 @@ from yanbal import magic, pdk
 from yanbal.primitives import render
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
+BENCH = "nfet_op.sp.j2"
 
 
 @dataclass(frozen=True)
@@ -40,6 +41,10 @@ class Nfet:
     def ports(self) -> list[str]:
         return ["D", "G", "S", "B"]
 
+    @property
+    def device(self) -> "Nfet":
+        return self
+
     def settings(self) -> dict:
         return asdict(self)
 
@@ -52,10 +57,15 @@ def token(value: float) -> str:
 # Netlist
 # ----------------------------------------------------------------------
 
-def netlist(device: Nfet, ports: dict[str, str] | None = None, order: list[str] | None = None,
-            generator: str = "yanbal.primitives.nfet") -> str:
+def port_names(device: Nfet, ports: dict[str, str] | None) -> dict[str, str]:
     names = dict(zip(device.ports, device.ports))
     names.update(ports or {})
+    return names
+
+
+def netlist(device: Nfet, ports: dict[str, str] | None = None, order: list[str] | None = None,
+            generator: str = "yanbal.primitives.nfet") -> str:
+    names = port_names(device, ports)
     order = order or [names[port] for port in device.ports]
     if sorted(order) != sorted(names.values()):
         raise ValueError(f"port order {order} does not name the ports {sorted(names.values())}")
@@ -74,8 +84,7 @@ def layout_tcl(device: Nfet, ports: dict[str, str] | None = None,
 
 def draw(device: Nfet, ports: dict[str, str] | None = None,
          order: list[str] | None = None) -> magic.Layout:
-    names = dict(zip(device.ports, device.ports))
-    names.update(ports or {})
+    names = port_names(device, ports)
     cell = magic.Layout(device.cell)
     width = device.finger_width_um
     length = device.length_um

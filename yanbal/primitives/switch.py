@@ -8,6 +8,7 @@ from yanbal import magic
 from yanbal.primitives import nfet
 
 PORTS = {"D": "D", "G": "CTRL", "S": "S", "B": "VSS"}
+BENCH = "switch.sp.j2"
 
 
 @dataclass(frozen=True)
