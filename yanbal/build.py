@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from yanbal import magic, spice
-from yanbal.primitives import nfet, switch
+from yanbal.primitives import mirror, module_of, nfet, ring, switch
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,25 +15,52 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------
 # Signed-off primitive sizes
 # ----------------------------------------------------------------------
-# The mirror unit and the body of m_cg and m_cs, then the switches of
-# the CS bias DAC and of the phase-trim bank.
+# The mirror unit, the 5 um body of the first RF devices and its
+# successor of short fingers, then the switches of the CS bias DAC and
+# of the phase-trim bank, the NMOS turnaround mirror and the PMOS DAC.
 
 NFETS = {
-    "nfet_unit":   nfet.Nfet(finger_width_um=1.0, length_um=0.5,  fingers=2,  dummies=1, bus_width_um=0.4),
-    "nfet_rf":     nfet.Nfet(finger_width_um=5.0, length_um=0.15, fingers=24, dummies=2, bus_width_um=0.8),
+    "nfet_unit":     nfet.Nfet(finger_width_um=1.0, length_um=0.5,  fingers=2,  dummies=1, bus_width_um=0.4),
+    "nfet_rf":       nfet.Nfet(finger_width_um=5.0, length_um=0.15, fingers=24, dummies=2, bus_width_um=0.8),
+    "nfet_rf_short": nfet.Nfet(finger_width_um=1.5, length_um=0.15, fingers=80, dummies=2, bus_width_um=0.8,
+                               gate_row_um=0.8),
 }
 SWITCHES = {
-    "switch_dac":  switch.Switch(finger_width_um=1.0, length_um=0.15, fingers=2, dummies=1),
-    "switch_trim": switch.Switch(finger_width_um=2.0, length_um=0.15, fingers=4, dummies=1),
+    "switch_dac":    switch.Switch(finger_width_um=1.0, length_um=0.15, fingers=2, dummies=1),
+    "switch_trim":   switch.Switch(finger_width_um=2.0, length_um=0.15, fingers=4, dummies=1),
 }
+DAC = mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
+                    reference_units=8,
+                    groups=(("FIXED", 16), ("BIT0", 1), ("BIT1", 2), ("BIT2", 4), ("BIT3", 8)))
+MIRRORS = {
+    "mirror_turn":   mirror.Mirror(polarity="n", finger_width_um=2.0, length_um=1.0, unit_fingers=2,
+                                   reference_units=4, groups=(("OUT", 4),)),
+    "mirror_dac":    ring.Ring(kind="ntap", inner=DAC, tie="VDD", port="VDD"),
+}
+
+# Rings judged by DRC and LVS alone
+RINGS = {
+    "ring_nfet_rf":       ring.Ring(kind="ptap", inner=NFETS["nfet_rf"], tie="B", port="VSS"),
+    "ring_nfet_rf_short": ring.Ring(kind="ptap", inner=NFETS["nfet_rf_short"], tie="B", port="VSS"),
+    "ring_switch_trim":   ring.Ring(kind="dnw", inner=SWITCHES["switch_trim"], tie="VSS", port="BODY"),
+}
+
+
+def benched() -> dict[str, object]:
+    return {**NFETS, **SWITCHES, **MIRRORS}
 
 
 def primitives() -> dict[str, object]:
-    return {**NFETS, **SWITCHES}
+    return {**benched(), **RINGS}
 
 
 def module(item) -> object:
-    return switch if isinstance(item, switch.Switch) else nfet
+    return module_of(item)
+
+
+def bench_template(item) -> str:
+    inner = getattr(item, "inner", item)
+    return module_of(inner).BENCH
 
 
 # ----------------------------------------------------------------------
@@ -51,15 +78,24 @@ def netlists(folder: Path) -> list[Path]:
 
 
 def layouts(folder: Path) -> list[Path]:
-    return [magic.draw(module(item).draw(item), folder) for item in primitives().values()]
+    written = []
+    for item in primitives().values():
+        if isinstance(item, ring.Ring):
+            inner = ring.inner_layout(item)
+            magic.draw(inner, folder)
+            written.append(magic.draw(ring.draw(item, inner), folder))
+        else:
+            written.append(magic.draw(module(item).draw(item), folder))
+    return written
 
 
 def benches(folder: Path) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for bench, item in primitives().items():
+    for bench, item in benched().items():
         path = folder / f"{bench}.sp"
-        path.write_text(spice.render(module(item).BENCH, bench=bench, cell=item.cell, ports=item.ports))
+        path.write_text(spice.render(bench_template(item), bench=bench, cell=item.cell,
+                                     ports=item.ports, device=item.device))
         written.append(path)
     return written
 

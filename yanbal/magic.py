@@ -34,6 +34,9 @@ class Layout:
     cell: str
     lines: list[str] = field(default_factory=list)
     ports: list[str] = field(default_factory=list)
+    boxes: list[tuple[str, Box]] = field(default_factory=list)
+    port_boxes: dict[str, tuple[str, Box]] = field(default_factory=dict)
+    subcells: list[str] = field(default_factory=list)
 
     def paint(self, layer: str, box: Box) -> None:
         x0, y0, x1, y1 = (snap(v) for v in box)
@@ -41,11 +44,26 @@ class Layout:
             raise MagicError(f"{self.cell}: empty {layer} box {box}")
         self.lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
         self.lines.append(f"paint {layer}")
+        self.boxes.append((layer, (x0, y0, x1, y1)))
+
+    def place(self, inner: "Layout") -> None:
+        """Place inner as a subcell, its origin on this cell's origin."""
+        self.lines.append(f"getcell {inner.cell} child 0 0 parent 0 0")
+        self.boxes.extend(inner.boxes)
+        self.subcells.append(inner.cell)
+
+    def bbox(self, layers: set[str] | None = None) -> Box:
+        chosen = [box for layer, box in self.boxes if layers is None or layer in layers]
+        if not chosen:
+            raise MagicError(f"{self.cell}: nothing drawn")
+        return (min(box[0] for box in chosen), min(box[1] for box in chosen),
+                max(box[2] for box in chosen), max(box[3] for box in chosen))
 
     def port(self, name: str, layer: str, box: Box) -> None:
         if name in self.ports:
             raise MagicError(f"{self.cell}: port {name} labelled twice")
         x0, y0, x1, y1 = box
+        self.port_boxes[name] = (layer, (snap(x0), snap(y0), snap(x1), snap(y1)))
         self.lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
         self.lines.append(f"label {name} FreeSans 0.1um 0 0 0 c {layer}")
         self.lines.append(f"port make {len(self.ports) + 1}")
