@@ -113,9 +113,12 @@ by working cases of the plan.
        the matched extraction and names each device without a ring.
      - Each RF device class with its ring deleted must fail, naming the
        device, and a renamed switch cell must fail.
-     - The nfet and switch primitives draw no generator ring (test
-       ``test_tcl_draws_fingers_dummies_and_ports``); the ring and its
-       check at build steps 1 and 5, pending
+     - The nfet, switch and mirror primitives draw no generator ring
+       (tests ``test_tcl_draws_fingers_dummies_and_ports`` and
+       ``tests/test_mirror.py``). The guard-ring primitive is built, signed
+       off around the RF nfet, the PMOS DAC and the trim switch, and refuses
+       a ring with a gap (``tests/test_rings.py``). The tap-ring check of
+       the LNA comes at build step 5, pending
    * - R9
      - medium
      - spicelib's default ``kiltpsa`` mode cannot load the kit's combined

@@ -2,12 +2,16 @@
 # test_benches.py           primitive bench figures against second runs
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy
 import pytest
 
 from yanbal import build, spice
 
+CASES = Path(__file__).parent / "cases" / "benches"
 RF = build.NFETS["nfet_rf"]
+SHORT = build.NFETS["nfet_rf_short"]
 TRIM = build.SWITCHES["switch_trim"]
 
 
@@ -55,6 +59,23 @@ wrdata table.txt v(gate) id_a
     assert figures["id_ua"] == pytest.approx(id_mid * 1e6, rel=0.005)
     assert figures["gm_id_per_v"] == pytest.approx(gm_a_per_v / id_mid, rel=0.02)
     assert figures["gm_us"] == pytest.approx(gm_a_per_v * 1e6, rel=0.02)
+
+
+# ----------------------------------------------------------------------
+# nfet: Rg and gate capacitance against a known RC
+# ----------------------------------------------------------------------
+
+def test_nfet_gate_impedance_of_a_known_rc(tmp_path):
+    build.benches(tmp_path / "benches")
+    deck = (tmp_path / "benches" / "nfet_rf_short.sp").read_text()
+    stand_in = (CASES / "rc_gate.spice").read_text()
+    figures = spice.parse(spice.run(deck_with_cell(deck, stand_in), tmp_path / "run", "rc"),
+                          ["id_ua", "rg_ohm", "cgate_ff"])
+
+    # 20 ohm and 150 fF in series, 0.9 V over 9 kohm
+    assert figures["rg_ohm"] == pytest.approx(20, rel=1e-3)
+    assert figures["cgate_ff"] == pytest.approx(150, rel=1e-3)
+    assert figures["id_ua"] == pytest.approx(100, rel=1e-3)
 
 
 # ----------------------------------------------------------------------

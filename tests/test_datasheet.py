@@ -4,6 +4,7 @@
 
 import json
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -67,25 +68,33 @@ def test_primitives_sheet_fails_on_a_missing_figure(run_folder):
         datasheet.primitives(datasheet.load(run_folder))
 
 
+SPECIFICATION = tomllib.loads((build.ROOT / "signoff" / "primitives.toml").read_text())["spec"]
+
+
 def full_run() -> datasheet.Run:
     figures, values, units = {}, {}, {}
     for item in build.primitives().values():
         figures[f"{item.cell}.area_um2"] = 20.0
         figures[f"{item.cell}.wiring_fF"] = 3.0
-    for names in datasheet.BENCH_ROWS.values():
-        for name in names:
-            values[name] = {"tt": 1.0, "ss_hot": 2.0, "ff_cold": 0.25}
-            units[name] = "u"
+    for row in SPECIFICATION:
+        if "samples" in row:
+            values[row["name"]] = {"tt, sigma of 40 samples": 0.125}
+        else:
+            values[row["name"]] = {"tt": 1.0, "ss_hot": 2.0, "ff_cold": 0.25}
+        units[row["name"]] = "u"
     return datasheet.Run("primitives", "0.0", "PASS", figures, values, units, "0" * 12)
 
 
-def test_primitives_sheet_lists_every_cell_and_corner():
+def test_primitives_sheet_lists_every_cell_corner_and_spread():
     text = datasheet.primitives(full_run())
     assert text.startswith("..  ----")
     for item in build.primitives().values():
         assert f"``{item.cell}``" in text
-    assert text.count("     - 0.25\n") == sum(map(len, datasheet.BENCH_ROWS.values()))
-    assert "≤ 3316" in text
+    corner_rows = [row for row in SPECIFICATION if "samples" not in row]
+    spread_rows = [row for row in SPECIFICATION if "samples" in row]
+    assert text.count("     - 0.25\n") == len(corner_rows)
+    assert text.count("     - 0.125\n") == len(spread_rows) > 0
+    assert "≤ 3316" in text and "≤ 5" in text
 
 
 def test_primitives_sheet_fails_on_a_missing_corner():
@@ -93,3 +102,31 @@ def test_primitives_sheet_fails_on_a_missing_corner():
     del run.values["switch_trim_ron"]["ss_hot"]
     with pytest.raises(datasheet.DatasheetError, match="ss_hot"):
         datasheet.primitives(run)
+
+
+def test_primitives_sheet_fails_on_a_missing_spread():
+    run = full_run()
+    run.values["mirror_dac_monotonic"] = {"ss_hot, mean of 40 samples": 1.0}
+    with pytest.raises(datasheet.DatasheetError, match="mirror_dac_monotonic"):
+        datasheet.primitives(run)
+
+
+def test_primitives_sheet_fails_on_a_missing_row():
+    run = full_run()
+    del run.values["mirror_turn_ratio"]
+    with pytest.raises(datasheet.DatasheetError, match="mirror_turn_ratio"):
+        datasheet.primitives(run)
+
+
+# ----------------------------------------------------------------------
+# Gate resistance hand values
+# ----------------------------------------------------------------------
+
+def test_gate_resistance_hand_values():
+    gate = datasheet.gate_resistance("nfet_rf", 22.0)
+
+    # 48.2 ohm/sq over 5/0.15 squares, 24 fingers
+    assert gate["finger_ohm"] == pytest.approx(1606.7, rel=1e-3)
+    assert gate["distributed_ohm"] == pytest.approx(5.579, rel=1e-3)
+    assert gate["lumped_ohm"] == pytest.approx(3 * gate["distributed_ohm"])
+    assert gate["extracted_ohm"] == 22.0

@@ -35,6 +35,16 @@ def test_nfet_refuses_bad_sizes(values):
         nfet.Nfet(**values)
 
 
+def test_nfet_refuses_narrow_gate_rows():
+    with pytest.raises(ValueError, match="gate_row_um"):
+        nfet.Nfet(gate_row_um=0.25)
+
+
+def test_nfet_names_wide_gate_rows():
+    assert nfet.Nfet(finger_width_um=1.5, fingers=80, gate_row_um=0.8).cell.endswith("_f80_d2_g0p8")
+    assert nfet.Nfet().cell.endswith("_f24_d2")
+
+
 def test_nfet_takes_smallest_sizes():
     device = nfet.Nfet(finger_width_um=0.42, length_um=0.15, fingers=2, dummies=0)
     assert device.cell == "yanbal_nfet_w0p42_l0p15_f2_d0"
@@ -44,9 +54,12 @@ def test_nfet_takes_smallest_sizes():
 # Netlists
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(build.primitives()))
+ROWS = {**build.NFETS, **build.SWITCHES}
+
+
+@pytest.mark.parametrize("name", sorted(ROWS))
 def test_netlist_counts_fingers_and_dummies(name):
-    item = build.primitives()[name]
+    item = ROWS[name]
     text = build.module(item).netlist(item)
     device = item.device
     assert len(re.findall(r"^XM\d+ ", text, re.MULTILINE)) == device.fingers
@@ -77,9 +90,9 @@ def test_committed_netlists_match_source():
 # Tcl
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(build.primitives()))
+@pytest.mark.parametrize("name", sorted(ROWS))
 def test_tcl_draws_fingers_dummies_and_ports(name):
-    item = build.primitives()[name]
+    item = ROWS[name]
     device = item.device
     tcl = build.module(item).layout_tcl(item)
     assert fingers_over_diffusion(tcl) == device.fingers + 2 * device.dummies
@@ -106,6 +119,26 @@ def test_tcl_gate_bars_join_active_fingers_only():
     assert groups.count({2, 3, 4, 5}) == 2
     assert sorted(map(sorted, groups))[:1] == [[0, 1]] and [6, 7] in map(sorted, groups)
     assert all(finger[3] > y1 + 0.3 for finger in active)
+
+
+@pytest.mark.parametrize("length_um", [0.15, 0.5, 1.0, 2.0])
+def test_bottom_bar_contacts_keep_clear_of_dummy_contacts(length_um):
+    device = nfet.Nfet(finger_width_um=1.0, length_um=length_um, fingers=4, dummies=1)
+    tcl = nfet.layout_tcl(device)
+    (x0, y0, x1, y1), = painted(tcl, "ndiff")
+    bottom = sorted(box for box in painted(tcl, "pc") if box[3] < y0)
+    assert len(bottom) == 3
+    left, active, right = bottom
+    assert active[0] - left[2] >= 0.47 - 1e-9
+    assert right[0] - active[2] >= 0.47 - 1e-9
+    assert active[2] - active[0] >= pdk.LICON
+
+
+def test_wide_gate_rows_on_metal2():
+    narrow = nfet.layout_tcl(nfet.Nfet(finger_width_um=1.5, fingers=8))
+    wide = nfet.layout_tcl(nfet.Nfet(finger_width_um=1.5, fingers=8, gate_row_um=0.8))
+    heights = {round(box[3] - box[1], 3) for box in painted(wide, "m2")}
+    assert 0.8 in heights and 0.8 not in {round(box[3] - box[1], 3) for box in painted(narrow, "m2")}
 
 
 def test_layout_refuses_empty_box():

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yanbal import build, spice
+from yanbal.primitives import mirror, ring
 
 
 class DatasheetError(RuntimeError):
@@ -79,18 +80,21 @@ def load(folder: Path) -> Run:
 # ----------------------------------------------------------------------
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
+MISMATCH_CORNER = "tt"
 USES = {
-    "nfet_unit":   "mirror and replica unit",
-    "nfet_rf":     "body of m_cg and m_cs",
-    "switch_dac":  "CS bias DAC switch",
-    "switch_trim": "phase-trim bank switch",
+    "nfet_unit":          "mirror and replica unit",
+    "nfet_rf":            "first body of m_cg and m_cs",
+    "nfet_rf_short":      "body of m_cg and m_cs, short fingers",
+    "switch_dac":         "CS bias DAC switch",
+    "switch_trim":        "phase-trim bank switch",
+    "mirror_turn":        "NMOS turnaround of IBIAS",
+    "mirror_dac":         "PMOS CS bias DAC in its n-tap ring",
+    "ring_nfet_rf":       "first RF body in its p-tap ring",
+    "ring_nfet_rf_short": "RF body in its p-tap ring",
+    "ring_switch_trim":   "trim switch in a deep n-well ring",
 }
-BENCH_ROWS = {
-    "nfet_unit":   ["nfet_unit_id", "nfet_unit_gm_id"],
-    "nfet_rf":     ["nfet_rf_id", "nfet_rf_gm_id"],
-    "switch_dac":  ["switch_dac_ron", "switch_dac_coff", "switch_dac_ron_coff"],
-    "switch_trim": ["switch_trim_ron", "switch_trim_coff", "switch_trim_ron_coff"],
-}
+RF_BENCHES = ("nfet_rf", "nfet_rf_short")
+POLY_SHEET_OHM = 48.2               # Magic's extraction rules, allpoly
 
 
 def figure(run: Run, name: str) -> float:
@@ -99,31 +103,65 @@ def figure(run: Run, name: str) -> float:
     return run.figures[name]
 
 
+def describe(item) -> str:
+    device = item.device
+    if isinstance(item, ring.Ring):
+        return f"{item.kind} ring around ``{item.inner.cell}``"
+    if isinstance(item, mirror.Mirror):
+        groups = ", ".join(f"{name} {units}" for name, units in item.groups)
+        return (f"{item.polarity}-channel, unit of {item.unit_fingers} × {item.finger_width_um:g} µm / "
+                f"{item.length_um:g} µm, reference {item.reference_units}, {groups}")
+    dummies = "1 dummy" if device.dummies == 1 else f"{device.dummies} dummies"
+    return (f"{device.fingers} × {device.finger_width_um:g} µm / {device.length_um:g} µm, "
+            f"{dummies} each side")
+
+
+def row_values(run: Run, row: dict) -> list[float]:
+    name = row["name"]
+    if name not in run.values:
+        raise DatasheetError(f"run {run.config} has no values of row {name}")
+    found = run.values[name]
+    if "samples" in row:
+        chosen = [where for where in found if where.startswith(MISMATCH_CORNER)]
+        if len(chosen) != 1:
+            raise DatasheetError(f"row {name} lacks its one mismatch value at {MISMATCH_CORNER}")
+        return [found[chosen[0]]]
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise DatasheetError(f"row {name} lacks the corners {', '.join(missing)}")
+    return [found[corner] for corner in CORNERS]
+
+
+def gate_resistance(bench: str, measured: float) -> dict:
+    device = build.NFETS[bench]
+    finger_ohm = POLY_SHEET_OHM * device.finger_width_um / device.length_um
+    return {"bench": bench, "cell": device.cell, "fingers": device.fingers,
+            "width_um": device.finger_width_um, "finger_ohm": finger_ohm,
+            "distributed_ohm": finger_ohm / 12 / device.fingers,
+            "lumped_ohm": finger_ohm / 4 / device.fingers, "extracted_ohm": measured}
+
+
 def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.toml") -> str:
-    specification = {row["name"]: row for row in tomllib.loads(config.read_text())["spec"]}
+    specification = tomllib.loads(config.read_text())["spec"]
     cells = []
     for bench, item in build.primitives().items():
         cells.append({
-            "bench": bench, "cell": item.cell, "use": USES[bench], "device": item.device,
-            "ports": " ".join(item.ports),
+            "bench": bench, "cell": item.cell, "use": USES[bench], "about": describe(item),
             "area_um2": figure(run, f"{item.cell}.area_um2"),
             "wiring_ff": figure(run, f"{item.cell}.wiring_fF"),
         })
-    rows = []
-    for bench, names in BENCH_ROWS.items():
-        for name in names:
-            if name not in run.values:
-                raise DatasheetError(f"run {run.config} has no values of row {name}")
-            missing = [corner for corner in CORNERS if corner not in run.values[name]]
-            if missing:
-                raise DatasheetError(f"row {name} lacks the corners {', '.join(missing)}")
-            row = specification.get(name)
-            if row is None:
-                raise DatasheetError(f"signoff/primitives.toml has no row {name}")
-            rows.append({"name": name, "unit": run.units[name], "about": row["about"],
-                         "limit": limit(row),
-                         "figures": [run.values[name][corner] for corner in CORNERS]})
-    return spice.render("primitives.rst.j2", run=run, cells=cells, rows=rows, corners=CORNERS)
+    rows, spread = [], []
+    for row in specification:
+        values = row_values(run, row)
+        entry = {"name": row["name"], "unit": run.units[row["name"]] or "", "about": row["about"],
+                 "limit": limit(row), "figures": values, "statistic": row.get("statistic", "")}
+        (spread if "samples" in row else rows).append(entry)
+    tt = {row["name"]: row["figures"][0] for row in rows + spread}
+    gates = [gate_resistance(bench, tt[f"{bench}_rg"]) for bench in RF_BENCHES]
+    return spice.render("primitives.rst.j2", run=run, cells=cells, rows=rows, spread=spread,
+                        corners=CORNERS, tt=tt, gates=gates, dac=build.DAC,
+                        turn=build.MIRRORS["mirror_turn"], rings=build.RINGS,
+                        poly_sheet_ohm=POLY_SHEET_OHM)
 
 
 def limit(row: dict) -> str:

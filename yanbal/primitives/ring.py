@@ -44,6 +44,8 @@ class Ring:
             raise ValueError(f"port: the inner cell already has a port {self.port}")
         if self.kind == "dnw" and WELL in self.inner.ports:
             raise ValueError(f"port: the inner cell already has a port {WELL}")
+        if self.kind == "dnw" and self.port == WELL:
+            raise ValueError(f"port: {WELL} names the n-well ring of a deep n-well ring")
         if self.clearance_um < 0.5:
             raise ValueError(f"clearance_um {self.clearance_um} is below 0.5 um")
 
@@ -205,11 +207,11 @@ def draw(ring: Ring, inner: magic.Layout | None = None) -> magic.Layout:
     # ports
     for name in ring.inner.ports:
         if name == ring.tie:
+            cell.port(ring.port, "m1", metal(sides[0]))
             continue
         layer, box = inner.port_boxes[name]
         cell.paint(layer, box)
         cell.port(name, layer, box)
-    cell.port(ring.port, "m1", metal(sides[0]))
     if ring.kind == "dnw":
         cell.port(WELL, "m1", metal(well_taps[0]))
     return cell

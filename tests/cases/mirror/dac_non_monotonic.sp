@@ -1,0 +1,26 @@
+* Test stand-in for the PMOS DAC mirror, ideal sources and resistors
+* ----------------------------------------------------------------------
+* dac_non_monotonic.sp      BIT3 below the three lower bits together
+* ----------------------------------------------------------------------
+* Each group gives its source current and 1 uA through 1.1meg.
+*
+*   group   current
+*   FIXED   100 uA
+*   BIT0    6.25 uA
+*   BIT1    12.5 uA
+*   BIT2    25 uA
+*   BIT3    40 uA, 3.75 uA below BIT0 + BIT1 + BIT2
+
+.subckt yanbal_pmirror_w4_l1_f2_r8_o16_1_2_4_8_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3
+RREF    VDD  REF    10k
+IFIXED  VDD  FIXED  dc 99u
+RFIXED  VDD  FIXED  1.1meg
+IBIT0   VDD  BIT0   dc 5.25u
+RBIT0   VDD  BIT0   1.1meg
+IBIT1   VDD  BIT1   dc 11.5u
+RBIT1   VDD  BIT1   1.1meg
+IBIT2   VDD  BIT2   dc 24u
+RBIT2   VDD  BIT2   1.1meg
+IBIT3   VDD  BIT3   dc 39u
+RBIT3   VDD  BIT3   1.1meg
+.ends yanbal_pmirror_w4_l1_f2_r8_o16_1_2_4_8_d1_ntap

@@ -1,0 +1,244 @@
+# ----------------------------------------------------------------------
+# test_mirror_bench.py      mirror bench figures against hand values
+# ----------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+import numpy
+import pytest
+
+from test_benches import deck_with_cell
+from yanbal import build, spice
+from yanbal.primitives import ring
+
+ROOT     = Path(__file__).resolve().parent.parent
+CASES    = Path(__file__).parent / "cases" / "mirror"
+SIGNOFF  = ROOT / "signoff" / "primitives.toml"
+
+REFERENCE_A = 50e-6
+LSB_UA      = 50 / 8
+
+# hand sizes of the DAC
+DAC_PORTS           = ["VDD", "REF", "FIXED", "BIT0", "BIT1", "BIT2", "BIT3"]
+DAC_REFERENCE_UNITS = 8
+DAC_UNITS           = {"fixed": 16, "bit0": 1, "bit1": 2, "bit2": 4, "bit3": 8}
+
+FIGURES = {
+    "mirror_turn": ["reference_v", "ratio_out", "ratio_error_pct", "rout_out_kohm"],
+    "mirror_dac":  ["reference_v", *(f"ratio_{group}" for group in DAC_UNITS), "ratio_error_pct",
+                    "dac_nominal_error_pct", "dac_span_low", "dac_span_high",
+                    "dac_step_min_lsb", "dac_monotonic",
+                    *(f"rout_{group}_kohm" for group in DAC_UNITS)],
+}
+
+STAND_INS = {
+    "turn_ratio.sp":          "mirror_turn",
+    "turn_past_limit.sp":     "mirror_turn",
+    "dac_codes.sp":           "mirror_dac",
+    "dac_worse_early.sp":     "mirror_dac",
+    "dac_worse_late.sp":      "mirror_dac",
+    "dac_non_monotonic.sp":   "mirror_dac",
+    "dac_open_reference.sp":  "mirror_dac",
+}
+
+
+@pytest.fixture(scope="module")
+def decks(tmp_path_factory) -> dict[str, str]:
+    folder = tmp_path_factory.mktemp("benches")
+    build.benches(folder)
+    return {name: (folder / f"{name}.sp").read_text() for name in build.MIRRORS}
+
+
+# The stand-ins need no kit models. Leaving the kit out of their decks
+# saves about 4 s a run.
+def deck_with_stand_in(deck: str, case: str) -> str:
+    title, body = deck.split("\n", 1)
+    return "\n".join([title, ".param vdd = 1.8", (CASES / case).read_text(), body])
+
+
+def stand_in(decks: dict[str, str], case: str, folder: Path) -> dict[str, float]:
+    bench = STAND_INS[case]
+    text = spice.run(deck_with_stand_in(decks[bench], case), folder, case.removesuffix(".sp"))
+    return spice.parse(text, FIGURES[bench])
+
+
+# ----------------------------------------------------------------------
+# Stand-ins: name, ports and parts
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, bench", STAND_INS.items())
+def test_stand_in_matches_its_cell(case, bench):
+    lines = (CASES / case).read_text().splitlines()
+    item = build.MIRRORS[bench]
+    assert lines[0].startswith("* Test stand-in")
+    subckt = next(line.split() for line in lines if line.startswith(".subckt"))
+    assert subckt[1:] == [item.cell, *item.ports]
+
+    # ideal sources and resistors only
+    parts = [line for line in lines if line and line[0] not in "*."]
+    assert parts and all(line[0] in "IR" for line in parts)
+
+
+def test_dac_cell_has_the_hand_sizes():
+    item = build.MIRRORS["mirror_dac"]
+    assert item.ports == DAC_PORTS
+    assert item.device.reference_units == DAC_REFERENCE_UNITS
+    assert {name.lower(): units for name, units in item.device.groups} == DAC_UNITS
+
+
+# ----------------------------------------------------------------------
+# Ratios and worst group
+# ----------------------------------------------------------------------
+
+def test_turnaround_ratio_of_a_known_current(tmp_path, decks):
+    figures = stand_in(decks, "turn_ratio.sp", tmp_path)
+    assert figures["reference_v"]     == pytest.approx(0.5, rel=1e-6)
+    assert figures["ratio_out"]       == pytest.approx(51 / 50, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(2.0, rel=1e-5)
+    assert not [name for name in figures if name.startswith("dac_")]
+
+
+def test_dac_ratios_of_known_currents(tmp_path, decks):
+    figures = stand_in(decks, "dac_codes.sp", tmp_path)
+    assert figures["reference_v"]     == pytest.approx(0.5, rel=1e-6)
+    assert figures["ratio_fixed"]     == pytest.approx(98 / 100, rel=1e-6)
+    assert figures["ratio_bit0"]      == pytest.approx(6.5 / 6.25, rel=1e-6)
+    assert figures["ratio_bit1"]      == pytest.approx(12.5 / 12.5, rel=1e-6)
+    assert figures["ratio_bit2"]      == pytest.approx(24.25 / 25, rel=1e-6)
+    assert figures["ratio_bit3"]      == pytest.approx(51 / 50, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(4.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, bit1, bit3", [
+    ("dac_worse_early.sp", 0.95, 1.02),
+    ("dac_worse_late.sp",  0.98, 1.05),
+])
+def test_ratio_error_takes_the_worst_group(tmp_path, decks, case, bit1, bit3):
+    figures = stand_in(decks, case, tmp_path)
+    assert figures["ratio_bit1"]      == pytest.approx(bit1, rel=1e-6)
+    assert figures["ratio_bit3"]      == pytest.approx(bit3, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(5.0, rel=1e-5)
+
+
+def test_ratio_error_past_the_signoff_limit(tmp_path, decks):
+    with open(SIGNOFF, "rb") as file:
+        rows = tomllib.load(file)["spec"]
+    row = next(row for row in rows if row["name"] == "mirror_turn_ratio")
+    assert row["figure"] == "mirror_turn.ratio_error_pct"
+    assert row["cell"] == build.MIRRORS["mirror_turn"].cell
+
+    figures = stand_in(decks, "turn_past_limit.sp", tmp_path)
+    assert figures["ratio_out"]       == pytest.approx(48.45 / 50, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(3.1, rel=1e-5)
+    assert row["max"] < figures["ratio_error_pct"] < row["max"] + 0.5
+
+
+# ----------------------------------------------------------------------
+# DAC codes
+# ----------------------------------------------------------------------
+
+def test_dac_span_nominal_and_least_step(tmp_path, decks):
+    figures = stand_in(decks, "dac_codes.sp", tmp_path)
+    nominal_ua = 98 + 51
+    assert figures["dac_nominal_error_pct"] == pytest.approx((nominal_ua / 150 - 1) * 100, rel=1e-5)
+    assert figures["dac_span_low"]          == pytest.approx(98 / nominal_ua, rel=1e-6)
+    assert figures["dac_span_high"]         == pytest.approx(192.25 / nominal_ua, rel=1e-6)
+
+    # least step, code 3 to 4: BIT2 - BIT1 - BIT0
+    assert figures["dac_step_min_lsb"]      == pytest.approx((24.25 - 12.5 - 6.5) / LSB_UA, rel=1e-6)
+    assert figures["dac_monotonic"]         == 1
+
+
+def test_dac_non_monotonic(tmp_path, decks):
+    figures = stand_in(decks, "dac_non_monotonic.sp", tmp_path)
+
+    # code 7 to 8: BIT3 - BIT2 - BIT1 - BIT0
+    assert figures["dac_step_min_lsb"]      == pytest.approx((40 - 43.75) / LSB_UA, rel=1e-6)
+    assert figures["dac_step_min_lsb"]      < 0
+    assert figures["dac_monotonic"]         == 0
+    assert figures["dac_nominal_error_pct"] == pytest.approx((140 / 150 - 1) * 100, rel=1e-5)
+
+
+# ----------------------------------------------------------------------
+# Output resistance
+# ----------------------------------------------------------------------
+
+def test_rout_of_known_resistors(tmp_path, decks):
+    turn = stand_in(decks, "turn_ratio.sp", tmp_path / "turn")
+    dac = stand_in(decks, "dac_codes.sp", tmp_path / "dac")
+    assert turn["rout_out_kohm"]   == pytest.approx(700, rel=1e-6)
+    assert dac["rout_fixed_kohm"]  == pytest.approx(550, rel=1e-6)
+    assert dac["rout_bit0_kohm"]   == pytest.approx(2200, rel=1e-6)
+    assert dac["rout_bit1_kohm"]   == pytest.approx(1100, rel=1e-6)
+    assert dac["rout_bit2_kohm"]   == pytest.approx(440, rel=1e-6)
+    assert dac["rout_bit3_kohm"]   == pytest.approx(220, rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Missing and garbled output
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", sorted(build.MIRRORS))
+def test_bench_without_its_cell_fails(tmp_path, decks, bench):
+    title, body = decks[bench].split("\n", 1)
+    with pytest.raises(spice.SpiceError):
+        spice.run("\n".join([title, spice.kit_header("tt"), ".param vdd = 1.8", body]),
+                  tmp_path, bench)
+
+
+def test_open_reference_fails(tmp_path, decks):
+    with pytest.raises(spice.SpiceError, match="divide|number"):
+        stand_in(decks, "dac_open_reference.sp", tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Schematic: bench ratios against a second run
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def dac_schematic(tmp_path_factory, decks) -> tuple[dict[str, float], dict[str, float]]:
+    folder = tmp_path_factory.mktemp("dac_schematic")
+    item = build.MIRRORS["mirror_dac"]
+    netlist = ring.netlist(item)
+
+    # bench
+    text = spice.run(deck_with_cell(decks["mirror_dac"], netlist), folder / "bench", "mirror_dac")
+    figures = spice.parse(text, FIGURES["mirror_dac"])
+
+    # second run
+    holds = "\n".join(f"V{group:<6}  {group:<6} 0  dc 0.7" for group in DAC_UNITS)
+    currents = " ".join(f"i(v{group})" for group in DAC_UNITS)
+    deck = "\n".join(["mirror_dac second run", spice.kit_header("tt"), netlist, f"""
+Vvdd    vdd    0  dc 1.8
+Iin     ref    0  dc 50u
+{holds}
+Xdac    vdd ref {" ".join(DAC_UNITS)}  {item.cell}
+.control
+op
+wrdata table.txt {currents}
+.endc
+.end
+"""])
+    spice.run(deck, folder / "second", "second")
+    columns = numpy.loadtxt(folder / "second" / "table.txt", ndmin=2)[:, 1::2]
+    return figures, dict(zip(DAC_UNITS, columns[0]))
+
+
+def test_dac_ratios_against_second_run(dac_schematic):
+    figures, currents = dac_schematic
+    for group, units in DAC_UNITS.items():
+        ratio = currents[group] / (REFERENCE_A * units / DAC_REFERENCE_UNITS)
+        assert figures[f"ratio_{group}"] == pytest.approx(ratio, rel=0.005), group
+        assert figures[f"ratio_{group}"] == pytest.approx(1, rel=0.03), group
+
+
+def test_dac_codes_against_second_run(dac_schematic):
+    figures, currents = dac_schematic
+    lsb_a = REFERENCE_A / DAC_REFERENCE_UNITS
+    codes = [currents["fixed"] + sum(currents[f"bit{bit}"] for bit in range(4) if code >> bit & 1)
+             for code in range(16)]
+    assert figures["dac_span_low"]     == pytest.approx(codes[0] / codes[8], rel=0.005)
+    assert figures["dac_span_high"]    == pytest.approx(codes[15] / codes[8], rel=0.005)
+    assert figures["dac_step_min_lsb"] == pytest.approx(min(numpy.diff(codes)) / lsb_a, rel=0.005)
+    assert figures["dac_monotonic"]    == 1

@@ -40,3 +40,25 @@ SIGNOFF PASS. SIGNOFF OPEN means that every failure is a row of
 `signoff/pending`, which lists what is not built or not met yet, and is not
 a sign-off. The locked limits under `signoff/*.limits.toml` are copies of the
 specification and are not edited here.
+
+## 4. Drawing a custom size
+
+Every primitive takes any legal size from Python, not only the signed-off
+ones. The example below writes the netlist and the Magic layout of an NMOS
+mirror with a reference of two units and outputs of one and three units. A
+size outside the kit's rules raises a ValueError that names the parameter,
+before any file is written.
+
+```python
+from pathlib import Path
+
+from yanbal import magic
+from yanbal.primitives import mirror
+
+custom = mirror.Mirror(polarity="n", finger_width_um=1.0, length_um=0.5, unit_fingers=2,
+                       reference_units=2, groups=(("OUTA", 1), ("OUTB", 3)))
+folder = Path("custom")
+folder.mkdir(exist_ok=True)
+(folder / f"{custom.cell}.spice").write_text(mirror.netlist(custom))
+magic.draw(mirror.draw(custom), folder)
+```
