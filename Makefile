@@ -26,6 +26,7 @@ $(BUILD)/installed: pyproject.toml
 # ----------------------------------------------------------------------
 
 netlists: install
+	rm -rf $(BUILD)/netlists
 	$(PYTHON) -m yanbal.build netlists --out $(BUILD)/netlists
 
 layout: install
@@ -37,6 +38,7 @@ benches: install
 # committed views, written again from a fresh build
 views: netlists
 	mkdir -p netlists
+	rm -f netlists/*.spice
 	cp $(BUILD)/netlists/*.spice netlists/
 
 # ----------------------------------------------------------------------

@@ -86,6 +86,11 @@ def test_committed_netlists_match_source():
         assert committed.read_text() == build.module(item).netlist(item)
 
 
+def test_no_stale_committed_netlists():
+    committed = {path.stem for path in (build.ROOT / "netlists").glob("*.spice")}
+    assert committed == {item.cell for item in build.primitives().values()}
+
+
 # ----------------------------------------------------------------------
 # Tcl
 # ----------------------------------------------------------------------
