@@ -69,7 +69,13 @@ by working cases of the plan.
        and xhigh_po stays out of the noise path.
      - ``.noise`` of each resistor primitive against 4kTR within 2 %, with
        xhigh_po listed as the kit model's known limit.
-     - build step 1 (resistor array primitive), pending
+     - built: ``tests/test_resistor.py`` (``test_r4_noise_is_4ktr``) and
+       the sign-off row ``resistor_load_noise``. The high_po load array
+       gives 1.000 of 4kTR. The xhigh_po bias array gives about 0.02 and
+       stays as a listed miss, because the kit's model writes its body as a
+       voltage-dependent resistor, to which ngspice gives no noise. The
+       same model drops the body's temperature coefficients, which is a
+       second listed miss (``test_xhigh_tempco_follows_its_body``).
    * - R5
      - high
      - With a transistor sink on IN, NF, S11 and supply closed only on a

@@ -21,6 +21,12 @@ def deck_with_cell(deck: str, cell_netlist: str, corner: str = "tt") -> str:
                       cell_netlist, body])
 
 
+def deck_with_stand_in(deck: str, stand_in: Path) -> str:
+    """A bench deck around a test stand-in of ideal parts, without the kit."""
+    title, body = deck.split("\n", 1)
+    return "\n".join([title, ".param vdd = 1.8", stand_in.read_text(), body])
+
+
 def bench(name: str, folder) -> dict[str, float]:
     item = build.primitives()[name]
     deck = (folder / "benches" / f"{name}.sp")
@@ -68,8 +74,8 @@ wrdata table.txt v(gate) id_a
 def test_nfet_gate_impedance_of_a_known_rc(tmp_path):
     build.benches(tmp_path / "benches")
     deck = (tmp_path / "benches" / "nfet_rf_short.sp").read_text()
-    stand_in = (CASES / "rc_gate.spice").read_text()
-    figures = spice.parse(spice.run(deck_with_cell(deck, stand_in), tmp_path / "run", "rc"),
+    figures = spice.parse(spice.run(deck_with_stand_in(deck, CASES / "rc_gate.spice"),
+                                    tmp_path / "run", "rc"),
                           ["id_ua", "rg_ohm", "cgate_ff"])
 
     # 20 ohm and 150 fF in series, 0.9 V over 9 kohm

@@ -77,8 +77,10 @@ def full_run() -> datasheet.Run:
         figures[f"{item.cell}.area_um2"] = 20.0
         figures[f"{item.cell}.wiring_fF"] = 3.0
     for row in SPECIFICATION:
-        if "samples" in row:
+        if "samples" in row and "statistic" in row:
             values[row["name"]] = {"tt, sigma of 40 samples": 0.125}
+        elif "samples" in row:
+            values[row["name"]] = {f"tt sample {k}": 0.125 - k / 1000 for k in range(row["samples"])}
         else:
             values[row["name"]] = {"tt": 1.0, "ss_hot": 2.0, "ff_cold": 0.25}
         units[row["name"]] = "u"
@@ -118,6 +120,29 @@ def test_primitives_sheet_fails_on_a_missing_row():
         datasheet.primitives(run)
 
 
+@pytest.mark.parametrize("values, worst", [
+    ([0.5, 4.0, 0.25], 4.0),
+    ([4.0, 0.5, 0.25], 4.0),
+    ([0.25, 0.5, 4.0], 4.0),
+])
+def test_worst_sample_of_a_max_row_in_any_order(values, worst):
+    row = {"name": "r", "samples": 3, "max": 5}
+    found = {f"tt sample {k + 1}": value for k, value in enumerate(values)}
+    assert datasheet.worst_sample(row, found) == worst
+    assert datasheet.worst_sample({"name": "r", "samples": 3, "min": 0}, found) == 0.25
+
+
+@pytest.mark.parametrize("row, found, message", [
+    ({"name": "r", "samples": 3, "max": 5}, {"tt sample 1": 1.0, "tt sample 2": 2.0}, "2 of its 3"),
+    ({"name": "r", "samples": 1, "max": 5}, {"ss_hot sample 1": 1.0}, "0 of its 1"),
+    ({"name": "r", "samples": 1}, {"tt sample 1": 1.0}, "no limit"),
+    ({"name": "r", "samples": 1, "min": 0, "max": 5}, {"tt sample 1": 1.0}, "two limits"),
+])
+def test_worst_sample_fails_on_a_short_or_unbounded_row(row, found, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.worst_sample(row, found)
+
+
 # ----------------------------------------------------------------------
 # Gate resistance hand values
 # ----------------------------------------------------------------------
@@ -130,3 +155,19 @@ def test_gate_resistance_hand_values():
     assert gate["distributed_ohm"] == pytest.approx(5.579, rel=1e-3)
     assert gate["lumped_ohm"] == pytest.approx(3 * gate["distributed_ohm"])
     assert gate["extracted_ohm"] == 22.0
+
+
+# ----------------------------------------------------------------------
+# Trim bank plate choice
+# ----------------------------------------------------------------------
+
+def test_plate_choice_by_hand():
+    tt = {"mim_trim_unit": 10.0, "switch_trim_coff": 5.0, "mim_trim_bottom": 5.0, "mim_trim_top": 20.0}
+    choices = datasheet.plate_choice(tt)
+
+    # bottom on the switch: 10 fF in series with 10 fF
+    assert choices["bottom"] == {"shunt_ff": 10.0, "residue_ff": 5.0, "step_ff": 5.0, "load_ff": 20.0}
+
+    # top on the switch: 10 fF in series with 25 fF
+    assert choices["top"]["residue_ff"] == pytest.approx(250 / 35)
+    assert choices["top"]["load_ff"] == 5.0

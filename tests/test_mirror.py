@@ -7,11 +7,10 @@ from collections import Counter
 
 import pytest
 
+from layout_tcl import encloses, labelled, painted
 from yanbal import build, magic
 from yanbal.primitives import mirror
 
-BOX = re.compile(r"box values (\S+)um (\S+)um (\S+)um (\S+)um\npaint (\S+)")
-LABEL = re.compile(r"box values (\S+)um (\S+)um (\S+)um (\S+)um\nlabel (\S+) FreeSans")
 INSTANCE = re.compile(r"^X([A-Z][A-Z0-9]*)_(\d+)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) ",
                       re.MULTILINE)
 DUMMY = re.compile(r"^XD\d+ (\S+) (\S+) (\S+) (\S+) (\S+) ", re.MULTILINE)
@@ -24,19 +23,7 @@ WIDE_UNIT = mirror.Mirror(finger_width_um=1.0, length_um=0.5, unit_fingers=4, re
 DRAWN = {"mirror_turn": build.MIRRORS["mirror_turn"], "dac": build.DAC, "wide_unit": WIDE_UNIT}
 
 
-def painted(tcl: str, layer: str) -> list[tuple[float, ...]]:
-    return [tuple(float(v) for v in match.groups()[:4])
-            for match in BOX.finditer(tcl) if match.group(5) == layer]
 
-
-def labelled(tcl: str) -> dict[str, tuple[float, ...]]:
-    return {match.group(5): tuple(float(v) for v in match.groups()[:4])
-            for match in LABEL.finditer(tcl)}
-
-
-def encloses(outer, inner) -> bool:
-    return (outer[0] <= inner[0] and outer[1] <= inner[1]
-            and inner[2] <= outer[2] and inner[3] <= outer[3])
 
 
 def write(folder, **values) -> None:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from test_benches import deck_with_cell
+from test_benches import deck_with_cell, deck_with_stand_in
 from yanbal import build, spice
 from yanbal.primitives import ring
 
@@ -50,16 +50,9 @@ def decks(tmp_path_factory) -> dict[str, str]:
     return {name: (folder / f"{name}.sp").read_text() for name in build.MIRRORS}
 
 
-# The stand-ins need no kit models. Leaving the kit out of their decks
-# saves about 4 s a run.
-def deck_with_stand_in(deck: str, case: str) -> str:
-    title, body = deck.split("\n", 1)
-    return "\n".join([title, ".param vdd = 1.8", (CASES / case).read_text(), body])
-
-
 def stand_in(decks: dict[str, str], case: str, folder: Path) -> dict[str, float]:
     bench = STAND_INS[case]
-    text = spice.run(deck_with_stand_in(decks[bench], case), folder, case.removesuffix(".sp"))
+    text = spice.run(deck_with_stand_in(decks[bench], CASES / case), folder, case.removesuffix(".sp"))
     return spice.parse(text, FIGURES[bench])
 
 

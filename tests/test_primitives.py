@@ -6,15 +6,11 @@ import re
 
 import pytest
 
+from layout_tcl import painted
 from yanbal import build, magic, pdk
 from yanbal.primitives import nfet, switch
 
-BOX = re.compile(r"box values (\S+)um (\S+)um (\S+)um (\S+)um\npaint (\S+)")
 
-
-def painted(tcl: str, layer: str) -> list[tuple[float, ...]]:
-    return [tuple(float(v) for v in match.groups()[:4])
-            for match in BOX.finditer(tcl) if match.group(5) == layer]
 
 
 def fingers_over_diffusion(tcl: str) -> int:

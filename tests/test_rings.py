@@ -6,10 +6,10 @@ import re
 
 import pytest
 
-from yanbal import build, magic
+from layout_tcl import bounds, encloses, painted
+from yanbal import build, magic, pdk
 from yanbal.primitives import mirror, nfet, ring
 
-BOX = re.compile(r"box values (\S+)um (\S+)um (\S+)um (\S+)um\npaint (\S+)")
 
 INSIDE = (0.0, 0.0, 10.0, 6.0)
 WIDTH = 0.41
@@ -23,19 +23,7 @@ WELL_MIRROR = mirror.Mirror(groups=(("WELL", 4),))
 TAPS = {"ptap": ["psd"], "ntap": ["nsd"], "dnw": ["psd", "nsd"]}
 
 
-def painted(tcl: str, layer: str) -> list[tuple[float, ...]]:
-    return [tuple(float(v) for v in match.groups()[:4])
-            for match in BOX.finditer(tcl) if match.group(5) == layer]
 
-
-def bounds(boxes) -> tuple[float, ...]:
-    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
-            max(box[2] for box in boxes), max(box[3] for box in boxes))
-
-
-def encloses(outer, inner, by: float = 0.0) -> bool:
-    return (outer[0] <= inner[0] - by + 1e-6 and outer[1] <= inner[1] - by + 1e-6
-            and inner[2] + by <= outer[2] + 1e-6 and inner[3] + by <= outer[3] + 1e-6)
 
 
 def hole(sides) -> tuple[float, ...]:
@@ -118,7 +106,7 @@ def test_drawn_taps_close_around_inner_cell(kind):
 def test_ntap_well_encloses_ring():
     tcl = ring.layout_tcl(RINGS["ntap"])
     well, = painted(tcl, "nwell")
-    assert encloses(well, bounds(painted(tcl, "nsd")), ring.WELL_OVER_TAP)
+    assert encloses(well, bounds(painted(tcl, "nsd")), pdk.WELL_OVER_TAP)
 
 
 def test_dnw_well_overlaps_deep_well_edge():

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from yanbal import magic, spice
-from yanbal.primitives import mirror, module_of, nfet, ring, switch
+from yanbal.primitives import mim, mirror, module_of, nfet, resistor, ring, switch
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------
 # The mirror unit, the 5 um body of the first RF devices and its
 # successor of short fingers, then the switches of the CS bias DAC and
-# of the phase-trim bank, the NMOS turnaround mirror and the PMOS DAC.
+# of the phase-trim bank, the NMOS turnaround mirror, the PMOS DAC, the
+# MIM arrays and the poly resistor arrays.
 
 NFETS = {
     "nfet_unit":     nfet.Nfet(finger_width_um=1.0, length_um=0.5,  fingers=2,  dummies=1, bus_width_um=0.4),
@@ -38,6 +39,27 @@ MIRRORS = {
     "mirror_dac":    ring.Ring(kind="ntap", inner=DAC, tie="VDD", port="VDD"),
 }
 
+# MIM arrays: the phase-trim bank of binary groups and a coupling array
+# of the size class of the CS input capacitor
+MIMS = {
+    "mim_trim":      ring.Ring(kind="ptap", tie="VSS", port="VSS",
+                               inner=mim.MimArray(width_um=2.0, length_um=2.0, rows=1, columns=7,
+                                                  groups=(("BIT0", 1), ("BIT1", 2), ("BIT2", 4)))),
+    "mim_coupling":  ring.Ring(kind="ptap", tie="VSS", port="VSS",
+                               inner=mim.MimArray(width_um=10.0, length_um=10.0, rows=4, columns=5,
+                                                  groups=(("C", 20),))),
+}
+
+# Poly resistor arrays: a high_po load and an xhigh_po bias resistor
+RESISTORS = {
+    "resistor_load": ring.Ring(kind="ptap", tie="VSS", port="VSS",
+                               inner=resistor.ResistorArray(kind="high", length_um=1.0, series=1,
+                                                            parallel=4)),
+    "resistor_bias": ring.Ring(kind="ptap", tie="VSS", port="VSS",
+                               inner=resistor.ResistorArray(kind="xhigh", length_um=2.0, series=4,
+                                                            parallel=1)),
+}
+
 # Rings judged by DRC and LVS alone
 RINGS = {
     "ring_nfet_rf":       ring.Ring(kind="ptap", inner=NFETS["nfet_rf"], tie="B", port="VSS"),
@@ -47,7 +69,7 @@ RINGS = {
 
 
 def benched() -> dict[str, object]:
-    return {**NFETS, **SWITCHES, **MIRRORS}
+    return {**NFETS, **SWITCHES, **MIRRORS, **MIMS, **RESISTORS}
 
 
 def primitives() -> dict[str, object]:

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yanbal import build, spice
-from yanbal.primitives import mirror, ring
+from yanbal.primitives import mim, mirror, resistor, ring
 
 
 class DatasheetError(RuntimeError):
@@ -92,6 +92,10 @@ USES = {
     "ring_nfet_rf":       "first RF body in its p-tap ring",
     "ring_nfet_rf_short": "RF body in its p-tap ring",
     "ring_switch_trim":   "trim switch in a deep n-well ring",
+    "mim_trim":           "phase-trim bank, groups of 1, 2 and 4 units",
+    "mim_coupling":       "size class of the CS input coupling capacitor",
+    "resistor_load":      "size class of an LNA load",
+    "resistor_bias":      "size class of a bias resistor out of the noise path",
 }
 RF_BENCHES = ("nfet_rf", "nfet_rf_short")
 POLY_SHEET_OHM = 48.2               # Magic's extraction rules, allpoly
@@ -106,7 +110,14 @@ def figure(run: Run, name: str) -> float:
 def describe(item) -> str:
     device = item.device
     if isinstance(item, ring.Ring):
-        return f"{item.kind} ring around ``{item.inner.cell}``"
+        return f"{describe(item.inner)}, in a {item.kind} ring"
+    if isinstance(item, resistor.ResistorArray):
+        return (f"{item.model}, units of {item.length_um:g} µm, {item.series} in series, "
+                f"{item.parallel} in parallel, dummies at both ends")
+    if isinstance(item, mim.MimArray):
+        groups = ", ".join(f"{name} {units}" for name, units in item.groups)
+        return (f"{item.rows} × {item.columns} sites of {item.width_um:g} × {item.length_um:g} µm "
+                f"in a dummy ring, {groups}")
     if isinstance(item, mirror.Mirror):
         groups = ", ".join(f"{name} {units}" for name, units in item.groups)
         return (f"{item.polarity}-channel, unit of {item.unit_fingers} × {item.finger_width_um:g} µm / "
@@ -121,15 +132,32 @@ def row_values(run: Run, row: dict) -> list[float]:
     if name not in run.values:
         raise DatasheetError(f"run {run.config} has no values of row {name}")
     found = run.values[name]
-    if "samples" in row:
+    if "samples" in row and "statistic" in row:
         chosen = [where for where in found if where.startswith(MISMATCH_CORNER)]
         if len(chosen) != 1:
             raise DatasheetError(f"row {name} lacks its one mismatch value at {MISMATCH_CORNER}")
         return [found[chosen[0]]]
+    if "samples" in row:
+        return [worst_sample(row, found)]
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise DatasheetError(f"row {name} lacks the corners {', '.join(missing)}")
     return [found[corner] for corner in CORNERS]
+
+
+def worst_sample(row: dict, found: dict[str, float]) -> float:
+    """The sample nearest its limit, of a row that every sample must hold."""
+    samples = [value for where, value in found.items()
+               if where.startswith(f"{MISMATCH_CORNER} sample ")]
+    if len(samples) != row["samples"]:
+        raise DatasheetError(f"row {row['name']} has {len(samples)} of its {row['samples']} samples")
+    if "max" in row and "min" in row:
+        raise DatasheetError(f"row {row['name']} has two limits, no worst side")
+    if "max" in row:
+        return max(samples)
+    if "min" in row:
+        return min(samples)
+    raise DatasheetError(f"row {row['name']} has no limit to choose its worst sample by")
 
 
 def gate_resistance(bench: str, measured: float) -> dict:
@@ -139,6 +167,18 @@ def gate_resistance(bench: str, measured: float) -> dict:
             "width_um": device.finger_width_um, "finger_ohm": finger_ohm,
             "distributed_ohm": finger_ohm / 12 / device.fingers,
             "lumped_ohm": finger_ohm / 4 / device.fingers, "extracted_ohm": measured}
+
+
+def plate_choice(tt: dict[str, float]) -> dict[str, dict[str, float]]:
+    """Step and fixed load of a trim unit for either plate on the switch."""
+    unit, switch = tt["mim_trim_unit"], tt["switch_trim_coff"]
+    choices = {}
+    for plate, other in (("bottom", "top"), ("top", "bottom")):
+        shunt = switch + tt[f"mim_trim_{plate}"]
+        residue = unit * shunt / (unit + shunt)
+        choices[plate] = {"shunt_ff": shunt, "residue_ff": residue, "step_ff": unit - residue,
+                          "load_ff": tt[f"mim_trim_{other}"]}
+    return choices
 
 
 def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.toml") -> str:
@@ -154,12 +194,14 @@ def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.tom
     for row in specification:
         values = row_values(run, row)
         entry = {"name": row["name"], "unit": run.units[row["name"]] or "", "about": row["about"],
-                 "limit": limit(row), "figures": values, "statistic": row.get("statistic", "")}
+                 "limit": limit(row), "figures": values,
+                 "statistic": row.get("statistic", f"worst of {row.get('samples', '')}")}
         (spread if "samples" in row else rows).append(entry)
     tt = {row["name"]: row["figures"][0] for row in rows + spread}
     gates = [gate_resistance(bench, tt[f"{bench}_rg"]) for bench in RF_BENCHES]
     return spice.render("primitives.rst.j2", run=run, cells=cells, rows=rows, spread=spread,
                         corners=CORNERS, tt=tt, gates=gates, dac=build.DAC,
+                        plates=plate_choice(tt), trim=build.MIMS["mim_trim"].inner,
                         turn=build.MIRRORS["mirror_turn"], rings=build.RINGS,
                         poly_sheet_ohm=POLY_SHEET_OHM)
 

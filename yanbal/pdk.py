@@ -90,3 +90,36 @@ M2_WIDTH = 0.14                     # m2.1
 M2_SPACE = 0.14                     # m2.2
 DIFF_TO_TAP = 0.27                  # difftap.3
 TAP_OVER_LICON = 0.12               # licon.7
+NPC_APART = 0.47                    # npc.2 0.27 with npc over licon 0.1
+MIN_FINGER_WIDTH_UM = 0.42          # smallest model bin of nfet_01v8
+
+# ----------------------------------------------------------------------
+# Wells, um
+# ----------------------------------------------------------------------
+
+WELL_OVER_DIFFUSION = 0.18          # diff/tap.8
+WELL_OVER_TAP = 0.18                # diff/tap.9
+NWELL_OUTSIDE_DNWELL = 0.5          # nwell.5a 0.4
+NWELL_INSIDE_DNWELL = 1.1           # nwell.5a 1.03
+
+# ----------------------------------------------------------------------
+# MIM capacitor and upper metals, um
+# ----------------------------------------------------------------------
+
+BOTTOM_OVER_CAP = 0.2               # capm.3 0.14
+CAP_OVER_CONTACT = 0.2              # capm.4 0.08
+CAP_OVER_TOP = 0.12                 # met4.3 over the capm contact
+VIA2_SIDE = 0.3                     # via2.1a 0.28
+M2_OVER_VIA2 = 0.09                 # via2.4a 0.085
+VIA3_SIDE = 0.32                    # via3.1
+VIA4_SIDE = 1.18                    # via4.1
+M5_WIDTH = 1.6                      # met5.1
+M5_OVER_VIA4 = 0.12                 # met5.3
+
+# ----------------------------------------------------------------------
+# Precision poly resistors, um
+# ----------------------------------------------------------------------
+
+STRIPE_WIDTH = 0.35                 # P+ poly.1a, the 0p35 devices
+HEAD_LENGTH = 2.16                  # licon.1c with li.5, xpc past the body
+LENGTH_OFFSET = 0.16                # Magic's extraction, l is the body plus 0.16

@@ -31,11 +31,6 @@ NMOS = Polarity("n", "sky130_fd_pr__nfet_01v8", "ndiff", "ndc", "psd", "psc", No
 PMOS = Polarity("p", "sky130_fd_pr__pfet_01v8", "pdiff", "pdc", "nsd", "nsc", "nwell", 0.16)
 POLARITIES = {polarity.name: polarity for polarity in (NMOS, PMOS)}
 
-MIN_FINGER_WIDTH_UM = 0.42          # smallest model bin
-WELL_OVER_DIFFUSION = 0.18          # diff/tap.8
-WELL_OVER_TAP = 0.18                # diff/tap.9
-NPC_APART = 0.47                    # npc.2 0.27 with npc over licon 0.1
-
 
 def polarity(name: str) -> Polarity:
     if name not in POLARITIES:
@@ -49,8 +44,8 @@ def check_size(finger_width_um: float, length_um: float, fingers: int, dummies: 
         raise ValueError(f"{fingers_name} must be even and at least 2, so both ends are source")
     if dummies < 0:
         raise ValueError("dummies must not be negative")
-    if finger_width_um < MIN_FINGER_WIDTH_UM:
-        raise ValueError(f"finger_width_um {finger_width_um} is below the {MIN_FINGER_WIDTH_UM} um "
+    if finger_width_um < pdk.MIN_FINGER_WIDTH_UM:
+        raise ValueError(f"finger_width_um {finger_width_um} is below the {pdk.MIN_FINGER_WIDTH_UM} um "
                          "of the kit's model bins")
     if length_um < pdk.POLY_WIDTH:
         raise ValueError(f"length_um {length_um} is below the {pdk.POLY_WIDTH} um minimum")
@@ -164,14 +159,14 @@ def draw_row(cell: magic.Layout, kind: Polarity, width: float, length: float, fi
         cell.paint("li", (x - half_contact, low, x + half_contact, pdk.DIFF_OVER_LICON))
 
     # active bars
-    # Contacts of the bottom bar keep NPC_APART from those of the dummy
+    # Contacts of the bottom bar keep pdk.NPC_APART from those of the dummy
     # bars beside it: Magic merges nitride cuts closer than 0.26 um and
     # leaves 0.26 to 0.27 um as an npc.2 fault.
     cut_left = {side: gate_left + pdk.POLY_OVER_LICON for side in rows}
     cut_right = {side: gate_right - pdk.POLY_OVER_LICON for side in rows}
     if dummy_cuts:
-        cut_left["bottom"] = max(cut_left["bottom"], dummy_cuts[0][1] + NPC_APART)
-        cut_right["bottom"] = min(cut_right["bottom"], dummy_cuts[-1][0] - NPC_APART)
+        cut_left["bottom"] = max(cut_left["bottom"], dummy_cuts[0][1] + pdk.NPC_APART)
+        cut_right["bottom"] = min(cut_right["bottom"], dummy_cuts[-1][0] - pdk.NPC_APART)
     for side, (low, high) in rows.items():
         cell.paint("poly", (gate_left, low - pdk.POLY_OVER_LICON_END,
                             gate_right, high + pdk.POLY_OVER_LICON_END))
@@ -237,10 +232,10 @@ def draw_row(cell: magic.Layout, kind: Polarity, width: float, length: float, fi
     # well around diffusion and tap
     well = None
     if kind.well:
-        well = (min(diffusion[0] - WELL_OVER_DIFFUSION, tap_left - WELL_OVER_TAP),
-                tap_low - WELL_OVER_TAP,
-                max(diffusion[2] + WELL_OVER_DIFFUSION, tap_right + WELL_OVER_TAP),
-                width + WELL_OVER_DIFFUSION)
+        well = (min(diffusion[0] - pdk.WELL_OVER_DIFFUSION, tap_left - pdk.WELL_OVER_TAP),
+                tap_low - pdk.WELL_OVER_TAP,
+                max(diffusion[2] + pdk.WELL_OVER_DIFFUSION, tap_right + pdk.WELL_OVER_TAP),
+                width + pdk.WELL_OVER_DIFFUSION)
         cell.paint(kind.well, well)
 
     return Row(pitch, columns, first_active, last_active, stripe, gate_rows, drain_low, bus_gap,

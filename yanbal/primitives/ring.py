@@ -11,10 +11,7 @@ KINDS = ("ptap", "ntap", "dnw")
 WELL = "WELL"
 
 TAP_WIDTH = pdk.LICON + 2 * pdk.TAP_OVER_LICON
-WELL_OVER_TAP = 0.18                # diff/tap.9
-NWELL_OUTSIDE_DNWELL = 0.5          # nwell.5a, 0.4
-NWELL_INSIDE_DNWELL = 1.1           # nwell.5a, 1.03
-DNW_RING_WIDTH = NWELL_OUTSIDE_DNWELL + NWELL_INSIDE_DNWELL
+DNW_RING_WIDTH = pdk.NWELL_OUTSIDE_DNWELL + pdk.NWELL_INSIDE_DNWELL
 TAP_TO_NWELL = 0.5                  # p tap to the ring's nwell
 
 
@@ -189,7 +186,7 @@ def draw(ring: Ring, inner: magic.Layout | None = None) -> magic.Layout:
         sides = tap_ring(cell, inside, "psd", "psc")
     elif ring.kind == "ntap":
         sides = tap_ring(cell, inside, "nsd", "nsc")
-        cell.paint("nwell", grow(inside, TAP_WIDTH + WELL_OVER_TAP))
+        cell.paint("nwell", grow(inside, TAP_WIDTH + pdk.WELL_OVER_TAP))
     else:
         sides = tap_ring(cell, inside, "psd", "psc")
         well_inside = grow(inside, TAP_WIDTH + TAP_TO_NWELL)
@@ -197,7 +194,7 @@ def draw(ring: Ring, inner: magic.Layout | None = None) -> magic.Layout:
             cell.paint("nwell", side)
         tap_inside = grow(well_inside, (DNW_RING_WIDTH - TAP_WIDTH) / 2)
         well_taps = tap_ring(cell, tap_inside, "nsd", "nsc")
-        cell.paint("dnwell", grow(well_inside, NWELL_INSIDE_DNWELL))
+        cell.paint("dnwell", grow(well_inside, pdk.NWELL_INSIDE_DNWELL))
 
     # tie to the ring
     layer, box = inner.port_boxes[ring.tie]

@@ -44,8 +44,9 @@ specification and are not edited here.
 ## 4. Drawing a custom size
 
 Every primitive takes any legal size from Python, not only the signed-off
-ones. The example below writes the netlist and the Magic layout of an NMOS
-mirror with a reference of two units and outputs of one and three units. A
+ones. The example below writes the netlists and the Magic layouts of an
+NMOS mirror with a reference of two units and outputs of one and three
+units, and of a MIM array of 3 µm units with groups of one and two units. A
 size outside the kit's rules raises a ValueError that names the parameter,
 before any file is written.
 
@@ -53,12 +54,16 @@ before any file is written.
 from pathlib import Path
 
 from yanbal import magic
-from yanbal.primitives import mirror
+from yanbal.primitives import mim, mirror
 
 custom = mirror.Mirror(polarity="n", finger_width_um=1.0, length_um=0.5, unit_fingers=2,
                        reference_units=2, groups=(("OUTA", 1), ("OUTB", 3)))
+bank = mim.MimArray(width_um=3.0, length_um=3.0, rows=1, columns=3,
+                    groups=(("A", 1), ("B", 2)))
 folder = Path("custom")
 folder.mkdir(exist_ok=True)
 (folder / f"{custom.cell}.spice").write_text(mirror.netlist(custom))
 magic.draw(mirror.draw(custom), folder)
+(folder / f"{bank.cell}.spice").write_text(mim.netlist(bank))
+magic.draw(mim.draw(bank), folder)
 ```
