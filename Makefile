@@ -9,7 +9,7 @@ BUILD   := build
 # short form: every configuration but the full LNA form
 CONFIGS := $(filter-out lna_full,$(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: install netlists layout benches views test signoff datasheet
+.PHONY: install netlists layout benches views test signoff datasheet sizing
 
 # ----------------------------------------------------------------------
 # Install
@@ -66,3 +66,7 @@ signoff: netlists layout benches
 
 datasheet: install
 	$(PYTHON) -m yanbal.datasheet primitives --run $(BUILD)/signoff/primitives --out doc/primitives.rst
+
+# LNA sizing report, on the primitives' last sign-off run
+sizing: install
+	$(PYTHON) -m yanbal.sizing --doc doc/sizing.rst

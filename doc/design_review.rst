@@ -87,7 +87,14 @@ by working cases of the plan.
      - The sizing prints the budget, signoff's noise and s11 rows on the
        extracted view at ss_hot and ff_cold, and the crossing run at ff_hot
        for S11.
-     - build steps 2, 6 and 8, pending
+     - The sizing's budget chose a res_high_po sink of 5 units. At ss_hot
+       it takes 0.174 of the noise factor less one, against 0.461 and
+       74 fF more on IN for a long NMOS sink at the same current and input
+       voltage (Yanbal LNA sizing, section 4). The core then keeps 0.51 dB
+       of NF margin at ss_hot and 1.64 dB of S11 margin at ff_cold before
+       extraction, short of the 1 dB and 2 dB held for it (section 5). The
+       extracted rows at build step 6 and the crossing run at build step 8,
+       pending
    * - R6
      - high
      - A 128-code table on a netlist of extracted size took 11 to 46 s, so
@@ -179,3 +186,10 @@ that will carry it and each case is a row of ``signoff/pending``.
        lies farthest from 14 dB. Its tests take one outlier above 15 dB and
        one below 13 dB.
      - ``attenuator:spec:range``
+
+The sizing ran the S2 case on the static core (Yanbal LNA sizing, section 8).
+Balanced in gain by the DAC code at 27 °C and held at that code, the core
+drifts by +0.10 dB and +0.34° at ss and 125 °C, and by −0.15 dB and −0.32° at
+ff and −40 °C. That is under a third of the 0.5 dB threshold and under a
+tenth of the 4° threshold, so the design keeps one bias reference for both
+branches and needed no change for S2.

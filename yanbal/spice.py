@@ -50,11 +50,15 @@ def render(template_name: str, **values) -> str:
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
-def kit_header(corner: str = "tt") -> str:
+def kit_header(corner: str = "tt", seed: int | None = None) -> str:
+    """The kit's models of a corner, with mismatch drawn from seed if one is given."""
     if corner not in CORNERS:
         raise ValueError(f"unknown corner '{corner}', expected one of {', '.join(CORNERS)}")
     library = pdk.kit().combined_lib
-    return f"* kit models, {corner} corner\n.lib \"{library}\" {corner}"
+    if seed is None:
+        return f"* kit models, {corner} corner\n.lib \"{library}\" {corner}"
+    return (f"* kit models, {corner} corner with mismatch, seed {seed}\n"
+            f".lib \"{library}\" {corner}_mm\n.option seed={seed}")
 
 
 # ----------------------------------------------------------------------

@@ -16,6 +16,7 @@ The two commands below are run from the root of the repository.
 |---|---|
 | `make signoff` | builds every netlist, layout and bench from source, then runs `signoff run` on each configuration of the short form in `signoff/` |
 | `make test` | runs the project's tests with pytest |
+| `make sizing` | after `make signoff`, runs the LNA sizing of the sympy model against ngspice and writes its report, outside CI (about a quarter of an hour) |
 
 Both install the package first (`pip install -e '.[test]'`). `.ci/run` runs
 them in turn and prints `signoff/pending`.
