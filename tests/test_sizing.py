@@ -220,3 +220,31 @@ def test_phase_slope_against_the_core(static, tmp_path):
     unit_f = static.parts.capacitance["compensation"] / core.compensation_units
     predicted = sizing.phase_per_farad(static, SPEC) * 5 * unit_f
     assert moved == pytest.approx(predicted, rel=0.2)
+
+
+# ----------------------------------------------------------------------
+# Search steps
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("start", [3, 12])
+def test_walk_finds_the_least_from_either_side(monkeypatch, tmp_path, start):
+    # a figure least at 7 compensation units
+    def fake(core, bias, spec, corner, folder, gate_resistance_ohm=0.0):
+        return sizing.Point(corner, {}, None, None,
+                            {"phase_imb_deg": abs(core.compensation_units - 7) + 0.5})
+
+    monkeypatch.setattr(sizing, "evaluate", fake)
+    core, point = sizing.walk(lna.Core(), "compensation_units", start, "phase_imb_deg",
+                              sizing.BIAS, SPEC, tmp_path)
+    assert core.compensation_units == 7
+    assert point.sympy["phase_imb_deg"] == 0.5
+
+
+def test_walk_without_a_least_fails(monkeypatch, tmp_path):
+    def falling(core, bias, spec, corner, folder, gate_resistance_ohm=0.0):
+        return sizing.Point(corner, {}, None, None, {"gain_imb_db": -core.load_cs_units})
+
+    monkeypatch.setattr(sizing, "evaluate", falling)
+    with pytest.raises(sizing.SizingError, match="load_cs_units"):
+        sizing.walk(lna.Core(), "load_cs_units", 5, "gain_imb_db", sizing.BIAS, SPEC, tmp_path,
+                    steps=4)
