@@ -8,6 +8,7 @@ import numpy
 import pytest
 
 from yanbal import build, spice
+from yanbal.primitives import module_of
 
 CASES = Path(__file__).parent / "cases" / "benches"
 RF = build.NFETS["nfet_rf"]
@@ -31,14 +32,14 @@ def bench(name: str, folder) -> dict[str, float]:
     item = build.primitives()[name]
     deck = (folder / "benches" / f"{name}.sp")
     build.benches(folder / "benches")
-    text = spice.run(deck_with_cell(deck.read_text(), build.module(item).netlist(item)),
+    text = spice.run(deck_with_cell(deck.read_text(), module_of(item).netlist(item)),
                      folder / "run", name)
     return spice.parse(text)
 
 
 def sweep(lines: str, item, folder, name: str) -> numpy.ndarray:
     deck = "\n".join([f"{name} second run", spice.kit_header("tt"), ".param vdd = 1.8",
-                      build.module(item).netlist(item), lines, ".end", ""])
+                      module_of(item).netlist(item), lines, ".end", ""])
     spice.run(deck, folder / name, name)
     columns = numpy.loadtxt(folder / name / "table.txt", ndmin=2)
     return columns[:, 1::2]

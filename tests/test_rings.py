@@ -8,7 +8,7 @@ import pytest
 
 from layout_tcl import bounds, encloses, painted
 from yanbal import build, magic, pdk
-from yanbal.primitives import mirror, nfet, ring
+from yanbal.primitives import mirror, module_of, nfet, ring
 
 
 INSIDE = (0.0, 0.0, 10.0, 6.0)
@@ -170,7 +170,7 @@ def test_netlist_instances_inner_cell_once(kind):
     assert text.count(f".subckt {inner.cell} {' '.join(inner.ports)}\n") == 1
     assert re.findall(r"^Xinner .*$", text, re.MULTILINE) == \
         [f"Xinner {' '.join(renamed)} {inner.cell}"]
-    assert build.module(inner).netlist(inner).strip() in text
+    assert module_of(inner).netlist(inner).strip() in text
 
 
 # ----------------------------------------------------------------------

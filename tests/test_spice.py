@@ -60,6 +60,12 @@ def test_kit_header_loads_a_corner():
     assert Path(lines[1].split("\"")[1]).is_file()
 
 
+def test_kit_header_with_a_seed_loads_mismatch():
+    lines = spice.kit_header("ss", seed=7).splitlines()
+    assert lines[1].endswith("\" ss_mm") and lines[2] == ".option seed=7"
+    assert "_mm" not in spice.kit_header("ss")
+
+
 def test_kit_header_rejects_an_unknown_corner():
     with pytest.raises(ValueError):
         spice.kit_header("typical")

@@ -76,10 +76,6 @@ def primitives() -> dict[str, object]:
     return {**benched(), **RINGS}
 
 
-def module(item) -> object:
-    return module_of(item)
-
-
 def bench_template(item) -> str:
     inner = getattr(item, "inner", item)
     return module_of(inner).BENCH
@@ -94,7 +90,7 @@ def netlists(folder: Path) -> list[Path]:
     written = []
     for item in primitives().values():
         path = folder / f"{item.cell}.spice"
-        path.write_text(module(item).netlist(item))
+        path.write_text(module_of(item).netlist(item))
         written.append(path)
     return written
 
@@ -107,7 +103,7 @@ def layouts(folder: Path) -> list[Path]:
             magic.draw(inner, folder)
             written.append(magic.draw(ring.draw(item, inner), folder))
         else:
-            written.append(magic.draw(module(item).draw(item), folder))
+            written.append(magic.draw(module_of(item).draw(item), folder))
     return written
 
 
