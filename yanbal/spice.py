@@ -6,6 +6,8 @@ import functools
 import math
 import re
 import subprocess
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -44,21 +46,114 @@ def render(template_name: str, **values) -> str:
 
 
 # ----------------------------------------------------------------------
-# Kit models
+# Corners of the locked specification
 # ----------------------------------------------------------------------
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = {"low": "low", "high": "high", None: "nom"}
+RESCAP = {"low": "low", "high": "high", "nom": "typical"}
+SHORT_FORM = REPOSITORY / "signoff" / "lna.limits.toml"
+FULL_FORM = REPOSITORY / "signoff" / "lna_full.limits.toml"
 
 
-def kit_header(corner: str = "tt", seed: int | None = None) -> str:
-    """The kit's models of a corner, with mismatch drawn from seed if one is given."""
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner '{corner}', expected one of {', '.join(CORNERS)}")
-    library = pdk.kit().combined_lib
-    if seed is None:
-        return f"* kit models, {corner} corner\n.lib \"{library}\" {corner}"
-    return (f"* kit models, {corner} corner with mismatch, seed {seed}\n"
-            f".lib \"{library}\" {corner}_mm\n.option seed={seed}")
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp_c: float
+    vdd: float = 1.8
+    res: str = "nom"
+    cap: str = "nom"
+    params: tuple[tuple[str, float], ...] = ()
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise ValueError(f"corner {self.name}: process '{self.process}' is not one of "
+                             f"{', '.join(PROCESSES)}")
+        for name, value in (("res", self.res), ("cap", self.cap)):
+            if value not in RESCAP:
+                raise ValueError(f"corner {self.name}: {name} '{value}' is not one of "
+                                 f"{', '.join(RESCAP)}")
+
+    def param(self, name: str) -> float:
+        found = dict(self.params)
+        if name not in found:
+            raise KeyError(f"corner {self.name} has no parameter {name}")
+        return found[name]
+
+
+def corners(path: Path = FULL_FORM) -> dict[str, Corner]:
+    """The corners of a locked limits file, in its order."""
+    try:
+        entries = tomllib.loads(path.read_text())["corner"]
+        found = {}
+        for entry in entries:
+            unknown = set(entry) - {"name", "process", "vdd", "temp", "res", "cap", "params"}
+            if unknown:
+                raise ValueError(f"corner {entry.get('name')} has unknown keys {sorted(unknown)}")
+            found[entry["name"]] = Corner(
+                name=entry["name"], process=entry["process"], temp_c=float(entry["temp"]),
+                vdd=float(entry["vdd"]), res=PASSIVES[entry.get("res")],
+                cap=PASSIVES[entry.get("cap")],
+                params=tuple(sorted((key, float(value))
+                                    for key, value in entry.get("params", {}).items())))
+        if not found:
+            raise ValueError("no corner")
+        return found
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners of {path}: {error}") from error
+
+
+def corner(name: str, path: Path = FULL_FORM) -> Corner:
+    found = corners(path)
+    if name not in found:
+        raise SpiceError(f"{path.name} has no corner '{name}', only {', '.join(found)}")
+    return found[name]
+
+
+# ----------------------------------------------------------------------
+# Model header
+# ----------------------------------------------------------------------
+# The kit's continuous models chosen file by file, as signoff's deck
+# header loads them. The combined library's .lib sections cannot serve:
+# its ss and ff keep resistors and capacitors nominal.
+
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+               "models_capacitors")
+
+
+def model_header(chosen: Corner, seed: int | None = None) -> str:
+    """Models, mismatch switch, seed, temperature and vdd of one corner."""
+    combined = pdk.kit().combined_lib.parent
+    rescap = f"res_{RESCAP[chosen.res]}__cap_{RESCAP[chosen.cap]}"
+    passives = f"res {chosen.res}, cap {chosen.cap}"
+    drawn = "" if seed is None else f", mismatch seed {seed}"
+    lines = [f"* models of {chosen.name}: {chosen.process}, {chosen.temp_c:g} C, {passives}{drawn}",
+             f".param MC_MM_SWITCH={0 if seed is None else 1}",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{chosen.process}",
+             f"continuous/parameters_res_{chosen.res}",
+             f"continuous/parameters_cap_{chosen.cap}"]
+    files += [f"continuous/{name}" for name in MODEL_FILES]
+    files += [f"corners/{chosen.process}", f"corners/{chosen.process}/specialized_cells",
+              f"rescap/{rescap}", f"rescap/{rescap}__lin"]
+    for name in files:
+        path = combined / f"{name}.spice"
+        if not path.is_file():
+            raise SpiceError(f"the kit has no model file {path}")
+        lines.append(f".include \"{path}\"")
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {chosen.temp_c:g}", f".param vdd={chosen.vdd:g}"]
+    return "\n".join(lines)
+
+
+def header(name: str, seed: int | None = None, path: Path = FULL_FORM) -> str:
+    """The model header of a corner named as the locked file names it."""
+    return model_header(corner(name, path), seed)
 
 
 # ----------------------------------------------------------------------
