@@ -9,7 +9,7 @@ BUILD   := build
 # short form: every configuration but the full LNA form
 CONFIGS := $(filter-out lna_full,$(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: install netlists layout benches views test signoff datasheet sizing
+.PHONY: install netlists layout benches views test signoff primitives datasheet sizing
 
 # ----------------------------------------------------------------------
 # Install
@@ -61,12 +61,26 @@ signoff: netlists layout benches
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
 # ----------------------------------------------------------------------
+# Primitives' sign-off for the sizing
+# ----------------------------------------------------------------------
+# A failed run still leaves its report, so the verdict is read from the
+# run's last line and a failure stops the sizing with one line.
+
+primitives: netlists layout benches
+	@signoff run signoff/primitives.toml > $(BUILD)/signoff-primitives.txt 2>&1; \
+	verdict=$$(tail -n 1 $(BUILD)/signoff-primitives.txt); \
+	case "$$verdict" in \
+	    "SIGNOFF PASS"*) echo "$$verdict" ;; \
+	    *) echo "primitives sign-off did not pass, see $(BUILD)/signoff-primitives.txt"; exit 1 ;; \
+	esac
+
+# ----------------------------------------------------------------------
 # Datasheets from the last sign-off run
 # ----------------------------------------------------------------------
 
 datasheet: install
 	$(PYTHON) -m yanbal.datasheet primitives --run $(BUILD)/signoff/primitives --out doc/primitives.rst
 
-# LNA sizing report, on the primitives' last sign-off run
-sizing: install
+# LNA sizing report, on the primitives' sign-off run
+sizing: primitives
 	$(PYTHON) -m yanbal.sizing --doc doc/sizing.rst

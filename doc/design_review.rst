@@ -87,14 +87,14 @@ by working cases of the plan.
      - The sizing prints the budget, signoff's noise and s11 rows on the
        extracted view at ss_hot and ff_cold, and the crossing run at ff_hot
        for S11.
-     - The sizing's budget chose a res_high_po sink of 5 units. At ss_hot
-       it takes 0.174 of the noise factor less one, against 0.461 and
-       74 fF more on IN for a long NMOS sink at the same current and input
-       voltage (Yanbal LNA sizing, section 4). The core then keeps 0.51 dB
-       of NF margin at ss_hot and 1.64 dB of S11 margin at ff_cold before
-       extraction, short of the 1 dB and 2 dB held for it (section 5). The
-       extracted rows at build step 6 and the crossing run at build step 8,
-       pending
+     - The sizing's budget keeps a res_high_po sink of 5 units. On the
+       extracted parts at ss_hot it takes 0.150 of the noise factor less
+       one and 2.2 fF on IN, against 0.478 and 54 fF for a long NMOS sink at
+       the same current and input voltage (Yanbal LNA sizing, section 10).
+       The chosen core keeps 0.24 dB of NF margin and 0.46 dB of S11 margin
+       at ss_hot on the extracted parts, short of the 1 dB and 2 dB held for
+       the layout (section 8). The extracted rows at build step 6 and the
+       crossing run at build step 8, pending
    * - R6
      - high
      - A 128-code table on a netlist of extracted size took 11 to 46 s, so
@@ -187,9 +187,104 @@ that will carry it and each case is a row of ``signoff/pending``.
        one below 13 dB.
      - ``attenuator:spec:range``
 
-The sizing ran the S2 case on the static core (Yanbal LNA sizing, section 8).
-Balanced in gain by the DAC code at 27 °C and held at that code, the core
-drifts by +0.10 dB and +0.34° at ss and 125 °C, and by −0.15 dB and −0.32° at
-ff and −40 °C. That is under a third of the 0.5 dB threshold and under a
-tenth of the 4° threshold, so the design keeps one bias reference for both
-branches and needed no change for S2.
+The sizing ran the S2 case on the core of extracted parts (Yanbal LNA
+sizing, section 12). At each extreme corner the DAC code that balances the
+gain at 27 °C, with the corner's process, resistors and capacitors, was held
+at the corner's temperature. The gain imbalance then drifts by at most
+0.26 dB (ff_hot) and the phase imbalance by at most 0.52° (ff_hot), under
+the 0.5 dB and 4° thresholds, so the design keeps one bias reference for
+both branches.
+
+4. Third review
+===============
+
+The findings below were shown by rerunning the sizing's corners with a
+separate bench and by working the plan of the block, its calibration and
+its layout against the sized core. R10 and R11 are covered by the sizing
+on extracted parts. The others belong to build steps that are not built
+yet and stay in ``signoff/pending`` through the LNA's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25 12
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - R10
+     - high
+     - The project's ngspice runs loaded the combined library's ``.lib
+       ss`` and ``.lib ff``, whose resistors and capacitors are nominal,
+       so the sizing's ss_hot and ff_cold were not the specification's.
+     - Every own run takes its corner from the locked file and loads the
+       model files that signoff's deck header loads. The DAC span and the
+       trim range are set from 40 samples at 27 °C at the ss and ff
+       processes with two LSBs to spare.
+     - A res_high_po unit and a MIM unit at tt, ss_hot and ff_cold against
+       the kit's parameter files, and the ``.lib`` sections missing the
+       same hand values. The sizing run again.
+     - built: ``yanbal.spice.model_header`` and ``tests/test_corners.py``.
+       The hand values match to 1e-3, and ``.lib ss`` at 125 °C misses
+       ss_hot by 12 % in both values. The sizing names its corners as the
+       locked files do and runs all 11 of the full form. Its spread at
+       27 °C needs 143 to 365 µA of IBCS, which the new DAC of a fixed
+       group of 9 units and an LSB of 4 units holds between codes 3.5 and
+       12.4, and the trim bank of 3 µm units spans 5.15° of phase
+       imbalance in steps of 0.86° (Yanbal LNA sizing, section 11). Both
+       cells are signed off again in ``signoff/primitives.toml``
+   * - R11
+     - high
+     - On the schematic core, adding only the capacitance that the
+       signed-off cells carry took S11 at ss_hot from −11.8 dB to
+       −9.92 dB at the balancing code.
+     - The sizing, its feasibility table and the DAC and trim sweeps run on
+       a core of the primitives' extracted views, and the aims of 2 dB on
+       S11 and 1 dB on NF hold at every corner of the short form.
+     - The feasibility table on extracted parts, and one run of S11 at
+       ss_hot against a schematic view with the drawn parasitics. The
+       layout's capacitance on IN as a figure.
+     - built: the sizing extracts every part with ``signoff extract`` and
+       ``tests/test_parasitics.py`` runs the core both ways at ss_hot,
+       where the worst S11 differs by 0.011 dB. On extracted parts the
+       core of the schematic sizing falls to −9.32 dB at ss_hot. The
+       chosen core reaches −10.46 dB and 5.26 dB of NF there, short of
+       both aims, and neither aim is reached by any candidate (Yanbal LNA
+       sizing, sections 5 and 6). The layout's capacitance on IN at build
+       step 5, pending
+   * - R12
+     - high
+     - ``choose()`` compared neighbours within 0.001 of J, which is not
+       transitive, and a single batch run could not call ``choose()``
+       between the search's steps.
+     - ``choose()`` takes the least J among the codes meeting the most
+       thresholds and keeps those within 0.001 of it. The search runs as
+       three batch runs on one seed with ``choose()`` between them.
+     - The three-code chain in both orders gives one result, and the
+       coordinate search against the 128-code grid.
+     - build step 4 (``yanbal.calibrate``), pending
+   * - R13
+     - high
+     - Extraction renumbers devices and splits nets, so a list of RF
+       devices by name came out empty and the ring-deleted faults could
+       not fail.
+     - The tap-ring check finds RF devices by kind and terminal nets with
+       the piece suffix stripped, and fails when a class is empty or short
+       of the schematic's count.
+     - The ring-deleted faults per RF device class, and the renamed-switch
+       pair.
+     - build step 5 (``yanbal.taps``), pending
+   * - R14
+     - medium
+     - At −30 dBm the IM3 products lay near the transient's numerical
+       floor, and a slope check stepping down to −40 dBm failed a correct
+       circuit. Neither the IIP3 windows nor the fault entries had a
+       budget.
+     - The slope step goes up to −20 dBm on the mean of the two sidebands,
+       each IM3 bin must stand 20 dB above its neighbours' median, and the
+       windows and fault entries get measured budgets.
+     - The slope check on the extracted view at three corners, and the
+       stage times of the first extracted run.
+     - build step 4 (``iip3`` bench), pending

@@ -18,8 +18,7 @@ TRIM = build.SWITCHES["switch_trim"]
 
 def deck_with_cell(deck: str, cell_netlist: str, corner: str = "tt") -> str:
     title, body = deck.split("\n", 1)
-    return "\n".join([title, spice.kit_header(corner), ".param vdd = 1.8",
-                      cell_netlist, body])
+    return "\n".join([title, spice.header(corner), cell_netlist, body])
 
 
 def deck_with_stand_in(deck: str, stand_in: Path) -> str:
@@ -38,8 +37,8 @@ def bench(name: str, folder) -> dict[str, float]:
 
 
 def sweep(lines: str, item, folder, name: str) -> numpy.ndarray:
-    deck = "\n".join([f"{name} second run", spice.kit_header("tt"), ".param vdd = 1.8",
-                      module_of(item).netlist(item), lines, ".end", ""])
+    deck = "\n".join([f"{name} second run", spice.header("tt"), module_of(item).netlist(item),
+                      lines, ".end", ""])
     spice.run(deck, folder / name, name)
     columns = numpy.loadtxt(folder / name / "table.txt", ndmin=2)
     return columns[:, 1::2]
@@ -138,5 +137,4 @@ def test_bench_without_its_cell_fails(tmp_path):
     deck = (tmp_path / "switch_dac.sp").read_text()
     title, body = deck.split("\n", 1)
     with pytest.raises(spice.SpiceError):
-        spice.run("\n".join([title, spice.kit_header("tt"), ".param vdd = 1.8", body]),
-                  tmp_path / "run")
+        spice.run("\n".join([title, spice.header("tt"), body]), tmp_path / "run")

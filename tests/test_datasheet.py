@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from yanbal import build, datasheet
+from yanbal.primitives import mirror
 
 CASE = Path(__file__).parent / "cases" / "datasheet" / "run"
 
@@ -171,3 +172,103 @@ def test_plate_choice_by_hand():
     # top on the switch: 10 fF in series with 25 fF
     assert choices["top"]["residue_ff"] == pytest.approx(250 / 35)
     assert choices["top"]["load_ff"] == 5.0
+
+
+# ----------------------------------------------------------------------
+# DAC codes, span margins and carry fold
+# ----------------------------------------------------------------------
+
+SPAN_LIMITS = {row["name"]: {side: row[side] for side in ("min", "max") if side in row}
+               for row in SPECIFICATION}
+
+
+def hand_dac(fixed: int, least: int) -> mirror.Mirror:
+    bits = tuple((f"BIT{bit}", least << bit) for bit in range(4))
+    return mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
+                         reference_units=8, groups=(("FIXED", fixed), *bits))
+
+
+def test_dac_codes_of_the_signed_off_dac():
+    units = dict(build.DAC.groups)
+    unit_ua = datasheet.REFERENCE_UA / build.DAC.reference_units
+    codes = datasheet.dac_sizing(build.DAC, SPAN_LIMITS, 0.02)
+    nominal_units = units["FIXED"] + units["BIT3"]
+    highest_units = sum(units.values())
+    assert codes["least_units"] == units["BIT0"]
+    assert codes["lsb_ua"] == pytest.approx(units["BIT0"] * unit_ua)
+    assert codes["lowest"] == {"code": "0000b", "units": units["FIXED"],
+                               "current_ua": pytest.approx(units["FIXED"] * unit_ua)}
+    assert codes["nominal"]["code"] == "1000b" and codes["nominal"]["units"] == nominal_units
+    assert codes["highest"]["code"] == "1111b" and codes["highest"]["units"] == highest_units
+    assert codes["span_low"] == pytest.approx(units["FIXED"] / nominal_units)
+    assert codes["span_high"] == pytest.approx(highest_units / nominal_units)
+
+    # limits from the configuration, reached by unit count
+    assert codes["low_limit"] == SPAN_LIMITS["mirror_dac_span_low"]["max"]
+    assert codes["high_limit"] == SPAN_LIMITS["mirror_dac_span_high"]["min"]
+    assert codes["span_low"] < codes["low_limit"] and codes["low_margin_lsb"] > 0
+    assert codes["span_high"] > codes["high_limit"] and codes["high_margin_lsb"] > 0
+
+
+def test_dac_codes_by_hand():
+    # fixed 9, bits of 4 to 32 units, 6.25 uA a unit
+    codes = datasheet.dac_sizing(hand_dac(9, 4), SPAN_LIMITS, 0.02)
+    assert [codes[name]["units"] for name in ("lowest", "nominal", "highest")] == [9, 41, 69]
+    assert codes["nominal"]["current_ua"] == pytest.approx(256.25)
+    assert codes["highest"]["current_ua"] == pytest.approx(431.25)
+    assert codes["lsb_ua"] == pytest.approx(25)
+    assert (codes["carry_from"], codes["top_units"], codes["lower_units"]) == ("0111b", 32, 28)
+
+    # 0.371 of 41 units is 15.211 units, 6.211 above code 0000b
+    limits = {"mirror_dac_span_low": {"max": 0.371}, "mirror_dac_span_high": {"min": 1.635}}
+    codes = datasheet.dac_sizing(hand_dac(9, 4), limits, 0.02)
+    assert codes["low_margin_lsb"] == pytest.approx(6.211 / 4)
+    assert codes["high_margin_lsb"] == pytest.approx((69 - 67.035) / 4)
+
+
+@pytest.mark.parametrize("least", [1, 2, 4])
+def test_dac_fold_of_any_least_bit(least):
+    spread = 0.02
+    codes = datasheet.dac_sizing(hand_dac(9, least), SPAN_LIMITS, spread)
+
+    # one unit has sqrt(L) of the BIT0 spread, 15 L units meet at the carry
+    unit_spread = spread * least ** 0.5
+    assert codes["unit_spread"] == pytest.approx(unit_spread)
+    assert codes["carry_spread_units"] == pytest.approx(unit_spread * (15 * least) ** 0.5)
+    assert codes["fold_sigmas"] == pytest.approx(least / (unit_spread * (15 * least) ** 0.5))
+
+
+def test_dac_fold_of_single_unit_bits_is_the_old_estimate():
+    spread = 0.025
+    codes = datasheet.dac_sizing(hand_dac(16, 1), SPAN_LIMITS, spread)
+    assert codes["span_low"] == pytest.approx(16 / 24)
+    assert codes["span_high"] == pytest.approx(31 / 24)
+    assert (codes["top_units"], codes["lower_units"]) == (8, 7)
+    assert codes["fold_sigmas"] == pytest.approx(1 / (spread * 15 ** 0.5))
+
+
+@pytest.mark.parametrize("name, side", [("mirror_dac_span_low", "max"),
+                                        ("mirror_dac_span_high", "min")])
+def test_dac_sizing_fails_without_a_span_limit(name, side):
+    limits = {key: dict(value) for key, value in SPAN_LIMITS.items()}
+    del limits[name][side]
+    with pytest.raises(datasheet.DatasheetError, match=name):
+        datasheet.dac_sizing(build.DAC, limits, 0.02)
+
+
+def test_dac_sizing_fails_without_bit_groups():
+    with pytest.raises(datasheet.DatasheetError, match="bit groups"):
+        datasheet.dac_sizing(build.MIRRORS["mirror_turn"], SPAN_LIMITS, 0.02)
+
+
+def test_primitives_sheet_takes_the_dac_from_build_and_the_limits_from_the_rows():
+    text = datasheet.primitives(full_run())
+    units = dict(build.DAC.groups)
+    unit_ua = datasheet.REFERENCE_UA / build.DAC.reference_units
+    for count in (units["FIXED"], units["FIXED"] + units["BIT3"], sum(units.values())):
+        assert f"     - {count}\n     - {count * unit_ua:g}\n" in text
+    words = " ".join(text.split())
+    assert f"a fixed group of {units['FIXED']} units" in words
+    assert f"one LSB is {units['BIT0']} units, {units['BIT0'] * unit_ua:g} µA" in words
+    assert f"at or below {SPAN_LIMITS['mirror_dac_span_low']['max']:g} of code 1000b" in words
+    assert f"must reach {SPAN_LIMITS['mirror_dac_span_high']['min']:g} of it" in words

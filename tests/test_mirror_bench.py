@@ -17,12 +17,14 @@ CASES    = Path(__file__).parent / "cases" / "mirror"
 SIGNOFF  = ROOT / "signoff" / "primitives.toml"
 
 REFERENCE_A = 50e-6
-LSB_UA      = 50 / 8
 
 # hand sizes of the DAC
 DAC_PORTS           = ["VDD", "REF", "FIXED", "BIT0", "BIT1", "BIT2", "BIT3"]
 DAC_REFERENCE_UNITS = 8
-DAC_UNITS           = {"fixed": 16, "bit0": 1, "bit1": 2, "bit2": 4, "bit3": 8}
+DAC_UNITS           = {"fixed": 9, "bit0": 4, "bit1": 8, "bit2": 16, "bit3": 32}
+UNIT_UA             = REFERENCE_A * 1e6 / DAC_REFERENCE_UNITS
+LSB_UA              = UNIT_UA * DAC_UNITS["bit0"]
+NOMINAL_UA          = UNIT_UA * (DAC_UNITS["fixed"] + DAC_UNITS["bit3"])
 
 FIGURES = {
     "mirror_turn": ["reference_v", "ratio_out", "ratio_error_pct", "rout_out_kohm"],
@@ -92,14 +94,19 @@ def test_turnaround_ratio_of_a_known_current(tmp_path, decks):
     assert not [name for name in figures if name.startswith("dac_")]
 
 
+# group currents of dac_codes.sp, uA
+DAC_CODES_UA = {"fixed": 55.125, "bit0": 26, "bit1": 50, "bit2": 97, "bit3": 204}
+
+
 def test_dac_ratios_of_known_currents(tmp_path, decks):
     figures = stand_in(decks, "dac_codes.sp", tmp_path)
     assert figures["reference_v"]     == pytest.approx(0.5, rel=1e-6)
-    assert figures["ratio_fixed"]     == pytest.approx(98 / 100, rel=1e-6)
-    assert figures["ratio_bit0"]      == pytest.approx(6.5 / 6.25, rel=1e-6)
-    assert figures["ratio_bit1"]      == pytest.approx(12.5 / 12.5, rel=1e-6)
-    assert figures["ratio_bit2"]      == pytest.approx(24.25 / 25, rel=1e-6)
-    assert figures["ratio_bit3"]      == pytest.approx(51 / 50, rel=1e-6)
+    for group, current_ua in DAC_CODES_UA.items():
+        ratio = current_ua / (UNIT_UA * DAC_UNITS[group])
+        assert figures[f"ratio_{group}"] == pytest.approx(ratio, rel=1e-6), group
+    assert figures["ratio_fixed"]     == pytest.approx(0.98, rel=1e-6)
+    assert figures["ratio_bit0"]      == pytest.approx(1.04, rel=1e-6)
+    assert figures["ratio_bit2"]      == pytest.approx(0.97, rel=1e-6)
     assert figures["ratio_error_pct"] == pytest.approx(4.0, rel=1e-5)
 
 
@@ -133,13 +140,18 @@ def test_ratio_error_past_the_signoff_limit(tmp_path, decks):
 
 def test_dac_span_nominal_and_least_step(tmp_path, decks):
     figures = stand_in(decks, "dac_codes.sp", tmp_path)
-    nominal_ua = 98 + 51
-    assert figures["dac_nominal_error_pct"] == pytest.approx((nominal_ua / 150 - 1) * 100, rel=1e-5)
-    assert figures["dac_span_low"]          == pytest.approx(98 / nominal_ua, rel=1e-6)
-    assert figures["dac_span_high"]         == pytest.approx(192.25 / nominal_ua, rel=1e-6)
+    known = DAC_CODES_UA
+    nominal_ua = known["fixed"] + known["bit3"]
+    highest_ua = sum(known.values())
+    assert figures["dac_nominal_error_pct"] == pytest.approx((nominal_ua / NOMINAL_UA - 1) * 100,
+                                                             rel=1e-5)
+    assert figures["dac_span_low"]          == pytest.approx(known["fixed"] / nominal_ua, rel=1e-6)
+    assert figures["dac_span_high"]         == pytest.approx(highest_ua / nominal_ua, rel=1e-6)
 
     # least step, code 3 to 4: BIT2 - BIT1 - BIT0
-    assert figures["dac_step_min_lsb"]      == pytest.approx((24.25 - 12.5 - 6.5) / LSB_UA, rel=1e-6)
+    least_ua = known["bit2"] - known["bit1"] - known["bit0"]
+    assert figures["dac_step_min_lsb"]      == pytest.approx(least_ua / LSB_UA, rel=1e-6)
+    assert figures["dac_step_min_lsb"]      == pytest.approx(0.84, rel=1e-6)
     assert figures["dac_monotonic"]         == 1
 
 
@@ -147,10 +159,11 @@ def test_dac_non_monotonic(tmp_path, decks):
     figures = stand_in(decks, "dac_non_monotonic.sp", tmp_path)
 
     # code 7 to 8: BIT3 - BIT2 - BIT1 - BIT0
-    assert figures["dac_step_min_lsb"]      == pytest.approx((40 - 43.75) / LSB_UA, rel=1e-6)
+    assert figures["dac_step_min_lsb"]      == pytest.approx((160 - 175) / LSB_UA, rel=1e-6)
     assert figures["dac_step_min_lsb"]      < 0
     assert figures["dac_monotonic"]         == 0
-    assert figures["dac_nominal_error_pct"] == pytest.approx((140 / 150 - 1) * 100, rel=1e-5)
+    assert figures["dac_nominal_error_pct"] == pytest.approx(((56.25 + 160) / NOMINAL_UA - 1) * 100,
+                                                             rel=1e-5)
 
 
 # ----------------------------------------------------------------------
@@ -176,8 +189,7 @@ def test_rout_of_known_resistors(tmp_path, decks):
 def test_bench_without_its_cell_fails(tmp_path, decks, bench):
     title, body = decks[bench].split("\n", 1)
     with pytest.raises(spice.SpiceError):
-        spice.run("\n".join([title, spice.kit_header("tt"), ".param vdd = 1.8", body]),
-                  tmp_path, bench)
+        spice.run("\n".join([title, spice.header("tt"), body]), tmp_path, bench)
 
 
 def test_open_reference_fails(tmp_path, decks):
@@ -202,7 +214,7 @@ def dac_schematic(tmp_path_factory, decks) -> tuple[dict[str, float], dict[str, 
     # second run
     holds = "\n".join(f"V{group:<6}  {group:<6} 0  dc 0.7" for group in DAC_UNITS)
     currents = " ".join(f"i(v{group})" for group in DAC_UNITS)
-    deck = "\n".join(["mirror_dac second run", spice.kit_header("tt"), netlist, f"""
+    deck = "\n".join(["mirror_dac second run", spice.header("tt"), netlist, f"""
 Vvdd    vdd    0  dc 1.8
 Iin     ref    0  dc 50u
 {holds}
@@ -228,7 +240,7 @@ def test_dac_ratios_against_second_run(dac_schematic):
 
 def test_dac_codes_against_second_run(dac_schematic):
     figures, currents = dac_schematic
-    lsb_a = REFERENCE_A / DAC_REFERENCE_UNITS
+    lsb_a = LSB_UA * 1e-6
     codes = [currents["fixed"] + sum(currents[f"bit{bit}"] for bit in range(4) if code >> bit & 1)
              for code in range(16)]
     assert figures["dac_span_low"]     == pytest.approx(codes[0] / codes[8], rel=0.005)

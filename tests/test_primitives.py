@@ -46,6 +46,23 @@ def test_nfet_takes_smallest_sizes():
     assert device.cell == "yanbal_nfet_w0p42_l0p15_f2_d0"
 
 
+@pytest.mark.parametrize("parameter, value", [
+    ("finger_width_um", -1.0), ("finger_width_um", 0.415),
+    ("fingers", 3), ("fingers", 0), ("fingers", 2.5),
+    ("dummies", -1), ("length_um", 0.145)])
+def test_switch_refuses_bad_sizes_when_made(parameter, value):
+    with pytest.raises(ValueError, match=f"^{parameter} "):
+        switch.Switch(**{parameter: value})
+
+
+@pytest.mark.parametrize("parameter, value", [
+    ("finger_width_um", 0.42), ("fingers", 2), ("dummies", 0), ("length_um", 0.15)])
+def test_switch_takes_sizes_at_the_limit(parameter, value):
+    item = switch.Switch(**{parameter: value})
+    assert getattr(item.device, parameter) == value
+    assert f".subckt {item.cell} " in switch.netlist(item)
+
+
 # ----------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------

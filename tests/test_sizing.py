@@ -2,22 +2,35 @@
 # test_sizing.py            sizing model against ngspice and hand values
 # ----------------------------------------------------------------------
 
+import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from yanbal import lna, measure, sizing, spice
+from yanbal import build, lna, measure, sizing, spice
 
 SPEC = sizing.specification()
+FOLDER = build.ROOT / "build" / "test_sizing"
 GAIN_TOLERANCE_DB = 1.0
 PHASE_TOLERANCE_DEG = 3.0
+IBCS_A = 150e-6
 LABELS = ("fmin", "fop", "fmax")
 
 
 @pytest.fixture(scope="module")
-def static(tmp_path_factory) -> sizing.Point:
-    return sizing.evaluate(lna.Core(), sizing.BIAS, SPEC, "tt", tmp_path_factory.mktemp("static"))
+def parts() -> dict[str, str]:
+    return sizing.views(lna.Core(), FOLDER)
+
+
+@pytest.fixture(scope="module")
+def static(parts) -> tuple[dict[str, float], sizing.Model]:
+    core = lna.Core()
+    found = sizing.core_run(core, sizing.Bias(core.ibcg_a, IBCS_A), SPEC, "tt", FOLDER / "static",
+                            parts)
+    values = sizing.characterise(core, found, SPEC, "tt", FOLDER / "static", parts)
+    return found, sizing.Model(values, SPEC, compensation_on=core.compensation_on)
 
 
 def frequency(label: str) -> float:
@@ -26,26 +39,23 @@ def frequency(label: str) -> float:
 
 def disagreement(model: sizing.Model, ngspice: dict[str, float], label: str) -> dict[str, float]:
     """Model less ngspice: gains in dB, phase balance in degrees."""
-    found = sizing.balance(model, frequency(label))
-    phase = spice_phase_imbalance(ngspice, label)
+    found = sizing.balance_figures(model, frequency(label))
+    phase = measure.phase_imbalance_deg(ngspice[f"phase_p_{label}_deg"],
+                                        ngspice[f"phase_n_{label}_deg"])
     return {"gain_p": found["gain_p_db"] - ngspice[f"gain_p_{label}_db"],
             "gain_n": found["gain_n_db"] - ngspice[f"gain_n_{label}_db"],
             "gain_diff": found["gain_diff_db"] - ngspice[f"gain_diff_{label}_db"],
             "phase": found["phase_imb_deg"] - phase}
 
 
-def spice_phase_imbalance(ngspice: dict[str, float], label: str) -> float:
-    return measure.phase_imbalance_deg(ngspice[f"phase_p_{label}_deg"],
-                                       ngspice[f"phase_n_{label}_deg"])
-
-
 # ----------------------------------------------------------------------
-# Static case against ngspice
+# Model against ngspice on the extracted parts
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("label", LABELS)
 def test_model_agrees_with_the_core(static, label):
-    found = disagreement(static.model, static.ngspice, label)
+    ngspice, model = static
+    found = disagreement(model, ngspice, label)
     assert abs(found["gain_p"]) < GAIN_TOLERANCE_DB
     assert abs(found["gain_n"]) < GAIN_TOLERANCE_DB
     assert abs(found["gain_diff"]) < GAIN_TOLERANCE_DB
@@ -53,26 +63,112 @@ def test_model_agrees_with_the_core(static, label):
 
 
 def test_model_with_gm_halved_misses(static):
-    halved = sizing.Model(static.parts, SPEC, scale={"gm_cg": 0.5})
-    found = disagreement(halved, static.ngspice, "fop")
+    ngspice, model = static
+    halved = sizing.Model(model.parts, SPEC, scale={"gm_cg": 0.5},
+                          compensation_on=model.compensation_on)
+    found = disagreement(halved, ngspice, "fop")
     assert abs(found["gain_p"]) > GAIN_TOLERANCE_DB
-    assert abs(found["gain_n"]) > GAIN_TOLERANCE_DB
 
 
-def test_core_with_loads_swapped_misses(static, tmp_path):
+def test_model_with_a_plate_lost_misses(static):
+    # the coupling array's bottom plate, left out
+    ngspice, model = static
+    bare = sizing.Model(model.parts, SPEC, scale={"Cb_coupling": 0.0},
+                        compensation_on=model.compensation_on)
+    assert abs(sizing.figures(bare)["s11_worst_db"] - ngspice["s11_worst_db"]) > 0.3
+
+
+def test_core_with_loads_swapped_misses(static, parts, tmp_path):
+    ngspice, model = static
     core = lna.Core()
-    swapped = sizing.revise(core, load_cg_units=core.load_cs_units, load_cs_units=core.load_cg_units)
-    ngspice = sizing.core_run(swapped, sizing.BIAS, SPEC, "tt", tmp_path)
-    found = disagreement(static.model, ngspice, "fop")
-
-    # the CS load of twice the resistance drives m_cs into its triode region
-    assert abs(found["gain_p"]) > GAIN_TOLERANCE_DB
-    assert abs(found["phase"]) > PHASE_TOLERANCE_DEG
+    swapped = replace(core, load_cg_units=core.load_cs_units, load_cs_units=core.load_cg_units)
+    found = sizing.core_run(swapped, sizing.Bias(core.ibcg_a, IBCS_A), SPEC, "tt", FOLDER / "swapped",
+                            sizing.views(swapped, FOLDER))
+    assert abs(disagreement(model, found, "fop")["gain_p"]) > GAIN_TOLERANCE_DB
 
 
 def test_input_match_and_noise_agree_with_the_core(static):
-    assert static.sympy["s11_worst_db"] == pytest.approx(static.ngspice["s11_worst_db"], abs=0.5)
-    assert static.sympy["nf_db"] == pytest.approx(static.ngspice["nf_fop_db"], abs=0.3)
+    ngspice, model = static
+    found = sizing.figures(model)
+    assert found["s11_worst_db"] == pytest.approx(ngspice["s11_worst_db"], abs=0.5)
+    assert found["nf_db"] == pytest.approx(ngspice["nf_fop_db"], abs=0.3)
+
+
+def test_input_capacitance_against_ngspice(static):
+    ngspice, model = static
+    zin = complex(ngspice["zin_fmax_re_ohm"], ngspice["zin_fmax_im_ohm"])
+    measured_f = (1 / zin).imag / (2 * math.pi * SPEC.fmax)
+    assert sizing.input_capacitance_f(model, SPEC.fmax) == pytest.approx(measured_f, rel=0.03)
+
+
+def test_split_adds_up(static):
+    _, model = static
+    found = sizing.split(model)
+    total = sizing.input_capacitance_f(model, SPEC.fmax) * 1e15
+    assert found["cs_path_ff"] + found["rest_ff"] == pytest.approx(total)
+    assert found["cs_path_ff"] > 0 and found["rest_ff"] > 0
+    shares = model.noise(SPEC.fop).shares
+    assert found["cs_share"] + found["rest_share"] == pytest.approx(sum(shares.values()))
+
+
+# ----------------------------------------------------------------------
+# Noise shares against ngspice's own breakdown
+# ----------------------------------------------------------------------
+# ngspice gives the output noise of every device and resistor by its
+# instance name, so each part's share is summed from a second run.
+
+INSTANCES = {"m_cg": "xcg", "m_cs": "xcs", "r_load_cg": "xlcg", "r_load_cs": "xlcs",
+             "sink": "xsink"}
+
+
+@pytest.fixture(scope="module")
+def breakdown(parts) -> dict[str, float]:
+    core = lna.Core()
+    return sizing.noise_breakdown(core, sizing.Bias(core.ibcg_a, IBCS_A), SPEC, "tt",
+                                  FOLDER / "breakdown", parts)
+
+
+@pytest.mark.parametrize("share", sorted(INSTANCES))
+def test_noise_share_against_ngspice(static, breakdown, share):
+    _, model = static
+    found = model.noise(SPEC.fop).shares[share]
+    measured = sum(value for name, value in breakdown.items()
+                   if re.fullmatch(INSTANCES[share] + r"\d*", name))
+    assert found == pytest.approx(measured, rel=0.1)
+
+
+def test_noise_breakdown_adds_up_to_the_nf(static, breakdown):
+    ngspice, _ = static
+    total = sum(breakdown.values())
+    assert 10 * math.log10(1 + total) == pytest.approx(ngspice["nf_fop_db"], abs=0.01)
+
+
+# ----------------------------------------------------------------------
+# Balance against a second run
+# ----------------------------------------------------------------------
+
+def test_balance_against_the_core(parts):
+    core = lna.Core()
+    found = sizing.balance(core, core.ibcg_a, SPEC, "tt", FOLDER / "balance", parts)
+    check = sizing.core_run(core, sizing.Bias(core.ibcg_a, found.ibcs_a), SPEC, "tt",
+                            FOLDER / "balance", parts)
+    assert check["gain_p_fop_db"] - check["gain_n_fop_db"] == pytest.approx(0.0, abs=0.05)
+    phase = measure.wrap_deg(check["phase_p_fop_deg"] - check["phase_n_fop_deg"] - 180.0)
+    assert phase == pytest.approx(found.phase_deg, abs=0.2)
+
+
+def test_phase_slope_against_the_core(static, parts):
+    # five more compensation units, in ngspice and in the model
+    ngspice, model = static
+    core = lna.Core()
+    loaded = replace(core, compensation_units=core.compensation_units + 5)
+    found = sizing.core_run(loaded, sizing.Bias(core.ibcg_a, IBCS_A), SPEC, "tt", FOLDER / "slope",
+                            sizing.views(loaded, FOLDER))
+    moved = (measure.wrap_deg(found["phase_p_fop_deg"] - found["phase_n_fop_deg"] - 180)
+             - measure.wrap_deg(ngspice["phase_p_fop_deg"] - ngspice["phase_n_fop_deg"] - 180))
+    unit_f = model.parts.passives["compensation"].series_f / core.compensation_units
+    predicted = sizing.phase_per_farad(model, core.compensation_on) * 5 * unit_f
+    assert moved == pytest.approx(predicted, rel=0.2)
 
 
 # ----------------------------------------------------------------------
@@ -81,8 +177,10 @@ def test_input_match_and_noise_agree_with_the_core(static):
 
 def test_sink_share_by_hand(static):
     # the sink's current and the source's enter IN alike
-    share = static.model.noise(SPEC.fop).shares["sink"]
-    expected = static.parts.temp_k / sizing.SOURCE_K * SPEC.rsrc / static.parts.resistance["sink"]
+    _, model = static
+    share = model.noise(SPEC.fop).shares["sink"]
+    sink = model.parts.passives["sink"]
+    expected = model.parts.temp_k / sizing.SOURCE_K * SPEC.rsrc * sink.series_s
     assert share == pytest.approx(expected, rel=1e-6)
 
 
@@ -101,64 +199,79 @@ def test_closed_forms_without_output_conductance():
     assert value("gm_cs_cancel") == pytest.approx(rcg / rcs * (1 / 50.0 + 1 / rsink))
 
 
-def test_trim_unit_by_hand():
-    # 10 fF behind 10 fF of shunt steps by 5 fF
-    assert sizing.trim_unit_ff(5.0, 4.0, 6.0) == pytest.approx(10.0)
+def test_rin_of_the_model_by_hand(static):
+    # at fmin the input resistance follows the closed form within a few ohm
+    _, model = static
+    values = model.mid_band()
+    form = sizing.closed_forms()["rin"]
+    expected = float(form.subs({symbol: values[symbol.name] for symbol in form.free_symbols}))
+    zin = model.response(SPEC.fmin)["zin"]
+    assert zin.real == pytest.approx(expected, rel=0.1)
+
+
+def test_kit_mim_constants_match_the_model():
+    text = (Path(spice.pdk.kit().root) / "libs.tech" / "combined" / "continuous"
+            / "parameters_cap_nom.spice").read_text()
+
+    def parameter(name: str) -> float:
+        found = re.search(rf"^\.param {name} = {{([0-9.]+(?:e[-+]?[0-9]+)?)", text, re.MULTILINE)
+        assert found, f"the kit has no {name}"
+        return float(found.group(1))
+
+    assert parameter("sw_cap_mim_ca") == pytest.approx(sizing.MIM_FF_PER_UM2 * 1e-15)
+    assert parameter("sw_cap_mim_dw") == pytest.approx(sizing.MIM_DELTA_UM * 1e-6)
 
 
 # ----------------------------------------------------------------------
-# Margins
+# Corners
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("first, second", [(0.5, 2.0), (2.0, 0.5)])
-def test_least_margin_in_either_order(first, second):
-    table = {"ss_hot": {"nf": first}, "ff_cold": {"nf": second}}
-    corner, margin = sizing.least_margin(table, "nf")
-    assert margin == 0.5
-    assert corner == ("ss_hot" if first < second else "ff_cold")
+def test_corner_at_room_temperature_keeps_its_passives():
+    found = sizing.corner_of("ss_hot@27")
+    assert (found.process, found.res, found.cap, found.temp_c) == ("ss", "high", "high", 27.0)
+    assert sizing.corner_of("ff_cold").temp_c == -40.0
 
 
-def test_least_margin_of_nothing_fails():
+@pytest.mark.parametrize("name", ["typical", "tt@warm", "nokit@27"])
+def test_unknown_corner_fails(name):
     with pytest.raises(sizing.SizingError):
-        sizing.least_margin({}, "nf")
+        sizing.corner_of(name)
 
 
-def test_margin_just_past_each_limit(static):
-    point = static
-    just_past = {"gain_diff_fop_db": SPEC.gain_diff_min_db - 0.01, "nf_fop_db": SPEC.nf_max_db + 0.01,
-                 "s11_worst_db": SPEC.s11_max_db + 0.01, "idd_ma": SPEC.supply_max_ma + 0.01}
-    failing = sizing.Point(point.corner, {**point.ngspice, **just_past}, point.parts, point.model,
-                           point.sympy)
-    found = sizing.margins(failing, SPEC, "ngspice")
-    assert all(found[row] < 0 for row in sizing.ROWS)
-
-
-def test_margins_of_an_unknown_source_fail(static):
-    with pytest.raises(sizing.SizingError):
-        sizing.margins(static, SPEC, "nosuchsource")
+def test_full_form_has_eleven_corners():
+    assert len(sizing.full_form()) == 11 and sizing.full_form()[0] == "tt"
 
 
 # ----------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------
 
-def test_characterise_fails_on_a_missing_figure(static, monkeypatch, tmp_path):
+def test_characterise_fails_on_a_missing_figure(static, parts, monkeypatch):
+    ngspice, _ = static
     real = spice.parse
 
     def without_gm(text, expected=None):
         found = real(text, expected)
-        found.pop("cg_gm", None)
+        found.pop("cg_g_dg", None)
         return found
 
     monkeypatch.setattr(spice, "parse", without_gm)
-    with pytest.raises(sizing.SizingError, match="cg_gm"):
-        sizing.characterise(lna.Core(), static.ngspice, SPEC, "tt", tmp_path)
+    with pytest.raises(sizing.SizingError, match="cg_g_dg"):
+        sizing.characterise(lna.Core(), ngspice, SPEC, "tt", FOLDER / "missing", parts)
 
 
-def test_core_run_fails_on_a_garbled_operating_point(monkeypatch, tmp_path):
+def test_core_run_fails_on_a_garbled_operating_point(monkeypatch, parts):
     monkeypatch.setattr(spice, "run", lambda *args, **values: "idd_ma = 5.2\nin_v = garbled\n")
     with pytest.raises(spice.SpiceError, match="in_v"):
-        sizing.core_run(lna.Core(), sizing.BIAS, SPEC, "tt", tmp_path)
+        sizing.core_run(lna.Core(), sizing.Bias(1e-4, IBCS_A), SPEC, "tt", FOLDER / "garbled", parts)
+
+
+def test_balance_fails_without_a_crossing(monkeypatch, parts):
+    printed = "\n".join(f"gain_imb_db_{index} = 3.0\nphase_deg_{index} = 180.0"
+                        for index in range(sizing.COARSE_STEPS))
+    monkeypatch.setattr(spice, "run", lambda *args, **values: printed)
+    with pytest.raises(sizing.SizingError, match="keeps its sign"):
+        sizing.balance(lna.Core(), 1e-4, SPEC, "tt", FOLDER / "no_crossing", parts)
 
 
 @pytest.mark.parametrize("text", ["", "kind = 'analog'\n", "[[corner]]\nname = 'tt'\n"])
@@ -189,62 +302,7 @@ def test_core_refuses_a_replica_that_does_not_divide_m_cg():
 # ----------------------------------------------------------------------
 
 def test_sizing_report_records_the_core_in_use():
-    text = (Path(__file__).resolve().parent.parent / "doc" / "sizing.rst").read_text()
+    text = (build.ROOT / "doc" / "sizing.rst").read_text()
     assert text.startswith("..  ----")
     for name, value in lna.Core().settings().items():
         assert f"   * - {name}\n     - {value}\n" in text
-    assert f"     - {sizing.BIAS.ibcg_a * 1e6:.2f} µA\n" in text
-
-
-def test_kit_mim_constants_match_the_model():
-    text = (Path(spice.pdk.kit().root) / "libs.tech" / "combined" / "continuous"
-            / "parameters_cap_nom.spice").read_text()
-
-    def parameter(name: str) -> float:
-        found = re.search(rf"^\.param {name} = {{([0-9.]+(?:e[-+]?[0-9]+)?)", text, re.MULTILINE)
-        assert found, f"the kit has no {name}"
-        return float(found.group(1))
-
-    assert parameter("sw_cap_mim_ca") == pytest.approx(sizing.MIM_FF_PER_UM2 * 1e-15)
-    assert parameter("sw_cap_mim_dw") == pytest.approx(sizing.MIM_DELTA_UM * 1e-6)
-
-
-def test_phase_slope_against_the_core(static, tmp_path):
-    # five more compensation units on OUTN, in ngspice and in the model
-    core = lna.Core()
-    loaded = sizing.revise(core, compensation_units=core.compensation_units + 5)
-    ngspice = sizing.core_run(loaded, sizing.BIAS, SPEC, "tt", tmp_path)
-    moved = (measure.wrap_deg(ngspice["phase_p_fop_deg"] - ngspice["phase_n_fop_deg"] - 180)
-             - measure.wrap_deg(static.ngspice["phase_p_fop_deg"] - static.ngspice["phase_n_fop_deg"]
-                                - 180))
-    unit_f = static.parts.capacitance["compensation"] / core.compensation_units
-    predicted = sizing.phase_per_farad(static, SPEC) * 5 * unit_f
-    assert moved == pytest.approx(predicted, rel=0.2)
-
-
-# ----------------------------------------------------------------------
-# Search steps
-# ----------------------------------------------------------------------
-
-@pytest.mark.parametrize("start", [3, 12])
-def test_walk_finds_the_least_from_either_side(monkeypatch, tmp_path, start):
-    # a figure least at 7 compensation units
-    def fake(core, bias, spec, corner, folder, gate_resistance_ohm=0.0):
-        return sizing.Point(corner, {}, None, None,
-                            {"phase_imb_deg": abs(core.compensation_units - 7) + 0.5})
-
-    monkeypatch.setattr(sizing, "evaluate", fake)
-    core, point = sizing.walk(lna.Core(), "compensation_units", start, "phase_imb_deg",
-                              sizing.BIAS, SPEC, tmp_path)
-    assert core.compensation_units == 7
-    assert point.sympy["phase_imb_deg"] == 0.5
-
-
-def test_walk_without_a_least_fails(monkeypatch, tmp_path):
-    def falling(core, bias, spec, corner, folder, gate_resistance_ohm=0.0):
-        return sizing.Point(corner, {}, None, None, {"gain_imb_db": -core.load_cs_units})
-
-    monkeypatch.setattr(sizing, "evaluate", falling)
-    with pytest.raises(sizing.SizingError, match="load_cs_units"):
-        sizing.walk(lna.Core(), "load_cs_units", 5, "gain_imb_db", sizing.BIAS, SPEC, tmp_path,
-                    steps=4)

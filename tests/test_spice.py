@@ -40,7 +40,7 @@ print id_ua
 
 
 # ----------------------------------------------------------------------
-# Templates and kit header
+# Templates
 # ----------------------------------------------------------------------
 
 def test_environment_is_strict_and_searches_in_order():
@@ -53,22 +53,91 @@ def test_environment_is_strict_and_searches_in_order():
         found.from_string("{{ cload_ff }}").render()
 
 
-def test_kit_header_loads_a_corner():
-    lines = spice.kit_header("ss").splitlines()
-    assert len(lines) == 2
-    assert lines[1].startswith(".lib \"") and lines[1].endswith("\" ss")
-    assert Path(lines[1].split("\"")[1]).is_file()
+# ----------------------------------------------------------------------
+# Corners and model header
+# ----------------------------------------------------------------------
+
+FULL_NAMES  = ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold",
+               "sf_hot", "fs_cold", "fs_hot"]
+SHORT_NAMES = ["tt", "ss_hot", "ff_cold"]
 
 
-def test_kit_header_with_a_seed_loads_mismatch():
-    lines = spice.kit_header("ss", seed=7).splitlines()
-    assert lines[1].endswith("\" ss_mm") and lines[2] == ".option seed=7"
-    assert "_mm" not in spice.kit_header("ss")
+def included(text: str) -> list[Path]:
+    return [Path(line.split("\"")[1]) for line in text.splitlines() if line.startswith(".include")]
 
 
-def test_kit_header_rejects_an_unknown_corner():
-    with pytest.raises(ValueError):
-        spice.kit_header("typical")
+def test_full_form_names_its_eleven_corners():
+    assert list(spice.corners()) == FULL_NAMES
+    assert list(spice.corners(spice.SHORT_FORM)) == SHORT_NAMES
+    primitives = spice.REPOSITORY / "signoff" / "primitives.limits.toml"
+    assert list(spice.corners(primitives)) == SHORT_NAMES
+
+
+def test_header_of_ss_hot_loads_high_passives():
+    text = spice.header("ss_hot", path=spice.SHORT_FORM)
+    names = [path.name for path in included(text)]
+    for name in ["parameters_fet_ss.spice", "parameters_res_high.spice",
+                 "parameters_cap_high.spice", "res_high__cap_high.spice",
+                 "res_high__cap_high__lin.spice"]:
+        assert name in names
+    assert not [name for name in names if "nom" in name or "typical" in name]
+    assert not any(line.lstrip().lower().startswith(".lib") for line in text.splitlines())
+    assert text.splitlines()[-2:] == [".temp 125", ".param vdd=1.8"]
+
+
+def test_header_of_tt_keeps_passives_nominal():
+    names = [path.name for path in included(spice.header("tt"))]
+    assert "parameters_res_nom.spice" in names and "parameters_cap_nom.spice" in names
+    assert "res_typical__cap_typical.spice" in names
+
+
+def test_header_with_a_seed_switches_mismatch_on():
+    drawn = spice.header("tt", seed=7).splitlines()
+    plain = spice.header("tt").splitlines()
+    assert ".param MC_MM_SWITCH=1" in drawn and ".option seed=7" in drawn
+    assert ".param MC_MM_SWITCH=0" in plain
+    assert not any(line.startswith(".option seed") for line in plain)
+
+
+@pytest.mark.parametrize("name", FULL_NAMES)
+def test_header_includes_only_files_of_the_kit(name):
+    paths = included(spice.header(name))
+    assert len(paths) == 13
+    missing = [str(path) for path in paths if not path.is_file()]
+    assert not missing
+
+
+def test_header_rejects_an_unknown_corner():
+    with pytest.raises(spice.SpiceError, match="no corner 'typical'"):
+        spice.header("typical")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.limits.toml", "cannot read the corners"),
+    ("empty.limits.toml", "cannot read the corners"),
+    ("no_corner.limits.toml", "no corner"),
+    ("unknown_process.limits.toml", "process 'xx'"),
+    ("unknown_res.limits.toml", "cannot read the corners"),
+])
+def test_corners_reject_a_bad_limits_file(case, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.corners(CASES / case)
+
+
+def test_corners_reject_a_missing_limits_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing.limits.toml"):
+        spice.header("tt", path=tmp_path / "missing.limits.toml")
+
+
+def test_header_fails_on_a_kit_without_its_models(tmp_path, monkeypatch):
+    kit = spice.pdk.kit()
+    for path in spice.pdk.kit_files(kit):
+        stub = tmp_path / kit.name / path.relative_to(kit.root)
+        stub.parent.mkdir(parents=True, exist_ok=True)
+        stub.write_text("* stub\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="no model file"):
+        spice.header("tt")
 
 
 # ----------------------------------------------------------------------
@@ -169,7 +238,7 @@ def test_run_raises_without_ngspice(tmp_path, monkeypatch):
 
 def test_run_matches_plain_ngspice(tmp_path):
     assert PLAIN_SPICEINIT.splitlines() == spice.SPICEINIT
-    deck = NFET_DECK.format(header=spice.kit_header("tt"))
+    deck = NFET_DECK.format(header=spice.header("tt"))
 
     # through spicelib
     output = spice.run(deck, tmp_path / "spicelib")

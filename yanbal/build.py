@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,7 +34,7 @@ SWITCHES = {
 }
 DAC = mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
                     reference_units=8,
-                    groups=(("FIXED", 16), ("BIT0", 1), ("BIT1", 2), ("BIT2", 4), ("BIT3", 8)))
+                    groups=(("FIXED", 9), ("BIT0", 4), ("BIT1", 8), ("BIT2", 16), ("BIT3", 32)))
 MIRRORS = {
     "mirror_turn":   mirror.Mirror(polarity="n", finger_width_um=2.0, length_um=1.0, unit_fingers=2,
                                    reference_units=4, groups=(("OUT", 4),)),
@@ -43,7 +45,7 @@ MIRRORS = {
 # of the size class of the CS input capacitor
 MIMS = {
     "mim_trim":      ring.Ring(kind="ptap", tie="VSS", port="VSS",
-                               inner=mim.MimArray(width_um=2.0, length_um=2.0, rows=1, columns=7,
+                               inner=mim.MimArray(width_um=3.0, length_um=3.0, rows=1, columns=7,
                                                   groups=(("BIT0", 1), ("BIT1", 2), ("BIT2", 4)))),
     "mim_coupling":  ring.Ring(kind="ptap", tie="VSS", port="VSS",
                                inner=mim.MimArray(width_um=10.0, length_um=10.0, rows=4, columns=5,
@@ -96,15 +98,7 @@ def netlists(folder: Path) -> list[Path]:
 
 
 def layouts(folder: Path) -> list[Path]:
-    written = []
-    for item in primitives().values():
-        if isinstance(item, ring.Ring):
-            inner = ring.inner_layout(item)
-            magic.draw(inner, folder)
-            written.append(magic.draw(ring.draw(item, inner), folder))
-        else:
-            written.append(magic.draw(module_of(item).draw(item), folder))
-    return written
+    return [draw_item(item, folder) for item in primitives().values()]
 
 
 def benches(folder: Path) -> list[Path]:
@@ -116,6 +110,96 @@ def benches(folder: Path) -> list[Path]:
                                      ports=item.ports, device=item.device))
         written.append(path)
     return written
+
+
+# ----------------------------------------------------------------------
+# Extracted views of any size
+# ----------------------------------------------------------------------
+# Cells of sizes not yet signed off are drawn into a folder of their own
+# and extracted by signoff from a configuration written beside them, with
+# resistance, as the signed-off primitives are.
+
+class ExtractError(RuntimeError):
+    pass
+
+
+EXTRACT_CONFIG = """\
+# extract.toml: written by yanbal.build for signoff extract
+include    = "signoff/primitives.limits.toml"
+
+[library]
+cells      = [{cells}]
+layout     = "{folder}/mag/{{cell}}.mag"
+schematic  = "{folder}/netlists/{{cell}}.spice"
+parasitics = "rc"
+"""
+
+
+def draw_item(item, folder: Path) -> Path:
+    if isinstance(item, ring.Ring):
+        inner = ring.inner_layout(item)
+        magic.draw(inner, folder)
+        return magic.draw(ring.draw(item, inner), folder)
+    return magic.draw(module_of(item).draw(item), folder)
+
+
+def extract(items: list, folder: Path, timeout_s: int = 600) -> dict[str, str]:
+    """Extracted netlists of items, keyed by cell, kept in folder between calls."""
+    folder = folder.resolve()
+    try:
+        relative = folder.relative_to(ROOT)
+    except ValueError as error:
+        raise ExtractError(f"{folder} lies outside the repository, signoff reads it from there") \
+            from error
+    cells = {item.cell: item for item in items}
+    found = {}
+    missing = []
+    for cell, item in cells.items():
+        done = folder / "extracted" / f"{cell}.spice"
+        if done.exists():
+            found[cell] = done.read_text()
+        else:
+            missing.append(cell)
+    if not missing:
+        return found
+    if shutil.which("signoff") is None:
+        raise ExtractError("signoff is not on PATH")
+
+    # layouts and schematics
+    for cell in missing:
+        item = cells[cell]
+        try:
+            draw_item(item, folder / "mag")
+        except magic.MagicError as error:
+            raise ExtractError(f"{cell} was not drawn: {error}") from error
+        (folder / "netlists").mkdir(parents=True, exist_ok=True)
+        (folder / "netlists" / f"{cell}.spice").write_text(module_of(item).netlist(item))
+
+    # signoff extract
+    config = folder / "extract.toml"
+    config.write_text(EXTRACT_CONFIG.format(cells=", ".join(f'"{cell}"' for cell in missing),
+                                            folder=relative))
+    command = ["signoff", "extract", str(config.relative_to(ROOT)), *missing]
+    try:
+        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout_s)
+    except FileNotFoundError as error:
+        raise ExtractError("signoff is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise ExtractError(f"signoff extract ran past {timeout_s} s") from error
+    output = run.stdout + run.stderr
+    (folder / "extract.log").write_text(output)
+    for cell in missing:
+        written = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if run.returncode != 0 or f"wrote build/extracted/{cell}.spice" not in output \
+                or not written.exists():
+            raise ExtractError(f"signoff extract gave no {cell}, see {folder / 'extract.log'}")
+        text = written.read_text()
+        if f".subckt {cell} " not in text:
+            raise ExtractError(f"the extracted {cell} holds no subcircuit of that name")
+        (folder / "extracted").mkdir(parents=True, exist_ok=True)
+        (folder / "extracted" / f"{cell}.spice").write_text(text)
+        found[cell] = text
+    return found
 
 
 TARGETS = {"netlists": netlists, "layout": layouts, "benches": benches}

@@ -92,13 +92,15 @@ USES = {
     "ring_nfet_rf":       "first RF body in its p-tap ring",
     "ring_nfet_rf_short": "RF body in its p-tap ring",
     "ring_switch_trim":   "trim switch in a deep n-well ring",
-    "mim_trim":           "phase-trim bank, groups of 1, 2 and 4 units",
+    "mim_trim":           "phase-trim bank",
     "mim_coupling":       "size class of the CS input coupling capacitor",
     "resistor_load":      "size class of an LNA load",
     "resistor_bias":      "size class of a bias resistor out of the noise path",
 }
+RING_NAMES = {"ptap": "a p-tap ring", "ntap": "an n-tap ring", "dnw": "a deep n-well ring"}
 RF_BENCHES = ("nfet_rf", "nfet_rf_short")
 POLY_SHEET_OHM = 48.2               # Magic's extraction rules, allpoly
+REFERENCE_UA = 50.0                 # mirror bench, into or out of REF
 
 
 def figure(run: Run, name: str) -> float:
@@ -110,7 +112,7 @@ def figure(run: Run, name: str) -> float:
 def describe(item) -> str:
     device = item.device
     if isinstance(item, ring.Ring):
-        return f"{describe(item.inner)}, in a {item.kind} ring"
+        return f"{describe(item.inner)}, in {RING_NAMES[item.kind]}"
     if isinstance(item, resistor.ResistorArray):
         return (f"{item.model}, units of {item.length_um:g} µm, {item.series} in series, "
                 f"{item.parallel} in parallel, dummies at both ends")
@@ -181,6 +183,52 @@ def plate_choice(tt: dict[str, float]) -> dict[str, dict[str, float]]:
     return choices
 
 
+def dac_code(dac: mirror.Mirror, code: int) -> dict:
+    """Units and current of one DAC code, by unit count."""
+    fixed_units = dict(dac.groups).get("FIXED", 0)
+    least_units = dac.bits[0][1]
+    units = fixed_units + least_units * code
+    return {"code": f"{code:0{len(dac.bits)}b}b", "units": units,
+            "current_ua": units * REFERENCE_UA / dac.reference_units}
+
+
+def dac_sizing(dac: mirror.Mirror, limits: dict[str, dict], lsb_spread: float) -> dict:
+    """Codes, span margins and carry fold of the DAC against its span limits."""
+    if not dac.bits:
+        raise DatasheetError(f"{dac.cell} has no binary bit groups BIT0, BIT1 ...")
+    for name, side in (("mirror_dac_span_low", "max"), ("mirror_dac_span_high", "min")):
+        if side not in limits.get(name, {}):
+            raise DatasheetError(f"signoff/primitives.toml gives row {name} no {side} limit")
+    codes = 2 ** len(dac.bits)
+    lowest, nominal, highest = (dac_code(dac, code) for code in (0, codes // 2, codes - 1))
+    least_units = dac.bits[0][1]
+    low_limit = limits["mirror_dac_span_low"]["max"]
+    high_limit = limits["mirror_dac_span_high"]["min"]
+
+    # carry into the top bit
+    # The spread is of BIT0, a group of least_units units, so one unit has sqrt(least_units) of it.
+    top_units = dac.bits[-1][1]
+    lower_units = least_units * (codes // 2 - 1)
+    unit_spread = lsb_spread * math.sqrt(least_units)
+    carry_spread_units = unit_spread * math.sqrt(top_units + lower_units)
+    return {
+        "fixed_units": dict(dac.groups).get("FIXED", 0),
+        "bit_units": [units for _, units in dac.bits],
+        "bits": [name for name, _ in dac.bits], "least_units": least_units,
+        "lsb_ua": least_units * REFERENCE_UA / dac.reference_units,
+        "lowest": lowest, "nominal": nominal, "highest": highest,
+        "span_low": lowest["units"] / nominal["units"],
+        "span_high": highest["units"] / nominal["units"],
+        "low_limit": low_limit, "high_limit": high_limit,
+        "low_margin_lsb": (low_limit * nominal["units"] - lowest["units"]) / least_units,
+        "high_margin_lsb": (highest["units"] - high_limit * nominal["units"]) / least_units,
+        "carry_from": dac_code(dac, codes // 2 - 1)["code"],
+        "top_units": top_units, "lower_units": lower_units,
+        "unit_spread": unit_spread, "carry_spread_units": carry_spread_units,
+        "fold_sigmas": least_units / carry_spread_units,
+    }
+
+
 def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.toml") -> str:
     specification = tomllib.loads(config.read_text())["spec"]
     cells = []
@@ -199,11 +247,14 @@ def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.tom
         (spread if "samples" in row else rows).append(entry)
     tt = {row["name"]: row["figures"][0] for row in rows + spread}
     gates = [gate_resistance(bench, tt[f"{bench}_rg"]) for bench in RF_BENCHES]
+    limits = {row["name"]: {side: row[side] for side in ("min", "max") if side in row}
+              for row in specification}
+    codes = dac_sizing(build.DAC, limits, tt["mirror_dac_lsb_spread"])
     return spice.render("primitives.rst.j2", run=run, cells=cells, rows=rows, spread=spread,
-                        corners=CORNERS, tt=tt, gates=gates, dac=build.DAC,
-                        plates=plate_choice(tt), trim=build.MIMS["mim_trim"].inner,
+                        corners=CORNERS, tt=tt, gates=gates, dac=build.DAC, codes=codes,
+                        limits=limits, plates=plate_choice(tt), trim=build.MIMS["mim_trim"].inner,
                         turn=build.MIRRORS["mirror_turn"], rings=build.RINGS,
-                        poly_sheet_ohm=POLY_SHEET_OHM)
+                        poly_sheet_ohm=POLY_SHEET_OHM, reference_ua=REFERENCE_UA)
 
 
 def limit(row: dict) -> str:

@@ -19,6 +19,11 @@ class Switch:
     dummies: int = 1
     bus_width_um: float = 0.4
 
+    def __post_init__(self):
+        # Build the device once, so that the Nfet's own checks refuse an
+        # illegal size here rather than when a view is written.
+        self.device
+
     @property
     def cell(self) -> str:
         return (f"yanbal_switch_w{nfet.token(self.finger_width_um)}_l{nfet.token(self.length_um)}"

@@ -11,7 +11,7 @@
 *   BIT1    20.6 fF   50 ohm   3 fF         5 fF
 *   BIT2    39.4 fF   25 ohm   6 fF         10 fF
 
-.subckt yanbal_mim_w2_l2_g1x7_u1_2_4_ptap BIT0_TOP BIT0_BOTTOM BIT1_TOP BIT1_BOTTOM BIT2_TOP BIT2_BOTTOM VSS
+.subckt yanbal_mim_w3_l3_g1x7_u1_2_4_ptap BIT0_TOP BIT0_BOTTOM BIT1_TOP BIT1_BOTTOM BIT2_TOP BIT2_BOTTOM VSS
 R0      BIT0_TOP     plate0       100
 C0      plate0       BIT0_BOTTOM  10f
 CT0     BIT0_TOP     VSS          1.5f
@@ -24,4 +24,4 @@ R2      BIT2_TOP     plate2       25
 C2      plate2       BIT2_BOTTOM  39.4f
 CT2     BIT2_TOP     VSS          6f
 CB2     BIT2_BOTTOM  VSS          10f
-.ends yanbal_mim_w2_l2_g1x7_u1_2_4_ptap
+.ends yanbal_mim_w3_l3_g1x7_u1_2_4_ptap

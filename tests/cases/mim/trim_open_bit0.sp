@@ -5,7 +5,7 @@
 * The top plate of BIT0 draws no current, so the impedance taken for
 * its ESR is 1 / 0.
 
-.subckt yanbal_mim_w2_l2_g1x7_u1_2_4_ptap BIT0_TOP BIT0_BOTTOM BIT1_TOP BIT1_BOTTOM BIT2_TOP BIT2_BOTTOM VSS
+.subckt yanbal_mim_w3_l3_g1x7_u1_2_4_ptap BIT0_TOP BIT0_BOTTOM BIT1_TOP BIT1_BOTTOM BIT2_TOP BIT2_BOTTOM VSS
 C1      BIT1_TOP     BIT1_BOTTOM  20f
 C2      BIT2_TOP     BIT2_BOTTOM  40f
-.ends yanbal_mim_w2_l2_g1x7_u1_2_4_ptap
+.ends yanbal_mim_w3_l3_g1x7_u1_2_4_ptap

@@ -4,23 +4,23 @@
 * ----------------------------------------------------------------------
 * Each group gives its source current and 1.1 V over its resistor.
 *
-*   group   source    resistor   current
-*   FIXED   96 uA     550k       98 uA
-*   BIT0    6 uA      2.2meg     6.5 uA
-*   BIT1    11.5 uA   1.1meg     12.5 uA
-*   BIT2    21.75 uA  440k       24.25 uA
-*   BIT3    46 uA     220k       51 uA
+*   group   source     resistor   current     ratio
+*   FIXED   53.125 uA  550k       55.125 uA   0.98
+*   BIT0    25.5 uA    2.2meg     26 uA       1.04
+*   BIT1    49 uA      1.1meg     50 uA       1
+*   BIT2    94.5 uA    440k       97 uA       0.97
+*   BIT3    199 uA     220k       204 uA      1.02
 
-.subckt yanbal_pmirror_w4_l1_f2_r8_o16_1_2_4_8_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3
+.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3
 RREF    VDD  REF    10k
-IFIXED  VDD  FIXED  dc 96u
+IFIXED  VDD  FIXED  dc 53.125u
 RFIXED  VDD  FIXED  550k
-IBIT0   VDD  BIT0   dc 6u
+IBIT0   VDD  BIT0   dc 25.5u
 RBIT0   VDD  BIT0   2.2meg
-IBIT1   VDD  BIT1   dc 11.5u
+IBIT1   VDD  BIT1   dc 49u
 RBIT1   VDD  BIT1   1.1meg
-IBIT2   VDD  BIT2   dc 21.75u
+IBIT2   VDD  BIT2   dc 94.5u
 RBIT2   VDD  BIT2   440k
-IBIT3   VDD  BIT3   dc 46u
+IBIT3   VDD  BIT3   dc 199u
 RBIT3   VDD  BIT3   220k
-.ends yanbal_pmirror_w4_l1_f2_r8_o16_1_2_4_8_d1_ntap
+.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_d1_ntap

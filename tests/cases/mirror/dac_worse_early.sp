@@ -5,22 +5,22 @@
 * Each group gives its source current and 1 uA through 1.1meg.
 *
 *   group   current     ratio
-*   FIXED   100 uA      1
-*   BIT0    6.25 uA     1
-*   BIT1    11.875 uA   0.95
-*   BIT2    25 uA       1
-*   BIT3    51 uA       1.02
+*   FIXED   56.25 uA    1
+*   BIT0    25 uA       1
+*   BIT1    47.5 uA     0.95
+*   BIT2    100 uA      1
+*   BIT3    204 uA      1.02
 
-.subckt yanbal_pmirror_w4_l1_f2_r8_o16_1_2_4_8_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3
+.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3
 RREF    VDD  REF    10k
-IFIXED  VDD  FIXED  dc 99u
+IFIXED  VDD  FIXED  dc 55.25u
 RFIXED  VDD  FIXED  1.1meg
-IBIT0   VDD  BIT0   dc 5.25u
+IBIT0   VDD  BIT0   dc 24u
 RBIT0   VDD  BIT0   1.1meg
-IBIT1   VDD  BIT1   dc 10.875u
+IBIT1   VDD  BIT1   dc 46.5u
 RBIT1   VDD  BIT1   1.1meg
-IBIT2   VDD  BIT2   dc 24u
+IBIT2   VDD  BIT2   dc 99u
 RBIT2   VDD  BIT2   1.1meg
-IBIT3   VDD  BIT3   dc 50u
+IBIT3   VDD  BIT3   dc 203u
 RBIT3   VDD  BIT3   1.1meg
-.ends yanbal_pmirror_w4_l1_f2_r8_o16_1_2_4_8_d1_ntap
+.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_d1_ntap

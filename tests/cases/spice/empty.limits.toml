@@ -1,0 +1,3 @@
+# ----------------------------------------------------------------------
+# empty.limits.toml         limits file without any key
+# ----------------------------------------------------------------------

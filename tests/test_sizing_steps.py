@@ -1,0 +1,628 @@
+# ----------------------------------------------------------------------
+# test_sizing_steps.py      sizing steps without ngspice
+# ----------------------------------------------------------------------
+
+import math
+import pickle
+import shutil
+from dataclasses import fields, replace
+
+import numpy
+import pytest
+
+from yanbal import build, lna, sizing
+
+UNIT_A = sizing.UNIT_A
+NAN    = float("nan")
+
+SPEC = sizing.Specification(rsrc=50.0, cload=100e-15, fop=2.4e9, fmin=0.5e9, fmax=2.5e9,
+                            gain_diff_min_db=14.0, nf_max_db=5.5, s11_max_db=-10.0,
+                            supply_max_ma=8.0)
+
+# DAC needs in mirror units
+NEEDS_UNITS = [[10, 12], [20, 31], [20, 32], [40.3, 55.1, 47.9], [12.5], [60, 95, 61],
+               [200, 893]]
+LOW_NEEDS_UNITS = [[5, 6], [3]]
+
+# pickles without a report
+GARBLED_PICKLES = {
+    "empty":     b"",
+    "text":      b"garbled",
+    "truncated": pickle.dumps({"figures": [1.0, 2.0]})[:-4],
+    "foreign":   pickle.dumps({"figures": [1.0, 2.0]}),
+}
+UNCAUGHT_PICKLES = {
+    "bad_integer":    b"I1x\n.",
+    "missing_module": b"cyanbal.absent\nReport\n)\x81.",
+}
+
+
+def point(corner: str, gain_diff: float, nf: float, s11: float, supply: float) -> sizing.Point:
+    """A point at a corner with the given margins to SPEC."""
+    figures = {"gain_diff_fop_db": SPEC.gain_diff_min_db + gain_diff,
+               "nf_fop_db":        SPEC.nf_max_db - nf,
+               "s11_worst_db":     SPEC.s11_max_db - s11,
+               "supply_ma":        SPEC.supply_max_ma - supply}
+    return sizing.Point(corner, None, figures, 100e-6)
+
+
+def judged(name: str, corners: dict[str, tuple], error: str = "") -> sizing.Judged:
+    """A judged candidate with margins (gain_diff, nf, s11, supply) at each corner."""
+    points = {corner: point(corner, *values) for corner, values in corners.items()}
+    return sizing.Judged(sizing.Candidate(name, lna.Core()), SPEC, points, error)
+
+
+def names(items: list[sizing.Judged]) -> list[str]:
+    return [item.candidate.name for item in items]
+
+
+def best_reflection_db(capacitance_f: float) -> float:
+    """Least |Gamma| over a fine range of input conductance at fmax."""
+    conductance = numpy.linspace(1e-4, 0.2, 400001)
+    admittance = conductance + 2j * math.pi * SPEC.fmax * capacitance_f
+    gamma = abs((1 / SPEC.rsrc - admittance) / (1 / SPEC.rsrc + admittance))
+    return 20 * math.log10(gamma.min())
+
+
+def dac_by_search(needs_units: list[float]) -> tuple[int, float]:
+    """Least LSB holding every need at codes 2 to 13, and its 1000b distance to the middle."""
+    low, high = min(needs_units), max(needs_units)
+    middle = (low + high) / 2
+    for lsb in range(1, 64):
+        fixed = [units for units in range(0, math.floor(low) + 1)
+                 if all(2 - 1e-9 <= (need - units) / lsb <= 13 + 1e-9 for need in needs_units)]
+        if fixed:
+            return lsb, min(abs(units + 8 * lsb - middle) for units in fixed)
+    raise AssertionError(f"no DAC holds {needs_units}")
+
+
+@pytest.fixture
+def scratch(request):
+    """A folder of this test's own under build/, removed afterwards."""
+    parent = build.ROOT / "build" / "test_sizing_steps"
+    folder = parent / request.node.name.replace("[", "_").replace("]", "")
+    shutil.rmtree(folder, ignore_errors=True)
+    yield folder
+    shutil.rmtree(folder, ignore_errors=True)
+    if parent.exists() and not any(parent.iterdir()):
+        parent.rmdir()
+
+
+@pytest.fixture
+def empty_path(tmp_path, monkeypatch):
+    bare = tmp_path / "bin"
+    bare.mkdir()
+    monkeypatch.setenv("PATH", str(bare))
+
+
+# ----------------------------------------------------------------------
+# Crossing of the gain imbalance
+# ----------------------------------------------------------------------
+
+def test_crossing_by_hand():
+    index, current, phase = sizing.crossing([100e-6, 400e-6], [1.0, -3.0], [2.0, 6.0])
+    assert index == 0
+    assert current == pytest.approx(100e-6 * 4 ** 0.25)
+    assert phase == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("first", [0, 3])
+def test_crossing_early_and_late(sign, first):
+    currents = [50e-6, 100e-6, 200e-6, 400e-6, 800e-6]
+    gains = [sign * (2.0 if step <= first else -2.0) for step in range(5)]
+    phases = [10.0 * step for step in range(5)]
+    index, current, phase = sizing.crossing(currents, gains, phases)
+    assert index == first
+    assert current == pytest.approx(math.sqrt(currents[first] * currents[first + 1]))
+    assert phase == pytest.approx(10.0 * first + 5.0)
+
+
+def test_crossing_takes_the_first_of_two():
+    found = sizing.crossing([1e-4, 2e-4, 3e-4, 4e-4], [1.0, -1.0, -1.0, 1.0], [0.0] * 4)
+    assert found[0] == 0
+
+
+def test_crossing_on_a_step():
+    assert sizing.crossing([1e-4, 2e-4, 3e-4], [1.0, 0.0, -1.0], [0.0, 5.0, 9.0]) == (1, 2e-4, 5.0)
+    assert sizing.crossing([1e-4, 2e-4, 3e-4], [2.0, 1.0, 0.0], [0.0, 5.0, 9.0]) == (2, 3e-4, 9.0)
+
+
+def test_crossing_just_short_of_zero_fails():
+    with pytest.raises(sizing.SizingError, match="keeps its sign"):
+        sizing.crossing([1e-4, 2e-4, 3e-4], [2.0, 1.0, 1e-9], [0.0, 5.0, 9.0])
+
+
+@pytest.mark.parametrize("currents, gains, phases", [
+    ([], [], []),
+    ([1e-4, 2e-4], [1.0], [0.0, 0.0]),
+    ([1e-4, 2e-4], [1.0, -1.0], [0.0]),
+    ([1e-4, 2e-4], [1.0, NAN], [0.0, 0.0]),
+    ([1e-4, NAN], [1.0, -1.0], [0.0, 0.0]),
+    ([1e-4, 2e-4], [1.0, -1.0], [0.0, math.inf]),
+    ([2e-4, 2e-4], [1.0, -1.0], [0.0, 0.0]),
+    ([3e-4, 2e-4], [1.0, -1.0], [0.0, 0.0]),
+    ([1e-4], [1.0], [0.0]),
+], ids=["empty", "ragged_gains", "ragged_phases", "nan_gain", "nan_current", "inf_phase",
+        "equal_currents", "falling_currents", "one_step"])
+def test_crossing_refuses_a_garbled_table(currents, gains, phases):
+    with pytest.raises(sizing.SizingError):
+        sizing.crossing(currents, gains, phases)
+
+
+@pytest.mark.parametrize("currents", [[0.0, 1e-4], [-1e-4, 1e-4]], ids=["zero", "negative"])
+def test_crossing_refuses_a_current_that_is_not_positive(currents):
+    with pytest.raises(sizing.SizingError):
+        sizing.crossing(currents, [1.0, -1.0], [0.0, 0.0])
+
+
+# ----------------------------------------------------------------------
+# DAC
+# ----------------------------------------------------------------------
+
+def test_dac_by_hand():
+    assert sizing.choose_dac([10 * UNIT_A, 12 * UNIT_A]) == sizing.Dac(3, 1)
+    assert sizing.choose_dac([32 * UNIT_A, 20 * UNIT_A]) == sizing.Dac(10, 2)
+
+
+def test_dac_at_the_edge_of_each_lsb():
+    # codes 2 and 13 exactly
+    dac = sizing.choose_dac([20 * UNIT_A, 31 * UNIT_A])
+    assert dac == sizing.Dac(18, 1)
+    assert (dac.reach(20 * UNIT_A), dac.reach(31 * UNIT_A)) == pytest.approx((2, 13))
+    assert sizing.choose_dac([20 * UNIT_A, 31.01 * UNIT_A]).lsb_units == 2
+
+    # the largest LSB
+    assert sizing.choose_dac([200 * UNIT_A, 893 * UNIT_A]) == sizing.Dac(74, 63)
+    with pytest.raises(sizing.SizingError, match="63-unit"):
+        sizing.choose_dac([200 * UNIT_A, 894 * UNIT_A])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("needs_units", NEEDS_UNITS + LOW_NEEDS_UNITS, ids=str)
+def test_dac_against_a_search(needs_units, order):
+    needs_a = [units * UNIT_A for units in sorted(needs_units)[::order]]
+    lsb, distance = dac_by_search(needs_units)
+    dac = sizing.choose_dac(needs_a)
+    assert dac.lsb_units == lsb
+    assert dac.fixed_units >= 0
+    assert all(2 - 1e-9 <= dac.reach(need) <= 13 + 1e-9 for need in needs_a)
+    assert abs(dac.current_a(8) / UNIT_A - (min(needs_units) + max(needs_units)) / 2) \
+        == pytest.approx(distance)
+
+
+@pytest.mark.parametrize("needs_a", [[], [NAN], [1e-4, math.inf], [0.0], [1e-4, -1e-4]],
+                         ids=["empty", "nan", "inf", "zero", "negative"])
+def test_dac_refuses_garbled_needs(needs_a):
+    with pytest.raises(sizing.SizingError):
+        sizing.choose_dac(needs_a)
+
+
+def test_dac_codes():
+    dac = sizing.Dac(16, 2)
+    assert dac.current_a(0) == pytest.approx(16 * UNIT_A)
+    assert dac.current_a(15) == pytest.approx(46 * UNIT_A)
+    for code in (-1, 16):
+        with pytest.raises(sizing.SizingError, match="outside"):
+            dac.current_a(code)
+
+    # nearest code, clamped
+    assert dac.code_for(21.9 * UNIT_A) == 3
+    assert dac.code_for(22.1 * UNIT_A) == 3
+    assert dac.code_for(2 * UNIT_A) == 0
+    assert dac.code_for(100 * UNIT_A) == 15
+
+    # reach unclamped
+    assert dac.reach(2 * UNIT_A) == pytest.approx(-7)
+    assert dac.reach(100 * UNIT_A) == pytest.approx(42)
+
+
+def test_dac_code_for_refuses_nan():
+    with pytest.raises(sizing.SizingError):
+        sizing.Dac(16, 2).code_for(NAN)
+
+
+# ----------------------------------------------------------------------
+# Phase trim
+# ----------------------------------------------------------------------
+
+def test_trim_unit_by_hand():
+    assert sizing.trim_unit_ff(1.0, 1.0, 1.0) == pytest.approx(2.0)
+    assert sizing.trim_unit_ff(3.0, 0.0, 0.0) == pytest.approx(3.0)
+    for step_ff, coff_ff, plate_ff in [(0.5, 3.0, 1.2), (4.0, 0.4, 0.1)]:
+        unit_ff = sizing.trim_unit_ff(step_ff, coff_ff, plate_ff)
+        shunt_ff = coff_ff + plate_ff
+        assert unit_ff - unit_ff * shunt_ff / (unit_ff + shunt_ff) == pytest.approx(step_ff)
+
+
+def test_unit_side_by_hand():
+    assert sizing.unit_side_um(2.0 * 3.3 ** 2) == pytest.approx(3.0)
+    assert sizing.unit_side_um(2.0 * 3.32 ** 2) == pytest.approx(3.0)
+    assert sizing.unit_side_um(2.0 * 3.33 ** 2) == pytest.approx(3.05)
+    assert sizing.unit_side_um(sizing.compensation_unit_ff()) == pytest.approx(2.0)
+
+    # least side
+    assert sizing.unit_side_um(2.0 * 2.35 ** 2) == pytest.approx(2.05)
+    assert sizing.unit_side_um(2.0 * 2.3 ** 2) == pytest.approx(2.0)
+    assert sizing.unit_side_um(2.0 * 2.1 ** 2) == pytest.approx(2.0)
+
+
+def test_trim_by_hand():
+    trim = sizing.choose_trim([-1.0, 2.0], -0.1, 10.0, 3.0, 1.0, "OUTP")
+    assert trim.step_deg == pytest.approx(0.5)
+    assert trim.step_ff == pytest.approx(5.0)
+    assert trim.fixed_ff == pytest.approx(-2.5)
+    assert trim.at_default_ff == pytest.approx(17.5)
+    assert trim.unit_ff == pytest.approx((5.0 + math.sqrt(105.0)) / 2)
+    assert trim.side_um == sizing.unit_side_um(trim.unit_ff)
+    assert trim.output == "OUTP"
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("deg_per_ff", [0.05, -0.08])
+def test_trim_bank_covers_every_phase(deg_per_ff, order):
+    phases = sorted([-3.1, -0.4, 0.2, 1.7, 2.5])[::order]
+    present_ff = 30.0
+    trim = sizing.choose_trim(phases, deg_per_ff, present_ff, 1.0, 0.5, "OUTN")
+    assert trim.step_deg == pytest.approx((2.5 + 3.1) / 6)
+
+    # every phase within half a step
+    for phase in phases:
+        codes = range(sizing.TRIM_CODES)
+        left = [phase + deg_per_ff * (trim.fixed_ff + code * trim.step_ff - present_ff)
+                for code in codes]
+        assert min(abs(value) for value in left) <= trim.step_deg / 2 + 1e-9
+
+    # 100b at the middle
+    middle = (max(phases) + min(phases)) / 2
+    assert trim.at_default_ff == pytest.approx(trim.fixed_ff + 4 * trim.step_ff)
+    at_default = middle + deg_per_ff * (trim.at_default_ff - present_ff)
+    assert abs(at_default) == pytest.approx(trim.step_deg / 2)
+
+
+def test_trim_step_limit():
+    assert sizing.choose_trim([0.0, 5.99], 0.1, 0.0, 1.0, 0.5, "OUTP").step_deg < 1.0
+    with pytest.raises(sizing.SizingError, match="step"):
+        sizing.choose_trim([0.0, 6.0], 0.1, 0.0, 1.0, 0.5, "OUTP")
+    assert sizing.choose_trim([1.2], 0.1, 0.0, 1.0, 0.5, "OUTP").step_deg == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("phases, deg_per_ff", [([], 0.1), ([0.0, NAN], 0.1),
+                                                ([0.0, 1.0], 0.0), ([0.0, 1.0], NAN)],
+                         ids=["empty", "nan_phase", "still", "nan_slope"])
+def test_trim_refuses_garbled_phases(phases, deg_per_ff):
+    with pytest.raises(sizing.SizingError):
+        sizing.choose_trim(phases, deg_per_ff, 0.0, 1.0, 0.5, "OUTP")
+
+
+@pytest.mark.parametrize("coff_ff, plate_ff", [(NAN, 0.5), (1.0, NAN), (-100.0, 0.5)],
+                         ids=["nan_coff", "nan_plate", "negative_coff"])
+def test_trim_refuses_garbled_shunts(coff_ff, plate_ff):
+    with pytest.raises(sizing.SizingError):
+        sizing.choose_trim([0.0, 1.0], 0.1, 0.0, coff_ff, plate_ff, "OUTP")
+
+
+@pytest.mark.parametrize("unit_ff", [0.0, -1.0, NAN], ids=["zero", "negative", "nan"])
+def test_unit_side_refuses_a_garbled_unit(unit_ff):
+    with pytest.raises(sizing.SizingError):
+        sizing.unit_side_um(unit_ff)
+
+
+# ----------------------------------------------------------------------
+# Capacitance limit on IN
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("s11_db", [-10.0, -12.0, -20.0])
+def test_capacitance_limit_against_a_search(s11_db):
+    limit_f = sizing.capacitance_limit_f(SPEC, s11_db)
+    assert best_reflection_db(limit_f) == pytest.approx(s11_db, abs=1e-3)
+    assert best_reflection_db(0.99 * limit_f) < s11_db
+    assert best_reflection_db(1.01 * limit_f) > s11_db + 0.05
+
+
+def test_capacitance_limit_scales_with_the_port():
+    wider = replace(SPEC, rsrc=100.0, fmax=5e9)
+    assert sizing.capacitance_limit_f(wider, -10.0) \
+        == pytest.approx(sizing.capacitance_limit_f(SPEC, -10.0) / 4)
+
+
+@pytest.mark.parametrize("s11_db", [0.0, 1.0, NAN], ids=["zero", "positive", "nan"])
+def test_capacitance_limit_refuses_a_garbled_s11(s11_db):
+    with pytest.raises(sizing.SizingError):
+        sizing.capacitance_limit_f(SPEC, s11_db)
+
+
+# ----------------------------------------------------------------------
+# Margins and ranking
+# ----------------------------------------------------------------------
+
+def test_margins_by_hand():
+    figures = {"gain_diff_fop_db": 16.5, "nf_fop_db": 4.0, "s11_worst_db": -13.0,
+               "supply_ma": 9.0, "idd_ma": 8.9}
+    assert sizing.margins(figures, SPEC) == pytest.approx(
+        {"gain_diff": 2.5, "nf": 1.5, "s11": 3.0, "supply": -1.0})
+
+
+@pytest.mark.parametrize("missing", ["gain_diff_fop_db", "nf_fop_db", "s11_worst_db",
+                                     "supply_ma"])
+def test_margins_refuse_a_missing_figure(missing):
+    figures = point("tt", 1.0, 1.0, 1.0, 1.0).ngspice
+    del figures[missing]
+    with pytest.raises(sizing.SizingError, match=missing):
+        sizing.margins(figures, SPEC)
+
+
+def test_margins_refuse_nan():
+    figures = point("tt", 1.0, 1.0, 1.0, 1.0).ngspice
+    figures["nf_fop_db"] = NAN
+    with pytest.raises(sizing.SizingError):
+        sizing.margins(figures, SPEC)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 2.0), (2.0, 0.5)])
+def test_least_margin_in_either_order(first, second):
+    table = {"tt": {"nf": first}, "ss_hot": {"nf": second}}
+    assert sizing.least_margin(table, "nf") == ("tt" if first < second else "ss_hot", 0.5)
+
+
+def test_least_margin_of_nothing_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.least_margin({}, "nf")
+
+
+def test_least_margin_refuses_a_missing_row():
+    with pytest.raises(sizing.SizingError):
+        sizing.least_margin({"tt": {"nf": 1.0}, "ss_hot": {"s11": 1.0}}, "nf")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["nan_first", "nan_last"])
+def test_least_margin_refuses_nan(order):
+    table = dict(list({"tt": {"nf": NAN}, "ss_hot": {"nf": 1.0}}.items())[::order])
+    with pytest.raises(sizing.SizingError):
+        sizing.least_margin(table, "nf")
+
+
+def test_lesser_takes_the_worse_row_at_its_worst_corner():
+    item = judged("a", {"tt": (3.0, 1.2, 4.0, 2.0), "ss_hot": (3.0, 2.0, 0.7, 2.0)})
+    assert item.least("nf") == pytest.approx(1.2)
+    assert item.least("s11") == pytest.approx(0.7)
+    assert item.lesser == pytest.approx(0.7)
+    swapped = judged("b", {"tt": (3.0, 0.6, 4.0, 2.0), "ss_hot": (3.0, 2.0, 0.7, 2.0)})
+    assert swapped.lesser == pytest.approx(0.6)
+
+
+def test_lesser_of_a_failed_candidate():
+    good = {"ss_hot": (3.0, 1.0, 1.0, 2.0)}
+    assert judged("a", good, "ngspice failed").lesser == -math.inf
+    assert judged("a", {}).lesser == -math.inf
+    assert not judged("a", good, "ngspice failed").within
+    assert not judged("a", {}).within
+
+
+@pytest.mark.parametrize("gain_diff, supply, within", [
+    (2.0, 1.5, True), (1.99, 1.5, False), (2.0, 1.49, False)])
+def test_within_at_the_aims(gain_diff, supply, within):
+    item = judged("a", {"tt": (5.0, 1.0, 1.0, 5.0), "ss_hot": (gain_diff, 1.0, 1.0, supply)})
+    assert item.within is within
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_ranked_in_either_order(order):
+    items = [judged("within_low", {"ss_hot": (3.0, 1.0, 2.0, 2.0)}),
+             judged("within_high", {"ss_hot": (3.0, 3.0, 4.0, 2.0)}),
+             judged("outside_best", {"ss_hot": (1.0, 5.0, 5.0, 2.0)}),
+             judged("failed", {"ss_hot": (3.0, 9.0, 9.0, 2.0)}, "ngspice failed"),
+             judged("within_tie", {"ss_hot": (3.0, 1.0, 2.0, 2.0)})]
+    assert names(sizing.ranked(items[::order])) == ["within_high", "within_low", "within_tie",
+                                                    "outside_best", "failed"]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_front_in_either_order(order):
+    items = [judged("s11_best", {"ss_hot": (3.0, 1.0, 3.0, 2.0)}),
+             judged("nf_best", {"ss_hot": (3.0, 3.0, 1.0, 2.0)}),
+             judged("between", {"ss_hot": (3.0, 2.0, 2.0, 2.0)}),
+             judged("beaten", {"ss_hot": (3.0, 1.5, 1.5, 2.0)}),
+             judged("beaten_on_one", {"ss_hot": (3.0, 1.0, 2.5, 2.0)}),
+             judged("twin", {"ss_hot": (3.0, 2.0, 2.0, 2.0)}),
+             judged("failed", {"ss_hot": (3.0, 9.0, 9.0, 2.0)}, "ngspice failed"),
+             judged("empty", {})]
+    found = names(sizing.front(items[::order]))
+    assert found[0] == "s11_best" and found[-1] == "nf_best"
+    assert sorted(found[1:-1]) == ["between", "twin"]
+
+
+def test_front_uses_the_worst_corner():
+    items = [judged("a", {"tt": (3.0, 4.0, 4.0, 2.0), "ss_hot": (3.0, 1.0, 1.0, 2.0)}),
+             judged("b", {"tt": (3.0, 2.0, 2.0, 2.0), "ss_hot": (3.0, 2.0, 2.0, 2.0)})]
+    assert names(sizing.front(items)) == ["b"]
+
+
+# ----------------------------------------------------------------------
+# Candidates
+# ----------------------------------------------------------------------
+
+def test_label_by_hand():
+    assert sizing.label(sizing.START) == "cs2x80_cg80s5_i1.09_lcg7_lcs15_cc20_n13"
+    core = replace(sizing.START, cascode_bodies=2, cs_bodies=1, cs_fingers=60, load_cs_units=9,
+                   compensation_on="OUTP", compensation_units=4)
+    assert sizing.label(core) == "cs1x60_cas2_cg80s5_i1.09_lcg7_lcs9_cc20_p4"
+
+
+def test_compensation_by_sign():
+    core = lna.Core(compensation_on="OUTN", compensation_units=13)
+    assert sizing.signed_compensation(core) == 13
+    assert sizing.signed_compensation(sizing.compensated(core, -5)) == -5
+    assert sizing.compensated(core, -5).compensation_on == "OUTP"
+    assert sizing.compensated(core, 1).compensation_units == 1
+
+    # the most units
+    most = sizing.COMPENSATION_MOST
+    assert sizing.compensated(core, most).compensation_units == most
+    assert sizing.compensated(core, -(most + 1)).compensation_units == most
+    with pytest.raises(sizing.SizingError, match="no units"):
+        sizing.compensated(core, 0)
+
+
+def test_candidate_by_hand():
+    item = sizing.candidate(lna.Core(), 1.3e-3)
+    assert item.core.cg_bias_units == round(1.3e-3 / 5 / UNIT_A) == 42
+    assert item.cg_current_a == pytest.approx(42 * 5 * UNIT_A)
+    assert item.name == sizing.label(item.core)
+    assert sizing.candidate(lna.Core(), 1.3e-3, "named").name == "named"
+    assert sizing.candidate(lna.Core(), 1e-9).core.cg_bias_units == 1
+
+
+@pytest.mark.parametrize("current_a", [0.0, -1e-3, NAN], ids=["zero", "negative", "nan"])
+def test_candidate_refuses_a_garbled_current(current_a):
+    with pytest.raises(sizing.SizingError):
+        sizing.candidate(lna.Core(), current_a)
+
+
+def test_grid():
+    found = sizing.grid()
+    sizes = [sizing.CS_SIZES, sizing.CG_SIZES, sizing.CG_CURRENTS_A, sizing.CG_LOADS,
+             sizing.CS_LOADS, sizing.COUPLINGS]
+    assert len(found) == math.prod(len(values) for values in sizes)
+    assert len({item.name for item in found}) == len(found)
+    for item in found:
+        core = item.core
+        assert lna.Core(**core.settings()) == core
+        assert set(core.parts()) >= {"cg_body", "cs_body", "cg_replica", "cs_replica"}
+        assert core.cs_replica_fingers % 2 == 0 and core.cg_replica_fingers % 2 == 0
+        target = min(sizing.CG_CURRENTS_A, key=lambda current: abs(current - item.cg_current_a))
+        assert abs(item.cg_current_a - target) <= core.cg_ratio * UNIT_A / 2 + 1e-12
+
+
+def test_neighbours_move_one_lever():
+    item = sizing.candidate(lna.Core(), 1.1e-3)
+    found = sizing.neighbours(item)
+    assert len(found) == 2 * len(sizing.MOVES)
+    assert len({other.name for other in found} | {item.name}) == len(found) + 1
+    settled = item.core.settings()
+    for other in found:
+        moved = {name: value for name, value in other.core.settings().items()
+                 if value != settled[name]}
+        lever = next(name for name in moved if name in sizing.MOVES)
+        assert abs(moved[lever] - settled[lever]) == sizing.MOVES[lever]
+        assert set(moved) <= {lever, "cs_replica_fingers"}
+        if lever == "cs_fingers":
+            assert other.core.cs_replica_fingers \
+                == sizing.replica_fingers(other.core.cs_fingers * other.core.cs_bodies)
+
+
+def test_neighbours_at_the_lower_limits():
+    least = dict(coupling_units=1, load_cs_units=1, load_cg_units=1, cg_bias_units=2,
+                 cs_fingers=10)
+    found = sizing.neighbours(sizing.Candidate("least", replace(lna.Core(), **least)))
+    assert len(found) == len(sizing.MOVES)
+    assert all(getattr(other.core, lever) >= value for other in found
+               for lever, value in least.items())
+
+    # one step above each
+    above = dict(coupling_units=3, load_cs_units=2, load_cg_units=2, cg_bias_units=3,
+                 cs_fingers=12)
+    found = sizing.neighbours(sizing.Candidate("above", replace(lna.Core(), **above)))
+    assert len(found) == 2 * len(sizing.MOVES)
+
+
+# ----------------------------------------------------------------------
+# Core refusals
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, value", [
+    ("cg_fingers", 81), ("cg_fingers", 0), ("cg_fingers", 1),
+    ("cs_fingers", 79), ("cs_fingers", 0), ("cs_fingers", 1),
+    ("cascode_bodies", -1), ("compensation_on", "OUT"), ("compensation_on", "outp"),
+    ("cg_bodies", True), ("cascode_bodies", False), ("coupling_units", 20.0),
+    ("cg_replica_fingers", 15), ("cg_replica_fingers", 20), ("sink_units", 0)], ids=str)
+def test_core_refuses_each_field(name, value):
+    with pytest.raises(ValueError, match=name):
+        lna.Core(**{name: value})
+
+
+@pytest.mark.parametrize("values", [
+    dict(cg_fingers=2, sink_units=1, cg_replica_fingers=2),
+    dict(cs_fingers=2),
+    dict(cascode_bodies=0),
+    dict(cascode_bodies=1),
+    dict(compensation_on="OUTP"),
+    dict(cg_bodies=2, cg_replica_fingers=32),
+    dict(cg_fingers=96, sink_units=4, sink_replica_series=2, cg_replica_fingers=12),
+], ids=str)
+def test_core_just_inside_each_limit(values):
+    core = lna.Core(**values)
+    assert all(getattr(core, name) == value for name, value in values.items())
+    assert core.parts()
+
+
+@pytest.mark.parametrize("name, values", [
+    ("cs_replica_fingers", dict(cs_replica_fingers=5)),
+    ("cg_replica_fingers", dict(cg_fingers=10, sink_units=2, cg_replica_fingers=5))], ids=str)
+def test_core_refuses_an_odd_replica(name, values):
+    with pytest.raises(ValueError, match=name):
+        lna.Core(**values)
+
+
+# ----------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------
+
+ITEM = build.RESISTORS["resistor_load"]
+
+
+def test_extract_refuses_a_folder_outside_the_repository(tmp_path):
+    with pytest.raises(build.ExtractError, match="outside the repository"):
+        build.extract([ITEM], tmp_path / "cells")
+
+
+def test_extract_without_tools_fails(scratch, empty_path):
+    with pytest.raises(build.ExtractError, match="signoff is not on PATH"):
+        build.extract([ITEM], scratch)
+
+
+def test_extract_without_signoff_fails(scratch, empty_path, monkeypatch):
+    monkeypatch.setattr(build, "draw_item", lambda item, folder: folder / f"{item.cell}.mag")
+    with pytest.raises(build.ExtractError, match="signoff is not on PATH"):
+        build.extract([ITEM], scratch)
+
+
+def test_extract_returns_a_cached_cell(scratch, empty_path):
+    text = f".subckt {ITEM.cell} A B VSS\n.ends\n"
+    (scratch / "extracted").mkdir(parents=True)
+    (scratch / "extracted" / f"{ITEM.cell}.spice").write_text(text)
+    assert build.extract([ITEM, ITEM], scratch) == {ITEM.cell: text}
+    assert sorted(path.name for path in scratch.iterdir()) == ["extracted"]
+
+
+# ----------------------------------------------------------------------
+# Saved run
+# ----------------------------------------------------------------------
+
+def test_load_a_saved_report(tmp_path):
+    report = sizing.Report(**{entry.name: None for entry in fields(sizing.Report)})
+    report.workers = 3
+    path = tmp_path / "report.pickle"
+    path.write_bytes(pickle.dumps(report))
+    assert sizing.load(path).workers == 3
+
+
+def test_load_refuses_a_missing_file(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no sizing run"):
+        sizing.load(tmp_path / "report.pickle")
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED_PICKLES))
+def test_load_refuses_a_garbled_pickle(tmp_path, name):
+    path = tmp_path / "report.pickle"
+    path.write_bytes(GARBLED_PICKLES[name])
+    with pytest.raises(sizing.SizingError):
+        sizing.load(path)
+
+
+@pytest.mark.parametrize("name", sorted(UNCAUGHT_PICKLES))
+def test_load_refuses_a_pickle_it_cannot_read(tmp_path, name):
+    path = tmp_path / "report.pickle"
+    path.write_bytes(UNCAUGHT_PICKLES[name])
+    with pytest.raises(sizing.SizingError):
+        sizing.load(path)

@@ -10,15 +10,15 @@ over corners and mismatch.
 
 ## 1. Commands
 
-The two commands below are run from the root of the repository.
+The commands below are run from the root of the repository.
 
 | command | what it does |
 |---|---|
 | `make signoff` | builds every netlist, layout and bench from source, then runs `signoff run` on each configuration of the short form in `signoff/` |
 | `make test` | runs the project's tests with pytest |
-| `make sizing` | after `make signoff`, runs the LNA sizing of the sympy model against ngspice and writes its report, outside CI (about a quarter of an hour) |
+| `make sizing` | runs the primitives' sign-off that it reads, then the LNA sizing on a core of extracted primitives, and writes its report, outside CI (28 minutes with eight workers in the run that wrote the report) |
 
-Both install the package first (`pip install -e '.[test]'`). `.ci/run` runs
+Each installs the package first (`pip install -e '.[test]'`). `.ci/run` runs
 them in turn and prints `signoff/pending`.
 
 ## 2. Tools
