@@ -117,9 +117,11 @@ def full_form() -> list[str]:
 
 
 def deck(template: str, corner: str, netlist: str, seed: int | None = None, **values) -> str:
-    text = spice.render(template, **values)
+    """A bench with the corner's models and supply, and the netlist before its body."""
+    chosen = corner_of(corner)
+    text = spice.render(template, vdd=chosen.vdd, **values)
     title, body = text.split("\n", 1)
-    return "\n".join([title, spice.model_header(corner_of(corner), seed), netlist, body])
+    return "\n".join([title, spice.model_header(chosen, seed), netlist, body])
 
 
 def run_name(corner: str, seed: int | None) -> str:
@@ -164,7 +166,7 @@ def core_run(core: lna.Core, bias: Bias, spec: Specification, corner: str, folde
                 cload=spec.cload, fmin=spec.fmin, fmax=spec.fmax, points=len(spec.sweep),
                 picks=picks, cascode=bool(core.cascode_bodies))
     output = spice.run(text, folder / f"core_{run_name(corner, seed)}", "core")
-    expected = ["idd_ma", "in_v", "outp_v", "outn_v", "gcg_v", "gcs_v", "s11_worst_db"]
+    expected = ["idd_ma", "vdd_v", "in_v", "outp_v", "outn_v", "gcg_v", "gcs_v", "s11_worst_db"]
     expected += ["csd_v"] if core.cascode_bodies else []
     expected += [f"{name}_{label}_db" for label, _ in picks
                  for name in ("gain_p", "gain_n", "gain_diff", "s11", "nf")]
@@ -373,7 +375,8 @@ def device_bias(core: lna.Core, operating: dict[str, float]) -> list[dict]:
                       vg=operating["gcs_v"], vd=cs_drain, vs=0.0))
     if core.cascode_bodies:
         found.append(dict(name="cascode", cell=cells["cs_body"].cell, count=core.cascode_bodies,
-                          vg=1.8, vd=operating["outn_v"], vs=operating["csd_v"]))
+                          vg=operating["vdd_v"], vd=operating["outn_v"],
+                          vs=operating["csd_v"]))
     return found
 
 
@@ -677,6 +680,28 @@ def figures(model: Model) -> dict[str, float]:
 
 
 # ----------------------------------------------------------------------
+# Workers
+# ----------------------------------------------------------------------
+# Each task runs in a folder of its own with one ngspice thread. A task
+# that fails returns its reason as a string.
+
+def pooled(function, tasks: list, workers: int) -> list:
+    """Each task through function, in a pool of workers, in the tasks' order."""
+    if workers <= 1:
+        return [function(task) for task in tasks]
+    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(function, tasks))
+
+
+def settled(found: list, what: str) -> list:
+    """The results, or an error naming the first task that failed."""
+    failed = [text for text in found if isinstance(text, str)]
+    if failed:
+        raise SizingError(f"{len(failed)} of {len(found)} {what} failed, first: {failed[0]}")
+    return found
+
+
+# ----------------------------------------------------------------------
 # One design at one corner
 # ----------------------------------------------------------------------
 
@@ -942,11 +967,7 @@ def judge_all(items: list[Candidate], spec: Specification, corners: tuple[str, .
         views(item.core, folder)
     if settling:
         build.extract(compensation_cells(), folder / "cells")
-    tasks = [(item, spec, corners, folder, settling) for item in items]
-    if workers <= 1:
-        return [judge(task) for task in tasks]
-    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-        return list(pool.map(judge, tasks))
+    return pooled(judge, [(item, spec, corners, folder, settling) for item in items], workers)
 
 
 # Steps of the walk from the grid's best, each lever in turn
@@ -1096,15 +1117,7 @@ def spread(item: Candidate, spec: Specification, folder: Path, samples: int,
                   folder / "spread" / "chain_cells")
     tasks = [(item, spec, corner, seed, folder) for corner in SPREAD_CORNERS
              for seed in range(1, samples + 1)]
-    if workers <= 1:
-        found = [sample(task) for task in tasks]
-    else:
-        with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-            found = list(pool.map(sample, tasks))
-    failed = [text for text in found if isinstance(text, str)]
-    if failed:
-        raise SizingError(f"{len(failed)} mismatch samples failed, first: {failed[0]}")
-    return found
+    return settled(pooled(sample, tasks, workers), "mismatch samples")
 
 
 # ----------------------------------------------------------------------
@@ -1276,14 +1289,7 @@ def hold_all(item: Candidate, spec: Specification, dac: Dac, corners: list[str],
              folder: Path, workers: int) -> dict[str, Held]:
     views(item.core, folder)
     tasks = [(item, spec, dac, corner, at_room, folder) for corner in corners]
-    if workers <= 1:
-        found = [hold(task) for task in tasks]
-    else:
-        with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-            found = list(pool.map(hold, tasks))
-    failed = [text for text in found if isinstance(text, str)]
-    if failed:
-        raise SizingError(f"held codes failed: {'; '.join(failed)}")
+    found = settled(pooled(hold, tasks, workers), "held codes")
     return {entry.corner: entry for entry in found}
 
 
@@ -1342,14 +1348,7 @@ def analyse_all(judged: list[Judged], spec: Specification, folder: Path,
     """The split of every judged candidate at ss_hot."""
     chosen = [item for item in judged if not item.error and SCREEN_CORNER in item.points]
     tasks = [(item.candidate, item.points[SCREEN_CORNER], spec, folder) for item in chosen]
-    if workers <= 1:
-        found = [analyse(task) for task in tasks]
-    else:
-        with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-            found = list(pool.map(analyse, tasks))
-    failed = [text for text in found if isinstance(text, str)]
-    if failed:
-        raise SizingError(f"the analysis failed: {'; '.join(failed)}")
+    found = settled(pooled(analyse, tasks, workers), "analyses")
     return {item.candidate.name: values for item, values in zip(chosen, found)}
 
 
