@@ -179,7 +179,10 @@ def extract(items: list, folder: Path, timeout_s: int = 600) -> dict[str, str]:
     config = folder / "extract.toml"
     config.write_text(EXTRACT_CONFIG.format(cells=", ".join(f'"{cell}"' for cell in missing),
                                             folder=relative))
-    command = ["signoff", "extract", str(config.relative_to(ROOT)), *missing]
+    # Runs and views go to this folder: signoff refuses a second run on a
+    # report folder that another extraction uses, in this tree or another.
+    command = ["signoff", "extract", str(config.relative_to(ROOT)), "--out", str(folder / "signoff"),
+               "--to", str(folder / "extracted"), *missing]
     try:
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout_s)
     except FileNotFoundError as error:
@@ -189,15 +192,13 @@ def extract(items: list, folder: Path, timeout_s: int = 600) -> dict[str, str]:
     output = run.stdout + run.stderr
     (folder / "extract.log").write_text(output)
     for cell in missing:
-        written = ROOT / "build" / "extracted" / f"{cell}.spice"
-        if run.returncode != 0 or f"wrote build/extracted/{cell}.spice" not in output \
-                or not written.exists():
+        written = folder / "extracted" / f"{cell}.spice"
+        if run.returncode != 0 or not written.exists():
             raise ExtractError(f"signoff extract gave no {cell}, see {folder / 'extract.log'}")
         text = written.read_text()
         if f".subckt {cell} " not in text:
+            written.unlink()
             raise ExtractError(f"the extracted {cell} holds no subcircuit of that name")
-        (folder / "extracted").mkdir(parents=True, exist_ok=True)
-        (folder / "extracted" / f"{cell}.spice").write_text(text)
         found[cell] = text
     return found
 
