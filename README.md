@@ -16,7 +16,7 @@ The commands below are run from the root of the repository.
 |---|---|
 | `make signoff` | builds every netlist, layout and bench from source, then runs `signoff run` on each configuration of the short form in `signoff/` |
 | `make test` | runs the project's tests with pytest |
-| `make sizing` | runs the primitives' sign-off that it reads, then the LNA sizing on a core of extracted primitives, and writes its report, outside CI (28 minutes with eight workers in the run that wrote the report) |
+| `make sizing` | runs the primitives' sign-off that it reads, then the LNA sizing on a core of extracted primitives, and writes its report, outside CI (28 minutes with eight workers on a fresh clone, the run that wrote the report) |
 
 Each installs the package first (`pip install -e '.[test]'`). `.ci/run` runs
 them in turn and prints `signoff/pending`.
