@@ -13,18 +13,18 @@ import pickle
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
 import sympy
 
 from yanbal import build, lna, measure, spice
-from yanbal.primitives import module_of, nfet
+from yanbal.primitives import nfet
 
 BOLTZMANN = 1.380649e-23
 SOURCE_K = 290.0
-LIMITS = build.ROOT / "signoff" / "lna.limits.toml"
+LIMITS = spice.SHORT_FORM
 SHORT_FORM = ("tt", "ss_hot", "ff_cold")
 TERMINALS = ("g", "d", "s")
 
@@ -140,10 +140,6 @@ def views(core: lna.Core, folder: Path) -> dict[str, str]:
         return build.extract(list(core.parts().values()), folder / "cells")
     except (build.ExtractError, OSError) as error:
         raise SizingError(f"no extracted parts for the core: {error}") from error
-
-
-def schematic_views(core: lna.Core) -> dict[str, str]:
-    return {part.cell: module_of(part).netlist(part) for part in core.parts().values()}
 
 
 # ----------------------------------------------------------------------
@@ -349,7 +345,6 @@ class Parts:
     temp_k: float
     devices: dict[str, Device]
     passives: dict[str, Passive]
-    bias: dict[str, float] = field(default_factory=dict)
 
     @property
     def cg(self) -> Device:
@@ -412,8 +407,7 @@ def characterise(core: lna.Core, operating: dict[str, float], spec: Specificatio
                 esr_ohm=figures[f"{name}_esr"])
     except KeyError as error:
         raise SizingError(f"ngspice printed no {error} at {corner}") from error
-    return Parts(corner, temp_k, found, values,
-                 {key: operating[key] for key in ("in_v", "outp_v", "outn_v", "gcg_v", "gcs_v")})
+    return Parts(corner, temp_k, found, values)
 
 
 # ----------------------------------------------------------------------
