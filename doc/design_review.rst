@@ -41,7 +41,15 @@ by working cases of the plan.
        polarities.
      - ``.op`` at all 16 codes at tt, ss_hot and ff_cold, the CS current
        rising with the code and within 10 % of the sizing at 1000b.
-     - build step 3 (LNA netlist with the DAC), pending
+     - built: ``tests/test_block.py`` runs ``calibrate.dac_table`` on the
+       committed netlist of ``lna`` at the three corners. At 1000b the CS
+       replica takes 253.1, 257.0 and 250.1 µA at tt, ss_hot and ff_cold
+       against 256.25 µA, the CG replica 213.2, 215.7 and 211.1 µA
+       against 218.75 µA, and the current rises at every code. Each DAC
+       bit has one switch of 8 µm a unit of 25 µA. With the 2 µm switch
+       first signed off the DAC folded above 1000b, to 303.6 µA at 1111b
+       at ss_hot, because the switch's source sits at the replica's gate
+       (``test_dac_with_the_narrow_switch_folds_over``)
    * - R2
      - high
      - Phase imbalance taken as a magnitude before the wrap gave −5° for
@@ -50,7 +58,9 @@ by working cases of the plan.
        magnitude.
      - Unit cases (−15°, 160°) → 5°, (−15°, 170°) → 5°, (−15°, 165°) → 0°,
        (175°, −10°) → 5°, and a negative result fails.
-     - build step 4 (``yanbal.measure``), pending
+     - built: ``tests/test_measure.py`` holds the four cases through
+       ``measure.phase_imbalance_deg`` and ``measure.phase_imbalance_of``,
+       which the ``ac`` bench prints as ``phase_imb_deg``
    * - R3
      - high
      - A source resistor at instance ``temp=16.85`` runs at 317 K in
@@ -60,7 +70,10 @@ by working cases of the plan.
      - A lone 50 Ω source at −40 °C and 125 °C gives 4k·290 K·50 Ω within
        0.01 dB, and a matched pad at 125 °C gives 1 + (L − 1)·T/290 within
        0.05 dB.
-     - build step 4 (``noise`` bench), pending
+     - built: the ``noise`` bench keeps its source resistor noiseless
+       and ``measure.nf_db`` adds N_src at 290 K. ``tests/test_measure.py``
+       runs the lone source at ff_cold and ss_hot and a matched pad of
+       loss 2 and 4 at ss_hot against the hand values
    * - R4
      - high
      - The res_xhigh_po_0p35 body shows about 1 % of 4kTR in ``.noise``,

@@ -193,7 +193,7 @@ def test_dac_codes_of_the_signed_off_dac():
     unit_ua = datasheet.REFERENCE_UA / build.DAC.reference_units
     codes = datasheet.dac_sizing(build.DAC, SPAN_LIMITS, 0.02)
     nominal_units = units["FIXED"] + units["BIT3"]
-    highest_units = sum(units.values())
+    highest_units = units["FIXED"] + sum(units[f"BIT{bit}"] for bit in range(4))
     assert codes["least_units"] == units["BIT0"]
     assert codes["lsb_ua"] == pytest.approx(units["BIT0"] * unit_ua)
     assert codes["lowest"] == {"code": "0000b", "units": units["FIXED"],
@@ -265,7 +265,8 @@ def test_primitives_sheet_takes_the_dac_from_build_and_the_limits_from_the_rows(
     text = datasheet.primitives(full_run())
     units = dict(build.DAC.groups)
     unit_ua = datasheet.REFERENCE_UA / build.DAC.reference_units
-    for count in (units["FIXED"], units["FIXED"] + units["BIT3"], sum(units.values())):
+    highest = units["FIXED"] + sum(units[f"BIT{bit}"] for bit in range(4))
+    for count in (units["FIXED"], units["FIXED"] + units["BIT3"], highest):
         assert f"     - {count}\n     - {count * unit_ua:g}\n" in text
     words = " ".join(text.split())
     assert f"a fixed group of {units['FIXED']} units" in words

@@ -1,15 +1,86 @@
 # ----------------------------------------------------------------------
-# test_measure.py           figures of merit and phase imbalance
+# test_measure.py           bench figures, wrdata tables and ngspice checks
 # ----------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
+import numpy
 import pytest
 
-from yanbal import measure
+from yanbal import measure, spice
+
+CASES     = Path(__file__).parent / "cases" / "measure"
+BOLTZMANN = 1.380649e-23
 
 # the letter's 28 GHz column: gain, bandwidth, NF, power
 LETTER_28GHZ = dict(gain_db=20.1, bandwidth_ghz=9.0, nf_db=2.8, power_mw=28.5)
+
+NOISE_CONTROL = """\
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 3 1e9 3e9
+wrdata ac.txt v(out)
+noise v(out) vsource lin 3 1e9 3e9
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+SOURCE_DECK = """\
+lone 50 ohm source into an open output
+{header}
+
+Vsource  emf  0    dc 0  ac 1
+Rsource  emf  out  50 noisy={noisy}
+
+""" + NOISE_CONTROL
+
+PAD_DECK = """\
+matched T pad of power loss {loss:g}
+{header}
+
+Vsource  emf  0    dc 0  ac 1
+Rsource  emf  in   50 noisy=0
+Rin      in   mid  {series_ohm!r}
+Rshunt   mid  0    {shunt_ohm!r}
+Rout     mid  out  {series_ohm!r}
+Rload    out  0    50 noisy=0
+
+""" + NOISE_CONTROL
+
+RC_DECK = """\
+50 ohm port into 50 ohm in parallel with 1 pF
+{header}
+
+Vsource  emf  0    dc 0  ac 1
+Rsource  emf  in   50
+Rload    in   0    50
+Cload    in   0    1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 15 1e9 2.4e9
+let zin = v(in) / -i(vsource)
+wrdata ac.txt zin
+.endc
+.end
+"""
+
+
+def power_db(ratio):
+    return 10 * numpy.log10(ratio)
+
+
+def noise_run(deck: str, folder: Path):
+    spice.run(deck, folder)
+    transfer = measure.read_table(folder / "ac.txt", ["v(out)"], points=3)
+    noise = measure.read_table(folder / "noise.txt", ["onoise_spectrum"], points=3)
+    assert numpy.array_equal(transfer["frequency"], noise["frequency"])
+    return transfer["v(out)"], noise["onoise_spectrum"]
 
 
 # ----------------------------------------------------------------------
@@ -49,8 +120,201 @@ def test_phase_imbalance_wraps_before_the_magnitude(outp, outn, imbalance):
     found = measure.phase_imbalance_deg(outp, outn)
     assert found == pytest.approx(imbalance)
     assert 0.0 <= found <= 180.0
+    voltages = [0.3 * numpy.exp(1j * numpy.radians(angle)) for angle in (outp, outn)]
+    found = measure.phase_imbalance_of(*voltages)
+    assert found == pytest.approx(imbalance, abs=1e-9)
+    assert 0.0 <= found <= 180.0
+
+
+def test_phase_imbalance_of_arrays():
+    outp = numpy.exp(1j * numpy.radians([-15.0, 175.0]))
+    outn = numpy.exp(1j * numpy.radians([160.0, -10.0]))
+    assert measure.phase_imbalance_of(outp, outn) == pytest.approx([5.0, 5.0])
 
 
 def test_wrap_refuses_a_non_number():
     with pytest.raises(measure.MeasureError):
         measure.wrap_deg(float("inf"))
+
+
+# ----------------------------------------------------------------------
+# Gain, match and noise by hand
+# ----------------------------------------------------------------------
+
+def test_gain_diff_of_opposite_halves():
+    outp, outn = 0.5, 0.5 * numpy.exp(1j * numpy.pi)
+    assert measure.gain_diff_db(outp, outn) == pytest.approx(20 * math.log10(2))
+    assert measure.gain_diff_db(outp, outn, emf=2.0) == pytest.approx(0.0, abs=1e-12)
+    assert measure.gain_diff_db(outp, outn, emf=-2.0) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("outp, outn", [(1.0, 0.5), (0.5, 1.0), (-0.5j, 1.0)])
+def test_gain_imbalance_of_two_to_one(outp, outn):
+    assert measure.gain_imbalance_db(outp, outn) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_s11_by_hand():
+    # 100 ohm on 50 ohm reflects a third
+    assert measure.s11_db(100.0, 50.0) == pytest.approx(20 * math.log10(1 / 3))
+    assert measure.s11_db(numpy.array([100.0, 25.0]), 50.0) == pytest.approx(
+        [20 * math.log10(1 / 3)] * 2)
+
+
+@pytest.mark.parametrize("values", [[-20.0, -15.0, -12.5], [-12.5, -15.0, -20.0]])
+def test_worst_s11_is_the_greatest_wherever_it_lies(values):
+    assert measure.worst_s11_db(values) == -12.5
+    assert measure.worst_s11_db(numpy.array(values)) == -12.5
+
+
+def test_nf_by_hand():
+    source_v2 = 4 * BOLTZMANN * 290 * 50 * 0.5 ** 2
+    assert measure.source_noise_v2_per_hz(0.5j, 50.0) == pytest.approx(source_v2)
+    assert measure.nf_db(math.sqrt(source_v2), 0.5, 50.0) == pytest.approx(10 * math.log10(2))
+    assert measure.nf_db(numpy.array([0.0, math.sqrt(3 * source_v2)]), -0.5, 50.0) == \
+        pytest.approx([0.0, 10 * math.log10(4)])
+
+
+def test_figures_take_a_value_just_inside_each_bound():
+    assert math.isfinite(measure.gain_diff_db(0.5, 0.5 - 1e-12))
+    assert math.isfinite(measure.gain_diff_db(0.5, -0.5, emf=1e-12))
+    assert math.isfinite(measure.gain_imbalance_db(1e-300, 0.5))
+    assert math.isfinite(measure.s11_db(50.0 + 1e-9, 50.0))
+    assert math.isfinite(measure.s11_db(-50.0 + 1e-9, 50.0))
+    assert math.isfinite(measure.s11_db(50.0, 1e-9))
+    assert measure.nf_db(0.0, 1.0, 50.0) == 0.0
+    assert math.isfinite(measure.nf_db(1e-9, 1e-12, 1e-9))
+
+
+@pytest.mark.parametrize("figure, arguments, message", [
+    (measure.gain_diff_db, (0.5, 0.5), "outp equals outn"),
+    (measure.gain_diff_db, (0.5, -0.5, 0.0), "emf"),
+    (measure.gain_diff_db, (0.5, -0.5, float("inf")), "emf"),
+    (measure.gain_diff_db, (float("nan"), -0.5), "outp"),
+    (measure.gain_imbalance_db, (0.0, 0.5), "outp"),
+    (measure.gain_imbalance_db, (0.5, complex("nan")), "outn"),
+    (measure.phase_imbalance_of, (0.0, 1j), "outp"),
+    (measure.phase_imbalance_of, (1j, 0.0), "outn"),
+    (measure.s11_db, (50.0, 50.0), "equals rsrc"),
+    (measure.s11_db, (-50.0, 50.0), "is -rsrc"),
+    (measure.s11_db, (complex("inf"), 50.0), "zin"),
+    (measure.s11_db, (50.0, 0.0), "rsrc"),
+    (measure.s11_db, (50.0, -1e-9), "rsrc"),
+    (measure.s11_db, (50.0, 50j), "rsrc"),
+    (measure.worst_s11_db, ([],), "values is empty"),
+    (measure.worst_s11_db, ([-12.0, float("nan")],), "values"),
+    (measure.worst_s11_db, ([float("inf"), -12.0],), "values"),
+    (measure.worst_s11_db, (["-12"],), "values"),
+    (measure.nf_db, (-1e-30, 1.0, 50.0), "output_noise_v_per_rthz"),
+    (measure.nf_db, (float("inf"), 1.0, 50.0), "output_noise_v_per_rthz"),
+    (measure.nf_db, (1e-9j, 1.0, 50.0), "output_noise_v_per_rthz"),
+    (measure.nf_db, (1e-9, 0.0, 50.0), "transfer"),
+    (measure.nf_db, (1e-9, complex("nan"), 50.0), "transfer"),
+    (measure.nf_db, (1e-9, 1.0, 0.0), "rsrc"),
+    (measure.nf_db, (1e-9, 1.0, float("nan")), "rsrc")])
+def test_figures_refuse_a_bad_value(figure, arguments, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        figure(*arguments)
+
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+
+def test_read_table_gives_pairs_as_complex_and_single_columns_as_real():
+    table = measure.read_table(CASES / "ac.txt", ["v(b)", "zin"], points=3)
+    assert list(table) == ["frequency", "v(b)", "zin"]
+    assert table["frequency"].tolist() == [1e9, 1.5e9, 2e9]
+    assert table["v(b)"][0] == 0.910169838 - 0.285938288j
+    assert table["zin"][2] == 50 - 79.5774715j
+    noise = measure.read_table(CASES / "noise.txt", ["onoise_spectrum"])
+    assert noise["onoise_spectrum"].dtype.kind == "f"
+    assert noise["onoise_spectrum"].tolist() == [5.24263869e-10] * 3
+
+
+@pytest.mark.parametrize("case, names, points, message", [
+    ("empty.txt", ["onoise_spectrum"], None, "is empty"),
+    ("header_only.txt", ["onoise_spectrum"], None, "no rows"),
+    ("no_header.txt", ["onoise_spectrum"], None, "no header"),
+    ("ac.txt", ["v(c)"], None, "no v(c) in its header"),
+    ("split_pair.txt", ["v(b)"], None, "neither one column nor a pair"),
+    ("truncated.txt", ["v(b)"], 3, "2 rows of 3, a truncated run"),
+    ("ac.txt", ["v(b)"], 2, "3 rows, more than 2"),
+    ("not_a_number.txt", ["v(b)"], 3, "line 3: '-nan' is not a number"),
+    ("infinite.txt", ["onoise_spectrum"], 3, "line 3 holds a value that is not finite"),
+    ("short_row.txt", ["v(b)"], 3, "line 3 has 4 columns, its header 5"),
+    ("falling.txt", ["onoise_spectrum"], None, "do not rise")])
+def test_read_table_refuses_a_bad_file(case, names, points, message):
+    with pytest.raises(measure.MeasureError) as error:
+        measure.read_table(CASES / case, names, points)
+    assert case in str(error.value) and message in str(error.value)
+
+
+def test_read_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing.txt"):
+        measure.read_table(tmp_path / "missing.txt", ["v(b)"])
+
+
+def test_at_frequency_takes_a_row_within_one_part_per_million():
+    table = measure.read_table(CASES / "ac.txt", ["v(b)", "zin"])
+    assert measure.at_frequency(table, "zin", 1.5e9 * (1 + 0.9e-6)) == 50 - 106.103295j
+    assert measure.at_frequency(table, "frequency", 2e9) == 2e9
+    with pytest.raises(measure.MeasureError, match="no row at 1.5e\\+09 Hz"):
+        measure.at_frequency(table, "zin", 1.5e9 * (1 + 1.1e-6))
+
+
+@pytest.mark.parametrize("name, frequency_hz, message", [
+    ("v(c)", 1e9, "no v\\(c\\)"), ("zin", 0.0, "frequency_hz"), ("zin", -1e9, "frequency_hz"),
+    ("zin", float("nan"), "frequency_hz"), ("zin", [1e9, 2e9], "not one frequency")])
+def test_at_frequency_refuses_a_bad_request(name, frequency_hz, message):
+    table = measure.read_table(CASES / "ac.txt", ["zin"])
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.at_frequency(table, name, frequency_hz)
+
+
+# ----------------------------------------------------------------------
+# Comparisons with ngspice
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner_name, temp_k", [("ff_cold", 233.15), ("ss_hot", 398.15)])
+def test_nf_of_a_lone_source(tmp_path, corner_name, temp_k):
+    assert spice.corner(corner_name).temp_c + 273.15 == pytest.approx(temp_k)
+    header = spice.header(corner_name)
+
+    # noiseless source
+    deck = SOURCE_DECK.format(header=header, noisy=0)
+    transfer, noise = noise_run(deck, tmp_path / "noiseless")
+    source_v2 = measure.source_noise_v2_per_hz(transfer, 50.0)
+    assert power_db(source_v2 / (4 * BOLTZMANN * 290 * 50)) == pytest.approx([0.0] * 3, abs=0.01)
+    assert measure.nf_db(noise, transfer, 50.0) == pytest.approx([0.0] * 3, abs=0.01)
+
+    # noisy source at the corner's temperature
+    deck = SOURCE_DECK.format(header=header, noisy=1)
+    _, noise = noise_run(deck, tmp_path / "noisy")
+    assert power_db(noise ** 2 / (4 * BOLTZMANN * temp_k * 50)) == \
+        pytest.approx([0.0] * 3, abs=0.01)
+
+
+@pytest.mark.parametrize("loss", [2.0, 4.0])
+def test_nf_of_a_matched_pad_at_125c(tmp_path, loss):
+    voltage_ratio = math.sqrt(loss)
+    series_ohm = 50 * (voltage_ratio - 1) / (voltage_ratio + 1)
+    shunt_ohm = 2 * 50 * voltage_ratio / (loss - 1)
+    deck = PAD_DECK.format(header=spice.header("ss_hot"), loss=loss, series_ohm=series_ohm,
+                           shunt_ohm=shunt_ohm)
+    transfer, noise = noise_run(deck, tmp_path)
+    assert numpy.abs(transfer) == pytest.approx([0.5 / voltage_ratio] * 3, rel=1e-6)
+    expected_db = 10 * math.log10(1 + (loss - 1) * 398.15 / 290)
+    assert measure.nf_db(noise, transfer, 50.0) == pytest.approx([expected_db] * 3, abs=0.05)
+
+
+def test_s11_of_an_rc_load(tmp_path):
+    spice.run(RC_DECK.format(header=spice.header("ss_hot")), tmp_path)
+    table = measure.read_table(tmp_path / "ac.txt", ["zin"], points=15)
+    hand = {}
+    for frequency_hz in (1e9, 2.4e9):
+        impedance = 50 / (1 + 2j * math.pi * frequency_hz * 50 * 1e-12)
+        hand[frequency_hz] = 20 * math.log10(abs((impedance - 50) / (impedance + 50)))
+        found = measure.s11_db(measure.at_frequency(table, "zin", frequency_hz), 50.0)
+        assert found == pytest.approx(hand[frequency_hz], abs=0.01)
+    assert measure.worst_s11_db(measure.s11_db(table["zin"], 50.0)) == \
+        pytest.approx(hand[2.4e9], abs=0.01)

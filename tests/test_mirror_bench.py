@@ -19,9 +19,9 @@ SIGNOFF  = ROOT / "signoff" / "primitives.toml"
 REFERENCE_A = 50e-6
 
 # hand sizes of the DAC
-DAC_PORTS           = ["VDD", "REF", "FIXED", "BIT0", "BIT1", "BIT2", "BIT3"]
+DAC_PORTS           = ["VDD", "REF", "FIXED", "BIT0", "BIT1", "BIT2", "BIT3", "CG"]
 DAC_REFERENCE_UNITS = 8
-DAC_UNITS           = {"fixed": 9, "bit0": 4, "bit1": 8, "bit2": 16, "bit3": 32}
+DAC_UNITS           = {"fixed": 9, "bit0": 4, "bit1": 8, "bit2": 16, "bit3": 32, "cg": 35}
 UNIT_UA             = REFERENCE_A * 1e6 / DAC_REFERENCE_UNITS
 LSB_UA              = UNIT_UA * DAC_UNITS["bit0"]
 NOMINAL_UA          = UNIT_UA * (DAC_UNITS["fixed"] + DAC_UNITS["bit3"])
@@ -95,7 +95,7 @@ def test_turnaround_ratio_of_a_known_current(tmp_path, decks):
 
 
 # group currents of dac_codes.sp, uA
-DAC_CODES_UA = {"fixed": 55.125, "bit0": 26, "bit1": 50, "bit2": 97, "bit3": 204}
+DAC_CODES_UA = {"fixed": 55.125, "bit0": 26, "bit1": 50, "bit2": 97, "bit3": 204, "cg": 223.125}
 
 
 def test_dac_ratios_of_known_currents(tmp_path, decks):
@@ -142,7 +142,7 @@ def test_dac_span_nominal_and_least_step(tmp_path, decks):
     figures = stand_in(decks, "dac_codes.sp", tmp_path)
     known = DAC_CODES_UA
     nominal_ua = known["fixed"] + known["bit3"]
-    highest_ua = sum(known.values())
+    highest_ua = sum(known[group] for group in ("fixed", "bit0", "bit1", "bit2", "bit3"))
     assert figures["dac_nominal_error_pct"] == pytest.approx((nominal_ua / NOMINAL_UA - 1) * 100,
                                                              rel=1e-5)
     assert figures["dac_span_low"]          == pytest.approx(known["fixed"] / nominal_ua, rel=1e-6)
@@ -179,6 +179,7 @@ def test_rout_of_known_resistors(tmp_path, decks):
     assert dac["rout_bit1_kohm"]   == pytest.approx(1100, rel=1e-6)
     assert dac["rout_bit2_kohm"]   == pytest.approx(440, rel=1e-6)
     assert dac["rout_bit3_kohm"]   == pytest.approx(220, rel=1e-6)
+    assert dac["rout_cg_kohm"]     == pytest.approx(110, rel=1e-6)
 
 
 # ----------------------------------------------------------------------

@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 
 import re
+import tomllib
 
 import pytest
 
 from layout_tcl import painted
-from yanbal import build, magic, pdk
+from yanbal import build, lna, magic, pdk
 from yanbal.primitives import module_of, nfet, switch
 
 
@@ -94,14 +95,19 @@ def test_netlist_refuses_unknown_port_order():
 
 
 def test_committed_netlists_match_source():
-    for item in build.primitives().values():
+    for item in build.cells().values():
         committed = build.ROOT / "netlists" / f"{item.cell}.spice"
         assert committed.read_text() == module_of(item).netlist(item)
 
 
 def test_no_stale_committed_netlists():
     committed = {path.stem for path in (build.ROOT / "netlists").glob("*.spice")}
-    assert committed == {item.cell for item in build.primitives().values()}
+    assert committed == {item.cell for item in build.cells().values()} | {lna.BLOCK_CELL}
+
+
+def test_signoff_lists_every_cell():
+    listed = tomllib.loads((build.ROOT / "signoff" / "primitives.toml").read_text())
+    assert sorted(listed["library"]["cells"]) == sorted(item.cell for item in build.cells().values())
 
 
 # ----------------------------------------------------------------------

@@ -19,8 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------
 # The mirror unit, the 5 um body of the first RF devices and its
 # successor of short fingers, then the switches of the CS bias DAC and
-# of the phase-trim bank, the NMOS turnaround mirror, the PMOS DAC, the
-# MIM arrays and the poly resistor arrays.
+# of the phase-trim bank, the NMOS turnaround mirror, the PMOS DAC with
+# the group that feeds the CG replica, the MIM arrays and the poly
+# resistor arrays.
 
 NFETS = {
     "nfet_unit":     nfet.Nfet(finger_width_um=1.0, length_um=0.5,  fingers=2,  dummies=1, bus_width_um=0.4),
@@ -29,12 +30,13 @@ NFETS = {
                                gate_row_um=0.8),
 }
 SWITCHES = {
-    "switch_dac":    switch.Switch(finger_width_um=1.0, length_um=0.15, fingers=2, dummies=1),
+    "switch_dac":    switch.Switch(finger_width_um=4.0, length_um=0.15, fingers=2, dummies=1),
     "switch_trim":   switch.Switch(finger_width_um=2.0, length_um=0.15, fingers=4, dummies=1),
 }
 DAC = mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
                     reference_units=8,
-                    groups=(("FIXED", 9), ("BIT0", 4), ("BIT1", 8), ("BIT2", 16), ("BIT3", 32)))
+                    groups=(("FIXED", 9), ("BIT0", 4), ("BIT1", 8), ("BIT2", 16), ("BIT3", 32),
+                            ("CG", 35)))
 MIRRORS = {
     "mirror_turn":   mirror.Mirror(polarity="n", finger_width_um=2.0, length_um=1.0, unit_fingers=2,
                                    reference_units=4, groups=(("OUT", 4),)),
@@ -78,6 +80,23 @@ def primitives() -> dict[str, object]:
     return {**benched(), **RINGS}
 
 
+def block_parts() -> dict[str, object]:
+    """Parts of the LNA at sizes that no bench above holds, signed off by DRC and LVS."""
+    from yanbal import lna
+
+    known = {item.cell for item in primitives().values()}
+    found = {}
+    for name, part in lna.Lna().parts().items():
+        if part.cell not in known:
+            known.add(part.cell)
+            found[f"lna_{name}"] = part
+    return found
+
+
+def cells() -> dict[str, object]:
+    return {**primitives(), **block_parts()}
+
+
 def bench_template(item) -> str:
     inner = getattr(item, "inner", item)
     return module_of(inner).BENCH
@@ -90,15 +109,22 @@ def bench_template(item) -> str:
 def netlists(folder: Path) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for item in primitives().values():
+    for item in cells().values():
         path = folder / f"{item.cell}.spice"
         path.write_text(module_of(item).netlist(item))
         written.append(path)
+
+    # the LNA block with its parts
+    from yanbal import lna
+
+    path = folder / f"{lna.BLOCK_CELL}.spice"
+    path.write_text(lna.netlist(lna.Lna()))
+    written.append(path)
     return written
 
 
 def layouts(folder: Path) -> list[Path]:
-    return [draw_item(item, folder) for item in primitives().values()]
+    return [draw_item(item, folder) for item in cells().values()]
 
 
 def benches(folder: Path) -> list[Path]:

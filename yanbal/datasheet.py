@@ -88,7 +88,7 @@ USES = {
     "switch_dac":         "CS bias DAC switch",
     "switch_trim":        "phase-trim bank switch",
     "mirror_turn":        "NMOS turnaround of IBIAS",
-    "mirror_dac":         "PMOS CS bias DAC in its n-tap ring",
+    "mirror_dac":         "PMOS CS bias DAC and CG group in its n-tap ring",
     "ring_nfet_rf":       "first RF body in its p-tap ring",
     "ring_nfet_rf_short": "RF body in its p-tap ring",
     "ring_switch_trim":   "trim switch in a deep n-well ring",

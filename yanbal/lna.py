@@ -5,10 +5,13 @@
 from dataclasses import asdict, dataclass, replace
 
 from yanbal import build, spice
-from yanbal.primitives import mim, module_of, nfet, resistor, ring
+from yanbal.primitives import mim, mirror, module_of, nfet, resistor, ring, switch
 
 PORTS = ["VDD", "VSS", "IN", "OUTP", "OUTN", "IBCG", "IBCS"]
 CELL = "yanbal_lna_core"
+BLOCK_PORTS = ["VDD", "VSS", "IN", "OUTP", "OUTN", "IBIAS",
+               "DAC0", "DAC1", "DAC2", "DAC3", "PTRIM0", "PTRIM1", "PTRIM2"]
+BLOCK_CELL = "lna"
 
 
 # ----------------------------------------------------------------------
@@ -22,7 +25,13 @@ CELL = "yanbal_lna_core"
 # yanbal.sizing.
 
 OUTPUTS = ("OUTP", "OUTN")
-BIAS_UNIT_A = 6.25e-6               # PMOS mirror unit, 50 uA into 8 units
+IBIAS_A = 50e-6                     # reference into the block
+REFERENCE_UNITS = 8                 # PMOS diode of the bias chain
+BIAS_UNIT_A = IBIAS_A / REFERENCE_UNITS
+DAC_BITS = 4
+TRIM_BITS = 3
+DEFAULT_DAC_CODE = 0b1000
+DEFAULT_TRIM_CODE = 0b100
 
 
 @dataclass(frozen=True)
@@ -142,12 +151,103 @@ def tapped(inner, tie: str = "VSS") -> ring.Ring:
 
 
 # ----------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------
+# The core biased from one reference: IBIAS into an NMOS diode, turned
+# around into the PMOS diode of the DAC mirror, whose groups feed the CS
+# replica (a fixed group and four switched bits) and the CG replica.
+# Each DAC bit and each trim unit has switch cells in proportion to its
+# weight, so every switch carries the same current or capacitance and
+# the steps stay equal. The trim bank hangs on the output of the core's
+# compensation, beside its fixed part.
+#
+# The sizing's 82 fF of fixed compensation counts the bank's off units
+# and plates as nothing. Keep one 2 um unit instead: the bank at 100b
+# gives 126 fF at tt, and with the unit it matches the twelve units of
+# the sized core within 2 fF.
+
+FIXED_COMPENSATION_UNITS = 1
+
+
+@dataclass(frozen=True)
+class Lna:
+    core: Core = Core(compensation_units=FIXED_COMPENSATION_UNITS)
+    dac_fixed_units: int = 9
+    dac_lsb_units: int = 4
+    trim_side_um: float = 3.0
+    dac_switch: switch.Switch = build.SWITCHES["switch_dac"]
+
+    def __post_init__(self):
+        if not isinstance(self.core, Core):
+            raise ValueError(f"core is {self.core!r}, not a Core")
+        for name in ("dac_fixed_units", "dac_lsb_units"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise ValueError(f"{name} is {value}, a whole number of at least 1 is needed")
+        if self.core.cascode_bodies:
+            raise ValueError(f"core: cascode_bodies is {self.core.cascode_bodies}, the block "
+                             "biases no cascode")
+        try:
+            self.dac
+        except ValueError as error:
+            raise ValueError(f"dac_fixed_units {self.dac_fixed_units}, dac_lsb_units "
+                             f"{self.dac_lsb_units}: {error}") from error
+        if not isinstance(self.dac_switch, switch.Switch):
+            raise ValueError(f"dac_switch is {self.dac_switch!r}, not a Switch")
+        if not isinstance(self.trim_side_um, (int, float)) or isinstance(self.trim_side_um, bool):
+            raise ValueError(f"trim_side_um is {self.trim_side_um!r}, not a length")
+        try:
+            self.trim_bank
+        except ValueError as error:
+            raise ValueError(f"trim_side_um: {error}") from error
+
+    @property
+    def dac(self) -> mirror.Mirror:
+        bits = tuple((f"BIT{bit}", self.dac_lsb_units << bit) for bit in range(DAC_BITS))
+        return mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
+                             reference_units=REFERENCE_UNITS,
+                             groups=(("FIXED", self.dac_fixed_units), *bits,
+                                     ("CG", self.core.cg_bias_units)))
+
+    @property
+    def trim_bank(self) -> mim.MimArray:
+        groups = tuple((f"BIT{bit}", 1 << bit) for bit in range(TRIM_BITS))
+        return mim.MimArray(width_um=self.trim_side_um, length_um=self.trim_side_um, rows=1,
+                            columns=(1 << TRIM_BITS) - 1, groups=groups)
+
+    def cs_current_a(self, code: int) -> float:
+        """The CS replica's current at a DAC code, from unit ratios."""
+        if not isinstance(code, int) or not 0 <= code < 1 << DAC_BITS:
+            raise ValueError(f"code is {code!r}, not a DAC code of {DAC_BITS} bits")
+        return BIAS_UNIT_A * (self.dac_fixed_units + self.dac_lsb_units * code)
+
+    @property
+    def cg_current_a(self) -> float:
+        return self.core.ibcg_a
+
+    def parts(self) -> dict[str, object]:
+        return {
+            **self.core.parts(),
+            "turnaround":  build.MIRRORS["mirror_turn"],
+            "dac":         ring.Ring(kind="ntap", inner=self.dac, tie="VDD", port="VDD"),
+            "dac_switch":  self.dac_switch,
+            "trim":        tapped(self.trim_bank),
+            "trim_switch": tapped(build.SWITCHES["switch_trim"]),
+        }
+
+    def settings(self) -> dict:
+        return {"core": self.core.settings(), "dac_fixed_units": self.dac_fixed_units,
+                "dac_lsb_units": self.dac_lsb_units, "trim_side_um": self.trim_side_um,
+                "dac_switch": self.dac_switch.settings()}
+
+
+# ----------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------
 
-def netlist(core: Core, views: dict[str, str] | None = None) -> str:
-    """The core with the schematic of each part, or its view from views by cell."""
-    parts = core.parts()
+def netlist(design: Core | Lna, views: dict[str, str] | None = None) -> str:
+    """The core or the block with the schematic of each part, or its view from views by cell."""
+    parts = design.parts()
     cells = {name: part.cell for name, part in parts.items()}
     subcircuits = {}
     for part in parts.values():
@@ -155,5 +255,9 @@ def netlist(core: Core, views: dict[str, str] | None = None) -> str:
             subcircuits.setdefault(part.cell, views[part.cell])
         else:
             subcircuits.setdefault(part.cell, module_of(part).netlist(part))
-    return spice.render("lna.sp.j2", core=core, cell=CELL, ports=PORTS, cells=cells,
-                              subcircuits=list(subcircuits.values()), generator="yanbal.lna")
+    block = design if isinstance(design, Lna) else None
+    core = design.core if block else design
+    return spice.render("lna.sp.j2", core=core, block=block,
+                        cell=BLOCK_CELL if block else CELL, ports=BLOCK_PORTS if block else PORTS,
+                        cells=cells, subcircuits=list(subcircuits.values()),
+                        dac_bits=DAC_BITS, trim_bits=TRIM_BITS, generator="yanbal.lna")

@@ -10,8 +10,9 @@
 *   BIT1    49 uA      1.1meg     50 uA       1
 *   BIT2    94.5 uA    440k       97 uA       0.97
 *   BIT3    199 uA     220k       204 uA      1.02
+*   CG      213.125 uA 110k       223.125 uA  1.02
 
-.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3
+.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3 CG
 RREF    VDD  REF    10k
 IFIXED  VDD  FIXED  dc 53.125u
 RFIXED  VDD  FIXED  550k
@@ -23,4 +24,6 @@ IBIT2   VDD  BIT2   dc 94.5u
 RBIT2   VDD  BIT2   440k
 IBIT3   VDD  BIT3   dc 199u
 RBIT3   VDD  BIT3   220k
-.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_d1_ntap
+ICG     VDD  CG     dc 213.125u
+RCG     VDD  CG     110k
+.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_ntap

@@ -10,8 +10,9 @@
 *   BIT1    50 uA
 *   BIT2    100 uA
 *   BIT3    160 uA, 15 uA below BIT0 + BIT1 + BIT2
+*   CG      218.75 uA
 
-.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3
+.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3 CG
 RREF    VDD  REF    10k
 IFIXED  VDD  FIXED  dc 55.25u
 RFIXED  VDD  FIXED  1.1meg
@@ -23,4 +24,6 @@ IBIT2   VDD  BIT2   dc 99u
 RBIT2   VDD  BIT2   1.1meg
 IBIT3   VDD  BIT3   dc 159u
 RBIT3   VDD  BIT3   1.1meg
-.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_d1_ntap
+ICG     VDD  CG     dc 217.75u
+RCG     VDD  CG     1.1meg
+.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_ntap
