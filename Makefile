@@ -9,7 +9,7 @@ BUILD   := build
 # short form: every configuration but the full LNA form
 CONFIGS := $(filter-out lna_full,$(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: install netlists layout benches views test signoff primitives datasheet sizing
+.PHONY: install netlists layout benches views test signoff primitives datasheet sizing characterise
 
 # ----------------------------------------------------------------------
 # Install
@@ -59,6 +59,10 @@ signoff: netlists layout benches
 	    esac; \
 	done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
+
+# full form of the LNA, outside CI
+characterise: netlists layout benches
+	signoff run signoff/lna_full.toml | tee $(BUILD)/signoff-lna_full.txt
 
 # ----------------------------------------------------------------------
 # Primitives' sign-off for the sizing

@@ -128,7 +128,8 @@ by working cases of the plan.
        DAC and trim codes.
      - The pair in both orders returns the code failing one threshold,
        and a near tie returns the lower DAC code.
-     - build step 4 (``yanbal.calibrate``), pending
+     - built: ``calibrate.choose`` with the A and B pair in both orders and
+       a near tie in ``tests/test_calibrate.py``
    * - R8
      - medium
      - The Magic generator's own ring around each device let a deleted
@@ -277,7 +278,11 @@ yet and stay in ``signoff/pending`` through the LNA's rows.
        three batch runs on one seed with ``choose()`` between them.
      - The three-code chain in both orders gives one result, and the
        coordinate search against the 128-code grid.
-     - build step 4 (``yanbal.calibrate``), pending
+     - built on the schematic: ``tests/test_calibrate.py`` gives the chain
+       of J 0.3000, 0.3008 and 0.3016 one result in both orders, and the
+       three runs of ``calibrate.search`` meet the 128-code grid at tt and
+       at one mismatch sample at ss_hot. The extracted view at build step
+       6, pending
    * - R13
      - high
      - Extraction renumbers devices and splits nets, so a list of RF
@@ -300,4 +305,10 @@ yet and stay in ``signoff/pending`` through the LNA's rows.
        windows and fault entries get measured budgets.
      - The slope check on the extracted view at three corners, and the
        stage times of the first extracted run.
-     - build step 4 (``iip3`` bench), pending
+     - built on the schematic: the ``iip3`` bench steps from −30 to
+       −20 dBm. The ``signoff run signoff/lna.toml`` of the change that
+       brought the bench gave slopes of 3.02, 3.06 and 3.02 at tt, ss_hot
+       and ff_cold, with the IM3 bins 25.8 to 27.3 dB above their
+       neighbours' median, and its two windows took 113 to 123 s a corner
+       beside the run's other benches. The extracted view at build step 6,
+       pending

@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
+import numpy
 import pytest
 
 from yanbal import build, calibrate, lna, measure, spice
@@ -17,7 +19,8 @@ NETLIST = build.ROOT / "netlists" / "lna.spice"
 def environment(tmp_path) -> dict[str, str]:
     chosen = calibrate.standalone("tt", NETLIST.read_text(), tmp_path)
     found = {"SIGNOFF_CORNER": chosen.corner, "SIGNOFF_DIR": str(chosen.folder),
-             "SIGNOFF_HEADER": str(chosen.header), "SIGNOFF_NETLIST": str(chosen.netlist)}
+             "SIGNOFF_HEADER": str(chosen.header), "SIGNOFF_NETLIST": str(chosen.netlist),
+             "SIGNOFF_TEMP": repr(chosen.temp_c)}
     found.update({f"SIGNOFF_{name.upper()}": repr(value) for name, value in chosen.params.items()})
     return found
 
@@ -32,7 +35,8 @@ def test_setting_reads_the_corner_parameters(environment):
     assert found.param("cload") == pytest.approx(100e-15)
 
 
-@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_FOP", "SIGNOFF_CLOAD"])
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_FOP", "SIGNOFF_CLOAD",
+                                  "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_IIP3_PIN_DBM"])
 def test_setting_fails_on_a_missing_variable(environment, name):
     del environment[name]
     with pytest.raises(calibrate.BenchError, match=name):
@@ -40,7 +44,8 @@ def test_setting_fails_on_a_missing_variable(environment, name):
 
 
 @pytest.mark.parametrize("name, value", [("SIGNOFF_RSRC", "fifty"), ("SIGNOFF_RSRC", "-50"),
-                                         ("SIGNOFF_CLOAD", "nan"), ("SIGNOFF_FOP", "0")])
+                                         ("SIGNOFF_CLOAD", "nan"), ("SIGNOFF_FOP", "0"),
+                                         ("SIGNOFF_TEMP", "hot"), ("SIGNOFF_IIP3_PIN_DBM", "inf")])
 def test_setting_fails_on_a_garbled_parameter(environment, name, value):
     environment[name] = value
     with pytest.raises(calibrate.BenchError, match=name):
@@ -128,7 +133,7 @@ def test_gated_fingers_of_schematic_and_extracted_views():
 # Benches on the schematic
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", calibrate.BENCHES)
+@pytest.mark.parametrize("bench", calibrate.MEASURED)
 def test_bench_prints_finite_figures(environment, bench):
     found = calibrate.simulate(bench, calibrate.setting(environment))
     values = [value for entry in found.values()
@@ -197,5 +202,206 @@ def test_command_prints_name_value_lines(environment, monkeypatch, capsys):
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
     assert calibrate.main(["noise"]) == 0
-    printed = capsys.readouterr().out.split()
-    assert printed[:2] == ["nf_db", "="] and math.isfinite(float(printed[2]))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"dac_code", "ptrim_code", "nf_db"}
+    assert math.isfinite(float(printed["nf_db"]))
+
+
+# ----------------------------------------------------------------------
+# Code choice
+# ----------------------------------------------------------------------
+
+GIMB, PIMB = 0.5, 4.0
+
+
+def both_orders(table: dict) -> list[dict]:
+    return [dict(table), dict(reversed(list(table.items())))]
+
+
+# table, code kept
+CHOICES = {
+    "least_j":         ({(1, 4): (0.2, 1.0), (2, 4): (0.3, 0.5)}, (1, 4)),
+    # J 1.10 failing both against J 1.20 failing one
+    "fewer_failed":    ({(3, 4): (0.55, 4.2), (9, 4): (0.60, 1.0)}, (9, 4)),
+    "near_tie":        ({(5, 4): (0.15, 0.5), (4, 4): (0.15025, 0.5)}, (4, 4)),
+    "lower_trim":      ({(6, 5): (0.1, 0.4), (6, 3): (0.1, 0.4)}, (6, 3)),
+    # J 0.3000, 0.3008, 0.3016: only the first two tie
+    "chain":           ({(9, 4): (0.15, 0.1), (8, 4): (0.1504, 0.1), (7, 4): (0.1508, 0.1)}, (8, 4)),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CHOICES))
+def test_choose_in_both_orders(case):
+    table, kept = CHOICES[case]
+    for ordered in both_orders(table):
+        assert calibrate.choose(ordered, GIMB, PIMB) == kept
+
+
+def test_choose_just_past_each_threshold():
+    at_gain = {(2, 4): (0.5, 3.9), (1, 4): (0.5001, 0.1)}
+    assert calibrate.choose(at_gain, GIMB, PIMB) == (2, 4)
+    past_gain = {(2, 4): (0.5001, 3.9), (1, 4): (0.5001, 0.1)}
+    assert calibrate.choose(past_gain, GIMB, PIMB) == (1, 4)
+    at_phase = {(2, 4): (0.45, 4.0), (1, 4): (0.1, 4.0001)}
+    assert calibrate.choose(at_phase, GIMB, PIMB) == (2, 4)
+
+
+def test_flags_just_past_each_threshold(environment):
+    chosen = calibrate.setting(environment)
+    assert calibrate.flags((0.5, 4.0), chosen) == (1, 1)
+    assert calibrate.flags((0.5001, 4.0), chosen) == (0, 1)
+    assert calibrate.flags((0.5, 4.0001), chosen) == (1, 0)
+
+
+def test_choose_fails_on_a_missing_code():
+    codes = [(dac, 4) for dac in range(16)]
+    table = {code: (0.1, 0.1) for code in codes[1:]}
+    with pytest.raises(calibrate.CalibrationError, match="misses"):
+        calibrate.choose(table, GIMB, PIMB, codes)
+
+
+@pytest.mark.parametrize("table", [
+    {}, {(1, 4): (float("nan"), 0.1)}, {(1, 4): (-0.1, 0.1)}, {(1, 4): (0.1, 181.0)},
+    {(1, 4): ("0.1", 0.1)}, {(16, 4): (0.1, 0.1)}, {(1, 8): (0.1, 0.1)}, {"1,4": (0.1, 0.1)},
+    {(1, 4): (0.1,)}, {(1.0, 4): (0.1, 0.1)}])
+def test_choose_fails_on_a_garbled_table(table):
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.choose(table, GIMB, PIMB)
+
+
+@pytest.mark.parametrize("limits", [(0.0, 4.0), (0.5, -4.0), (float("nan"), 4.0)])
+def test_choose_fails_on_a_bad_threshold(limits):
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.choose({(1, 4): (0.1, 0.1)}, *limits)
+
+
+def test_neighbourhood_stays_inside_the_codes():
+    assert calibrate.neighbourhood(0, 0) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert len(calibrate.neighbourhood(8, 4)) == 9
+    assert calibrate.neighbourhood(15, 7) == [(14, 6), (14, 7), (15, 6), (15, 7)]
+
+
+# ----------------------------------------------------------------------
+# Coordinate search against the full grid
+# ----------------------------------------------------------------------
+
+def full_grid(chosen: calibrate.Setting) -> dict:
+    entries = [calibrate.Entry(dac, trim, calibrate.ROOM_C) for dac in range(16)
+               for trim in range(8)]
+    return calibrate.at(calibrate.code_runs(chosen, entries, "codes_grid"), calibrate.ROOM_C)
+
+
+@pytest.mark.parametrize("corner, seed", [("tt", None), ("ss_hot", 7)])
+def test_search_against_the_full_grid(tmp_path, corner, seed):
+    chosen = calibrate.standalone(corner, NETLIST.read_text(), tmp_path, seed=seed)
+    found = calibrate.search(chosen)
+    grid = full_grid(chosen)
+    best = calibrate.choose(grid, GIMB, PIMB)
+    searched = (found.dac, found.trim)
+    assert searched == best or (
+        calibrate.met(grid[searched], GIMB, PIMB) == calibrate.met(grid[best], GIMB, PIMB)
+        and calibrate.figure_j(grid[searched], GIMB, PIMB)
+        <= calibrate.figure_j(grid[best], GIMB, PIMB) + calibrate.TIE)
+    assert found.room == pytest.approx(grid[searched], abs=1e-6)
+
+
+def test_search_holds_the_draw_across_its_runs(tmp_path):
+    # a sample's default code in the first run and in the third
+    chosen = calibrate.standalone("tt", NETLIST.read_text(), tmp_path, seed=7)
+    found = calibrate.search(chosen)
+    first = calibrate.code_runs(chosen, [calibrate.Entry(8, 4, calibrate.ROOM_C)], "again")
+    assert found.default_far == pytest.approx(next(iter(first.values())), abs=1e-9)
+
+
+def test_search_reads_the_flags_at_the_corner_temperature(tmp_path):
+    chosen = calibrate.standalone("ss_hot", NETLIST.read_text(), tmp_path)
+    found = calibrate.search(chosen)
+    hot = calibrate.code_runs(chosen, [calibrate.Entry(found.dac, found.trim, 125.0)], "hot")
+    assert found.far == pytest.approx(next(iter(hot.values())), abs=1e-9)
+    assert found.far != pytest.approx(found.room, abs=1e-3)
+
+
+def test_search_fails_on_a_garbled_code_table(environment, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *args, **values: "outp_re_d0_t4_at27 = 0.1\n")
+    with pytest.raises(spice.SpiceError, match="outp_im_d0_t4_at27"):
+        calibrate.search(calibrate.setting(environment))
+
+
+def test_cal_prints_codes_and_flags(environment):
+    found = calibrate.bench("cal", calibrate.setting(environment))
+    assert 0 <= found["dac_code"] < 16 and 0 <= found["ptrim_code"] < 8
+    assert found["gain_imb_ok"] == int(found["gain_imb_db"] <= GIMB)
+    assert found["phase_imb_ok"] == int(found["phase_imb_deg"] <= PIMB)
+    assert found["raw_gain_imb_ok"] == int(found["raw_gain_imb_db"] <= GIMB)
+
+
+# ----------------------------------------------------------------------
+# Two-tone bench on written windows
+# ----------------------------------------------------------------------
+# ngspice is replaced by a writer of the window that a cubic stage of
+# known intercept gives, so the bench's wiring is checked by hand.
+
+GAIN = 10.0                         # linear, at the output
+
+
+def cubic_window(folder: Path, name: str, pin_dbm: float, iip3_dbm: float, slope: float,
+                 chosen: calibrate.Setting) -> None:
+    low_dbm = chosen.param("iip3_pin_dbm")
+    f1, f2 = chosen.param("iip3_f1"), chosen.param("iip3_f2")
+    step = calibrate.TONE_STEP_S
+    stop = calibrate.PREROLL_S + 1 / (f2 - f1)
+    time_s = numpy.arange(round(stop / step) + 1) * step
+    tone = GAIN * math.sqrt(2 * 50 * 10 ** ((pin_dbm - 30) / 10))
+    # IM3 2 dB lower for each dB below the intercept, then rising at the slope
+    im3_db = (20 * math.log10(tone) - 2 * (iip3_dbm - pin_dbm)
+              + (slope - 3) * (pin_dbm - low_dbm))
+    floor = 10 ** ((im3_db - 60) / 20)
+    im3 = 10 ** (im3_db / 20)
+    signal = tone * (numpy.cos(2 * math.pi * f1 * time_s) + numpy.cos(2 * math.pi * f2 * time_s))
+    signal += im3 * (numpy.cos(2 * math.pi * (2 * f1 - f2) * time_s)
+                     + numpy.cos(2 * math.pi * (2 * f2 - f1) * time_s))
+    for offset in range(1, 12):
+        signal += floor * numpy.cos(2 * math.pi * (f1 - offset * (f2 - f1)) * time_s + offset)
+        signal += floor * numpy.cos(2 * math.pi * (f2 + offset * (f2 - f1)) * time_s + offset)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [" time vdiff"] + [f" {t:.11e} {v:.11e}" for t, v in zip(time_s, signal)]
+    (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def fake_tones(monkeypatch, chosen, iip3_dbm: float, slope: float) -> None:
+    pin = chosen.param("iip3_pin_dbm")
+
+    def run(deck, folder, name="deck", timeout_s=600):
+        power = pin if name == "iip3_low" else pin + measure.SLOPE_STEP_DB
+        cubic_window(Path(folder), name, power, iip3_dbm, slope, chosen)
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+
+
+def test_two_tones_give_the_intercept_by_hand(environment, monkeypatch):
+    chosen = calibrate.setting(environment)
+    fake_tones(monkeypatch, chosen, 5.0, 3.0)
+    found = calibrate.two_tones(chosen, 8, 4)
+    assert found["iip3_dbm"] == pytest.approx(5.0, abs=0.01)
+    assert found["im3_slope"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slope", [2.6, 3.4])
+def test_two_tones_fail_on_a_slope_off_three(environment, monkeypatch, slope):
+    chosen = calibrate.setting(environment)
+    fake_tones(monkeypatch, chosen, 5.0, slope)
+    with pytest.raises(measure.MeasureError, match="slope"):
+        calibrate.two_tones(chosen, 8, 4)
+
+
+def test_two_tones_fail_on_a_missing_window(environment, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *args, **values: "")
+    with pytest.raises(measure.MeasureError, match="iip3_low"):
+        calibrate.two_tones(calibrate.setting(environment), 8, 4)
+
+
+def test_entry_labels_stay_apart_at_every_temperature():
+    labels = {calibrate.Entry(8, 4, temp).label for temp in (-40.0, 27.0, 125.0, 40.0)}
+    assert len(labels) == 4
+    assert all(re.fullmatch(r"[a-z0-9_]+", label) for label in labels)

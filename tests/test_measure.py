@@ -13,6 +13,16 @@ from yanbal import measure, spice
 CASES     = Path(__file__).parent / "cases" / "measure"
 BOLTZMANN = 1.380649e-23
 
+# two-tone grid and windows
+STEP_S    = 10e-12
+STOP_S    = 110e-9
+PREROLL_S = 5e-9
+
+# cubic source of the ngspice check, its tran and linearize step
+A1        = 10.0
+A3        = -130.0
+TRAN_S    = 5e-12
+
 # the letter's 28 GHz column: gain, bandwidth, NF, power
 LETTER_28GHZ = dict(gain_db=20.1, bandwidth_ghz=9.0, nf_db=2.8, power_mw=28.5)
 
@@ -66,6 +76,37 @@ set wr_vecnames
 ac lin 15 1e9 2.4e9
 let zin = v(in) / -i(vsource)
 wrdata ac.txt zin
+.endc
+.end
+"""
+
+
+# Tighten reltol in the two-tone deck. At the default 1e-3 and a 10 ps
+# step, Newton's residue moved one chain's IM3 by 0.2 dB while its bins
+# still stood 90 dB above their neighbours.
+TWO_TONE_DECK = """\
+two tones of {pin_dbm:g} and {high_dbm:g} dBm each into a cubic source
+{header}
+
+.subckt chain out emf_v=0
+Vtone1   emf  mid  sin(0 {{emf_v}} {f1_hz!r})
+Vtone2   mid  0    sin(0 {{emf_v}} {f2_hz!r})
+Rsource  emf  in   {rsrc!r}
+Rload    in   0    {rsrc!r}
+Bcubic   out  0    v = {a1!r} * v(in) + {a3!r} * v(in)^3
+Rout     out  0    1k
+.ends
+
+Xlow     out_low   chain  emf_v={low_v!r}
+Xhigh    out_high  chain  emf_v={high_v!r}
+
+.options reltol=1e-5
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step_s!r} {stop_s!r} 0 {step_s!r}
+linearize v(out_low) v(out_high)
+wrdata tran.txt v(out_low) v(out_high)
 .endc
 .end
 """
@@ -272,6 +313,145 @@ def test_at_frequency_refuses_a_bad_request(name, frequency_hz, message):
 
 
 # ----------------------------------------------------------------------
+# Two tones by hand
+# ----------------------------------------------------------------------
+
+def spec_tones() -> tuple[float, float, float]:
+    tt = spice.corner("tt")
+    return tt.param("iip3_f1"), tt.param("iip3_f2"), tt.param("iip3_pin_dbm")
+
+
+def signal(lines: dict[float, float], seed: int = 1):
+    """Cosines of given peak volts at given frequencies, random phases."""
+    time_s = numpy.arange(round(STOP_S / STEP_S) + 1) * STEP_S
+    phases = numpy.random.default_rng(seed).uniform(0, 2 * math.pi, len(lines))
+    voltage = sum(amplitude * numpy.cos(2 * math.pi * frequency * time_s + phase)
+                  for (frequency, amplitude), phase in zip(lines.items(), phases))
+    return time_s, voltage
+
+
+def sidebands(low_v: float, high_v: float, floor_v: float = 0.0) -> dict[float, float]:
+    """Tones of 0.1 V, IM3 products, and a floor on the bins around them."""
+    f1_hz, f2_hz, _ = spec_tones()
+    spacing_hz = f2_hz - f1_hz
+    lines = {spacing_hz * k: floor_v for k in range(225, 257)} if floor_v else {}
+    lines.update({f1_hz: 0.1, f2_hz: 0.1, 2 * f1_hz - f2_hz: low_v, 2 * f2_hz - f1_hz: high_v})
+    return lines
+
+
+def measured(lines: dict[float, float]) -> measure.TwoTone:
+    f1_hz, f2_hz, _ = spec_tones()
+    amplitudes = measure.window_spectrum(*signal(lines), PREROLL_S, f2_hz - f1_hz)
+    return measure.two_tone(amplitudes, f1_hz, f2_hz, f2_hz - f1_hz)
+
+
+def test_window_spectrum_gives_peak_complex_amplitudes():
+    # Put 30 MHz between the 20 MHz bins on whole cycles of the window, so it must not leak.
+    time_s, voltage = signal({20e6: 0.25, 30e6: 0.5})
+    voltage = voltage + 0.125 + 0.5 * numpy.sin(2 * math.pi * 60e6 * time_s)
+    amplitudes = measure.window_spectrum(time_s, voltage, 0.0, 20e6, periods=2,
+                                         highest_hz=80e6)
+    assert numpy.abs(amplitudes) == pytest.approx([0.125, 0.25, 0, 0.5, 0], abs=1e-12)
+    assert numpy.angle(amplitudes[3]) == pytest.approx(-math.pi / 2)
+
+
+def test_two_tone_by_hand():
+    f1_hz, f2_hz, pin_dbm = spec_tones()
+    found = measured(sidebands(1e-4, 1e-3))
+    assert found.p1_db == pytest.approx(-20.0)
+    assert found.p3_db == pytest.approx(-70.0)
+    assert min(found.im3_height_db) > 200
+    assert measure.iip3_dbm(pin_dbm, found.p1_db, found.p3_db) == pytest.approx(pin_dbm + 25.0)
+    assert measure.iip3_dbm(-30.0, -20.0, -80.0) == 0.0
+
+
+def test_unequal_sidebands_give_one_mean_in_either_order():
+    first = measured(sidebands(1e-4, 4e-4))
+    second = measured(sidebands(4e-4, 1e-4))
+    assert first.p3_db == pytest.approx(second.p3_db)
+    assert first.p3_db == pytest.approx(-80.0 + 10 * math.log10(4))
+
+
+def test_im3_21db_above_the_floor_passes_and_19db_fails():
+    floor_v = 1e-6
+    found = measured(sidebands(floor_v * 10 ** (21 / 20), floor_v * 10 ** (30 / 20), floor_v))
+    assert found.im3_height_db == pytest.approx((21.0, 30.0))
+    with pytest.raises(measure.MeasureError, match="2.39e\\+09 Hz stands 19.00 dB"):
+        measured(sidebands(floor_v * 10 ** (19 / 20), floor_v * 10 ** (30 / 20), floor_v))
+    with pytest.raises(measure.MeasureError, match="2.42e\\+09 Hz stands 19.00 dB"):
+        measured(sidebands(floor_v * 10 ** (30 / 20), floor_v * 10 ** (19 / 20), floor_v))
+
+
+@pytest.mark.parametrize("f1_hz, f2_hz, message", [
+    (2.405e9, 2.41e9, "f1_hz 2.405e\\+09 falls between bins"),
+    (2.40e9, 2.4101e9, "f2_hz 2.4101e\\+09 falls between bins"),
+    (2.40e9, 2.40e9, "fall on one bin")])
+def test_two_tone_refuses_tones_off_the_bins(f1_hz, f2_hz, message):
+    amplitudes = measure.window_spectrum(*signal(sidebands(1e-4, 1e-4)), PREROLL_S, 10e6)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.two_tone(amplitudes, f1_hz, f2_hz, 10e6)
+
+
+def test_two_tone_refuses_a_spectrum_short_of_the_neighbours():
+    amplitudes = measure.window_spectrum(*signal(sidebands(1e-4, 1e-4)), PREROLL_S, 10e6,
+                                         highest_hz=2.45e9)
+    with pytest.raises(measure.MeasureError, match="no 4 free bins above"):
+        measure.two_tone(amplitudes, 2.40e9, 2.41e9, 10e6)
+
+
+def test_window_takes_a_length_within_a_millionth_of_a_sample():
+    time_s, voltage = signal({2.4e9: 0.1})
+    assert len(measure.window_spectrum(time_s, voltage, PREROLL_S, 10e6 * (1 + 1e-11))) == 5000
+    with pytest.raises(measure.MeasureError, match="not a whole number"):
+        measure.window_spectrum(time_s, voltage, PREROLL_S, 10e6 * (1 + 1e-9))
+
+
+def bent(time_s):
+    shifted = time_s.copy()
+    shifted[100] += 1e-4 * STEP_S
+    return shifted
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(start_s=15e-9), "last sample at 1.1499e-07 s lies past the data's end at 1.1e-07 s"),
+    (dict(start_s=-STEP_S), "before the data's start"),
+    (dict(start_s=PREROLL_S + STEP_S / 2), "between samples"),
+    (dict(time_s=bent), "not a uniform grid, its steps spread by 0.0002"),
+    (dict(spacing_hz=10e6 / 1.00005), "lasts 10000.5 samples of 1e-11 s, not a whole number"),
+    (dict(highest_hz=50e9), "10000 samples, too few for 5e\\+10 Hz"),
+    (dict(voltage=lambda v: numpy.where(numpy.arange(v.size) == 7, numpy.nan, v)),
+     "voltage holds 1 values that are not finite, the first at sample 7"),
+    (dict(voltage=lambda v: v[:-1]), "voltage has 11000 samples, time_s 11001"),
+    (dict(periods=1.5), "periods 1.5")])
+def test_window_spectrum_refuses_a_bad_window(change, message):
+    time_s, voltage = signal({2.4e9: 0.1})
+    arguments = dict(time_s=time_s, voltage=voltage, start_s=PREROLL_S, spacing_hz=10e6)
+    for name, value in change.items():
+        arguments[name] = value(arguments[name]) if callable(value) else value
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.window_spectrum(**arguments)
+
+
+@pytest.mark.parametrize("slope, passes", [(2.69, False), (2.71, True), (3.29, True),
+                                           (3.31, False)])
+def test_im3_slope_within_three_and_three_tenths(slope, passes):
+    found = measure.im3_slope(-90.0, -90.0 + 10 * slope, 10.0)
+    assert found == pytest.approx(slope)
+    if passes:
+        assert measure.checked_slope(found) == found
+    else:
+        with pytest.raises(measure.MeasureError, match="outside 3 \\+- 0.3"):
+            measure.checked_slope(found)
+
+
+def test_tone_emf_by_hand():
+    # 8 x 50 ohm x 1 uW is 0.02 V squared
+    assert measure.tone_emf_v(-30.0, 50.0) == pytest.approx(0.02)
+    with pytest.raises(measure.MeasureError, match="rsrc"):
+        measure.tone_emf_v(-30.0, 0.0)
+
+
+# ----------------------------------------------------------------------
 # Comparisons with ngspice
 # ----------------------------------------------------------------------
 
@@ -318,3 +498,33 @@ def test_s11_of_an_rc_load(tmp_path):
         assert found == pytest.approx(hand[frequency_hz], abs=0.01)
     assert measure.worst_s11_db(measure.s11_db(table["zin"], 50.0)) == \
         pytest.approx(hand[2.4e9], abs=0.01)
+
+
+def test_iip3_of_a_cubic_source(tmp_path):
+    f1_hz, f2_hz, pin_dbm = spec_tones()
+    rsrc = spice.corner("tt").param("rsrc")
+    spacing_hz = f2_hz - f1_hz
+    high_dbm = pin_dbm + measure.SLOPE_STEP_DB
+    stop_s = PREROLL_S + 1 / spacing_hz
+    deck = TWO_TONE_DECK.format(
+        header=spice.header("tt"), pin_dbm=pin_dbm, high_dbm=high_dbm, f1_hz=f1_hz, f2_hz=f2_hz,
+        rsrc=rsrc, a1=A1, a3=A3, low_v=measure.tone_emf_v(pin_dbm, rsrc),
+        high_v=measure.tone_emf_v(high_dbm, rsrc), step_s=TRAN_S, stop_s=stop_s)
+    spice.run(deck, tmp_path)
+    table = measure.read_table(tmp_path / "tran.txt", ["v(out_low)", "v(out_high)"],
+                               points=round(stop_s / TRAN_S) + 1, scale="time")
+
+    # both windows
+    found = {}
+    for name in ("v(out_low)", "v(out_high)"):
+        amplitudes = measure.window_spectrum(table["time"], table[name], PREROLL_S, spacing_hz,
+                                             highest_hz=2 * f2_hz)
+        found[name] = measure.two_tone(amplitudes, f1_hz, f2_hz, spacing_hz)
+
+    # intercept by hand, the matched source halving the EMF
+    intercept_v = math.sqrt(4 / 3 * abs(A1 / A3))
+    hand_dbm = 10 * math.log10((2 * intercept_v) ** 2 / (8 * rsrc) / 1e-3)
+    low = found["v(out_low)"]
+    assert measure.iip3_dbm(pin_dbm, low.p1_db, low.p3_db) == pytest.approx(hand_dbm, abs=0.2)
+    slope = measure.im3_slope(low.p3_db, found["v(out_high)"].p3_db, measure.SLOPE_STEP_DB)
+    assert measure.checked_slope(slope) == pytest.approx(3.0, abs=0.05)

@@ -6,14 +6,29 @@ import math
 import os
 import re
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from yanbal import lna, measure, spice
 
 STEP_HZ = 100e6                     # S11 grid of the specification
-PARAMETERS = ("cload", "fop", "fmin", "fmax", "rsrc")
-BENCHES = ("ac", "s11", "noise")
+ROOM_C = 27.0                       # codes are set once at room temperature
+TIE = 0.001                         # J within this of the least is a tie
+PARAMETERS = ("vdd", "cload", "fop", "fmin", "fmax", "rsrc", "gimb_max_db", "pimb_max_deg",
+              "iip3_f1", "iip3_f2")
+SIGNED = ("iip3_pin_dbm",)
+MEASURED = ("ac", "s11", "noise")
+TONE_BENCHES = ("iip3",)
+PREROLL_S = 10e-9                   # two-tone start before the window
+
+# Step and reltol of the two-tone transient. At tt on the schematic, 10 ps
+# with reltol 1e-4 gave the IIP3 of 5 ps with 1e-5 within 0.01 dB in half
+# the time. A tighter reltol at 10 ps put timepoints off the grid, and
+# linearize then raised the floor above the IM3 products.
+TONE_STEP_S = 10e-12
+TONE_RELTOL = 1e-4
+BENCHES = MEASURED + TONE_BENCHES + ("cal", "reach")
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
@@ -32,6 +47,7 @@ class Setting:
     header: Path
     netlist: Path
     params: dict[str, float]
+    temp_c: float = ROOM_C
 
     def param(self, name: str) -> float:
         return self.params[name]
@@ -40,21 +56,23 @@ class Setting:
 def setting(environment: dict[str, str] | None = None) -> Setting:
     """The corner, folder and files that signoff hands a command bench."""
     found = os.environ if environment is None else environment
-    needed = ["SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    needed += [f"SIGNOFF_{name.upper()}" for name in PARAMETERS]
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"]
+    needed += [f"SIGNOFF_{name.upper()}" for name in PARAMETERS + SIGNED]
     missing = [name for name in needed if not found.get(name)]
     if missing:
         raise BenchError(f"signoff set no {', '.join(missing)}")
     params = {}
-    for name in PARAMETERS:
+    for name in PARAMETERS + SIGNED + ("temp",):
         text = found[f"SIGNOFF_{name.upper()}"]
         try:
             value = float(text)
         except ValueError as error:
             raise BenchError(f"SIGNOFF_{name.upper()} is '{text}', not a number") from error
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"SIGNOFF_{name.upper()} is {text}, not a positive number")
+        if not math.isfinite(value) or (name in PARAMETERS and value <= 0):
+            raise BenchError(f"SIGNOFF_{name.upper()} is {text}, not a "
+                             f"{'positive' if name in PARAMETERS else 'finite'} number")
         params[name] = value
+    temp_c = params.pop("temp")
     if params["fmin"] >= params["fmax"]:
         raise BenchError(f"fmin {params['fmin']:g} lies at or above fmax {params['fmax']:g}")
     if not params["fmin"] <= params["fop"] <= params["fmax"]:
@@ -64,7 +82,7 @@ def setting(environment: dict[str, str] | None = None) -> Setting:
         if not path.is_file():
             raise BenchError(f"the {name} {path} does not exist")
     return Setting(found["SIGNOFF_CORNER"], Path(found["SIGNOFF_DIR"]), paths["header"],
-                   paths["netlist"], params)
+                   paths["netlist"], params, temp_c)
 
 
 def standalone(corner: str, netlist: str, folder: Path, path: Path = spice.SHORT_FORM,
@@ -78,7 +96,8 @@ def standalone(corner: str, netlist: str, folder: Path, path: Path = spice.SHORT
     cells = folder / "cells.spice"
     cells.write_text(netlist)
     environment = {"SIGNOFF_CORNER": corner, "SIGNOFF_DIR": str(folder),
-                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells)}
+                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
+                   "SIGNOFF_TEMP": repr(chosen.temp_c), "SIGNOFF_VDD": repr(chosen.vdd)}
     environment.update({f"SIGNOFF_{name.upper()}": repr(value) for name, value in chosen.params})
     return setting(environment)
 
@@ -98,8 +117,8 @@ def band_points(fmin_hz: float, fmax_hz: float) -> int:
 
 def deck(bench: str, chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
          trim_code: int = lna.DEFAULT_TRIM_CODE) -> str:
-    if bench not in BENCHES:
-        raise BenchError(f"no bench '{bench}', only {', '.join(BENCHES)}")
+    if bench not in MEASURED:
+        raise BenchError(f"no bench '{bench}', only {', '.join(MEASURED)}")
     if not 0 <= dac_code < 1 << lna.DAC_BITS or not 0 <= trim_code < 1 << lna.TRIM_BITS:
         raise BenchError(f"codes {dac_code} and {trim_code} lie outside the DAC and the trim")
     return spice.render(
@@ -110,6 +129,161 @@ def deck(bench: str, chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
         points=band_points(chosen.param("fmin"), chosen.param("fmax")),
         table=f"{bench}.txt", noise_table="noise_output.txt")
 
+
+# ----------------------------------------------------------------------
+# Code choice
+# ----------------------------------------------------------------------
+# A table maps (DAC code, trim code) to (gain imbalance dB, phase
+# imbalance deg). The codes meeting the most thresholds are kept, then
+# those within TIE of the least J = max(gain / limit, phase / limit), and
+# the lowest DAC code and then the lowest trim code wins. Ranking against
+# the least J, not between neighbours, keeps the result independent of
+# the table's order.
+
+class CalibrationError(BenchError):
+    pass
+
+
+Table = dict[tuple[int, int], tuple[float, float]]
+
+
+def checked_table(table: Table, codes: list[tuple[int, int]] | None = None) -> None:
+    if not isinstance(table, dict) or not table:
+        raise CalibrationError("the code table is empty")
+    for key, value in table.items():
+        if (not isinstance(key, tuple) or len(key) != 2
+                or not all(isinstance(code, int) and not isinstance(code, bool) for code in key)
+                or not 0 <= key[0] < 1 << lna.DAC_BITS or not 0 <= key[1] < 1 << lna.TRIM_BITS):
+            raise CalibrationError(f"the code table holds {key!r}, not a DAC and trim code")
+        if (not isinstance(value, tuple) or len(value) != 2
+                or not all(isinstance(item, (int, float)) and math.isfinite(item) and item >= 0
+                           for item in value) or value[1] > 180):
+            raise CalibrationError(f"code {key} holds {value!r}, not two imbalance magnitudes")
+    if codes is not None:
+        missing = sorted(set(codes) - set(table))
+        extra = sorted(set(table) - set(codes))
+        if missing or extra:
+            raise CalibrationError(f"the code table misses {missing} and holds {extra} unasked")
+
+
+def met(value: tuple[float, float], gimb_max_db: float, pimb_max_deg: float) -> int:
+    return int(value[0] <= gimb_max_db) + int(value[1] <= pimb_max_deg)
+
+
+def figure_j(value: tuple[float, float], gimb_max_db: float, pimb_max_deg: float) -> float:
+    return max(value[0] / gimb_max_db, value[1] / pimb_max_deg)
+
+
+def choose(table: Table, gimb_max_db: float, pimb_max_deg: float,
+           codes: list[tuple[int, int]] | None = None) -> tuple[int, int]:
+    """The code of the table that calibration keeps."""
+    for name, limit in (("gimb_max_db", gimb_max_db), ("pimb_max_deg", pimb_max_deg)):
+        if not isinstance(limit, (int, float)) or not math.isfinite(limit) or limit <= 0:
+            raise CalibrationError(f"{name} {limit!r} is not a positive threshold")
+    checked_table(table, codes)
+    most = max(met(value, gimb_max_db, pimb_max_deg) for value in table.values())
+    kept = {key: value for key, value in table.items()
+            if met(value, gimb_max_db, pimb_max_deg) == most}
+    least = min(figure_j(value, gimb_max_db, pimb_max_deg) for value in kept.values())
+    near = [key for key, value in kept.items()
+            if figure_j(value, gimb_max_db, pimb_max_deg) <= least + TIE]
+    return min(near)
+
+
+# ----------------------------------------------------------------------
+# Code search
+# ----------------------------------------------------------------------
+# Three batch runs on the same header, so the same seed and draw: the 16
+# DAC codes at the default trim, the 8 trim codes at the best DAC code,
+# then the 3 x 3 neighbourhood of the best point. The table is made at
+# 27 C, and the third run measures its points at the corner's
+# temperature as well, with the default code for the raw flags.
+
+@dataclass(frozen=True)
+class Entry:
+    dac: int
+    trim: int
+    temp_c: float
+
+    @property
+    def label(self) -> str:
+        temp = f"{self.temp_c:g}".replace("-", "m").replace(".", "p")
+        return f"d{self.dac}_t{self.trim}_at{temp}"
+
+
+@dataclass(frozen=True)
+class Calibration:
+    dac: int
+    trim: int
+    room: tuple[float, float]           # chosen code at 27 C
+    far: tuple[float, float]            # chosen code at the corner
+    default_far: tuple[float, float]    # default code at the corner
+    runs: int
+    points: int
+    seconds: float
+
+
+def code_runs(chosen: Setting, entries: list[Entry], name: str) -> dict[Entry, tuple[float, float]]:
+    """Imbalances at each entry from one batch run."""
+    text = spice.render(
+        "lna_cal.sp.j2", name=name, cell=lna.BLOCK_CELL, header=chosen.header,
+        netlist=chosen.netlist, ibias_a=lna.IBIAS_A, dac_bits=lna.DAC_BITS,
+        trim_bits=lna.TRIM_BITS, dac_code=lna.DEFAULT_DAC_CODE,
+        trim_code=lna.DEFAULT_TRIM_CODE, points=entries, fop=chosen.param("fop"),
+        vdd=chosen.param("vdd"))
+    names = [f"{side}_{part}_{entry.label}" for entry in entries
+             for side in ("outp", "outn") for part in ("re", "im")]
+    found = spice.parse(spice.run(text, chosen.folder / name, name), names)
+    table = {}
+    for entry in entries:
+        outp = complex(found[f"outp_re_{entry.label}"], found[f"outp_im_{entry.label}"])
+        outn = complex(found[f"outn_re_{entry.label}"], found[f"outn_im_{entry.label}"])
+        table[entry] = (float(measure.gain_imbalance_db(outp, outn)),
+                        float(measure.phase_imbalance_of(outp, outn)))
+    return table
+
+
+def at(found: dict[Entry, tuple[float, float]], temp_c: float) -> Table:
+    return {(entry.dac, entry.trim): value for entry, value in found.items()
+            if entry.temp_c == temp_c}
+
+
+def neighbourhood(dac: int, trim: int) -> list[tuple[int, int]]:
+    return [(d, t) for d in (dac - 1, dac, dac + 1) for t in (trim - 1, trim, trim + 1)
+            if 0 <= d < 1 << lna.DAC_BITS and 0 <= t < 1 << lna.TRIM_BITS]
+
+
+def search(chosen: Setting) -> Calibration:
+    """Codes chosen at 27 C with the corner's process and the run's draw."""
+    limits = chosen.param("gimb_max_db"), chosen.param("pimb_max_deg")
+    started = time.monotonic()
+    default = (lna.DEFAULT_DAC_CODE, lna.DEFAULT_TRIM_CODE)
+
+    # DAC codes at the default trim
+    codes = [(dac, lna.DEFAULT_TRIM_CODE) for dac in range(1 << lna.DAC_BITS)]
+    first = at(code_runs(chosen, [Entry(*code, ROOM_C) for code in codes], "codes_dac"), ROOM_C)
+    dac, _ = choose(first, *limits, codes)
+
+    # trim codes at that DAC code
+    codes = [(dac, trim) for trim in range(1 << lna.TRIM_BITS)]
+    second = at(code_runs(chosen, [Entry(*code, ROOM_C) for code in codes], "codes_trim"),
+                ROOM_C)
+    _, trim = choose(second, *limits, codes)
+
+    # neighbourhood, at 27 C and at the corner
+    codes = neighbourhood(dac, trim)
+    entries = [Entry(*code, ROOM_C) for code in codes]
+    far_codes = codes + ([default] if default not in codes else [])
+    if chosen.temp_c != ROOM_C or default not in codes:
+        entries += [Entry(*code, chosen.temp_c) for code in far_codes
+                    if Entry(*code, chosen.temp_c) not in entries]
+    third = code_runs(chosen, entries, "codes_near")
+    far = at(third, chosen.temp_c)
+    room = {code: value for code, value in at(third, ROOM_C).items() if code in codes}
+    final = choose(room, *limits, codes)
+    points = len(first) + len(second) + len(third)
+    return Calibration(final[0], final[1], room[final], far[final], far[default], 3, points,
+                       time.monotonic() - started)
 
 # ----------------------------------------------------------------------
 # Benches
@@ -199,6 +373,63 @@ def dac_table(corner: str, netlist: Path, folder: Path, block: lna.Lna | None = 
             for code in codes]
 
 
+def two_tones(chosen: Setting, dac_code: int, trim_code: int) -> dict[str, float]:
+    """IIP3 from one window at Pin, and the IM3 slope from one 10 dB higher."""
+    f1, f2 = chosen.param("iip3_f1"), chosen.param("iip3_f2")
+    spacing = f2 - f1
+    pin = chosen.param("iip3_pin_dbm")
+    found = {}
+    for label, power in (("low", pin), ("high", pin + measure.SLOPE_STEP_DB)):
+        name = f"iip3_{label}"
+        folder = chosen.folder / name
+        text = spice.render(
+            "lna_iip3.sp.j2", name=name, cell=lna.BLOCK_CELL, header=chosen.header,
+            netlist=chosen.netlist, ibias_a=lna.IBIAS_A, dac_bits=lna.DAC_BITS,
+            trim_bits=lna.TRIM_BITS, dac_code=dac_code, trim_code=trim_code, pin_dbm=power,
+            tones={"emf_v": measure.tone_emf_v(power, chosen.param("rsrc")), "f1": f1, "f2": f2},
+            step=TONE_STEP_S, stop=PREROLL_S + 1 / spacing, reltol=TONE_RELTOL,
+            table=f"{name}.txt")
+        started = time.monotonic()
+        spice.run(text, folder, name)
+        found[f"{label}_s"] = time.monotonic() - started
+        table = measure.read_table(folder / f"{name}.txt", ["vdiff"], scale="time")
+        amplitudes = measure.window_spectrum(table["time"], table["vdiff"], PREROLL_S, spacing,
+                                             highest_hz=f2 + 2 * spacing * measure.IM3_NEIGHBOURS)
+        found[label] = measure.two_tone(amplitudes, f1, f2, spacing)
+    slope = measure.checked_slope(measure.im3_slope(found["low"].p3_db, found["high"].p3_db,
+                                                    measure.SLOPE_STEP_DB))
+    return {"iip3_dbm": measure.iip3_dbm(pin, found["low"].p1_db, found["low"].p3_db),
+            "im3_slope": slope, "im3_height_db": min(found["low"].im3_height_db),
+            "window_s": found["low_s"] + found["high_s"]}
+
+
+def flags(value: tuple[float, float], chosen: Setting) -> tuple[int, int]:
+    return (int(value[0] <= chosen.param("gimb_max_db")),
+            int(value[1] <= chosen.param("pimb_max_deg")))
+
+
+def bench(name: str, chosen: Setting) -> dict[str, float | list[float]]:
+    """A bench at the codes that calibration chooses for this corner and draw."""
+    if name not in BENCHES:
+        raise BenchError(f"no bench '{name}', only {', '.join(BENCHES)}")
+    found = search(chosen)
+    codes = {"dac_code": found.dac, "ptrim_code": found.trim}
+    if name == "cal":
+        gain_ok, phase_ok = flags(found.far, chosen)
+        raw_gain_ok, raw_phase_ok = flags(found.default_far, chosen)
+        return {**codes, "gain_imb_db": found.far[0], "phase_imb_deg": found.far[1],
+                "gain_imb_ok": gain_ok, "phase_imb_ok": phase_ok,
+                "raw_gain_imb_db": found.default_far[0], "raw_phase_imb_deg": found.default_far[1],
+                "raw_gain_imb_ok": raw_gain_ok, "raw_phase_imb_ok": raw_phase_ok,
+                "code_table_s": found.seconds, "code_points": found.points}
+    if name == "reach":
+        return {**codes, "trim_reach_ok": int(all(flags(found.room, chosen))),
+                "gain_imb_db": found.room[0], "phase_imb_deg": found.room[1]}
+    if name in TONE_BENCHES:
+        return {**codes, **two_tones(chosen, found.dac, found.trim)}
+    return {**codes, **simulate(name, chosen, found.dac, found.trim)}
+
+
 def lines(figures: dict[str, float | list[float]]) -> list[str]:
     """name = value lines, one for each value of a list."""
     found = []
@@ -214,7 +445,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"usage: python -m yanbal.calibrate {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        figures = simulate(arguments[0], setting())
+        figures = bench(arguments[0], setting())
     except (BenchError, spice.SpiceError, measure.MeasureError) as error:
         print(f"{arguments[0]}: {error}", file=sys.stderr)
         return 1
