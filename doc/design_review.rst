@@ -118,8 +118,14 @@ by working cases of the plan.
      - ``cal`` timed at ff_cold with 2 samples on the extracted view, the
        coordinate search against the full grid at tt, and stage times
        printed by ``.ci/run``.
-     - stage times printed by ``.ci/run`` now; the rest at build steps 4
-       and 6, pending
+     - built on the schematic: ``calibrate.search`` takes 42 or 43 points
+       in three runs and meets the 128-code grid at tt and at one ss_hot
+       sample (``tests/test_calibrate.py``). Run alone on one core for the
+       change that brought it, one sample's code table at ff_cold took
+       10.2 and 13.8 s, and the two IIP3 windows at tt 119 s. The
+       ``cs_width_halved`` fault entry took 8 to 16 s in the sign-off
+       runs, and ``.ci/run`` prints every stage's time. The timing on the
+       extracted view at build step 6, pending
    * - R7
      - medium
      - ``choose()`` minimised J alone, so a code failing both thresholds
@@ -244,9 +250,9 @@ yet and stay in ``signoff/pending`` through the LNA's rows.
        The hand values match to 1e-3, and ``.lib ss`` at 125 °C misses
        ss_hot by 12 % in both values. The sizing names its corners as the
        locked files do and runs all 11 of the full form. Its spread at
-       27 °C needs 143 to 365 µA of IBCS, which the new DAC of a fixed
-       group of 9 units and an LSB of 4 units holds between codes 3.5 and
-       12.4, and the trim bank of 3 µm units spans 5.15° of phase
+       27 °C needs 147 to 370 µA of IBCS, which the new DAC of a fixed
+       group of 9 units and an LSB of 4 units holds between codes 3.6 and
+       12.5, and the trim bank of 3 µm units spans 5.15° of phase
        imbalance in steps of 0.86° (Yanbal LNA sizing, section 11). Both
        cells are signed off again in ``signoff/primitives.toml``
    * - R11

@@ -242,9 +242,6 @@ def test_block_balance_against_the_model(against_model):
 
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "miss: the sizing's core bench adds the ideal bias currents to the VDD source's, which "
-    "already carries them, so its supply reads about 0.47 mA high, until make sizing is rerun"))
 def test_core_bench_supply_against_the_block(against_model):
     # the same bias in both, the block's chain in its own supply
     block, _, operating = against_model
