@@ -68,7 +68,7 @@ def test_trim_bank_sits_on_the_compensated_output():
     assert line[0:6:2] == [BLOCK.core.compensation_on] * lna.TRIM_BITS
 
 
-def test_dac_current_by_hand():
+def test_dac_current_from_unit_ratios():
     assert BLOCK.cs_current_a(lna.DEFAULT_DAC_CODE) == pytest.approx(256.25e-6)
     assert BLOCK.cs_current_a(0) == pytest.approx(56.25e-6)
     assert BLOCK.cg_current_a == pytest.approx(218.75e-6)
@@ -123,9 +123,10 @@ def test_dac_current_refuses_a_code_past_the_bits():
 
 @pytest.fixture(scope="module")
 def dac_tables() -> dict[str, list[calibrate.DacPoint]]:
-    path = build.ROOT / "netlists" / "lna.spice"
-    assert path.read_text() == lna.netlist(BLOCK)
-    return {corner: calibrate.dac_table(corner, path, FOLDER / "dac") for corner in CORNERS}
+    text = (build.ROOT / "netlists" / "lna.spice").read_text()
+    assert text == lna.netlist(BLOCK)
+    return {corner: calibrate.dac_table(calibrate.standalone(corner, text, FOLDER / "dac" / corner))
+            for corner in CORNERS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -155,9 +156,8 @@ def test_supply_rises_with_the_code(dac_tables, corner):
 def test_dac_with_the_narrow_switch_folds_over(tmp_path):
     # the 1 um switch limits at 25 uA with its source at the replica's gate
     narrow = switch.Switch(finger_width_um=1.0, length_um=0.15, fingers=2, dummies=1)
-    path = tmp_path / "lna.spice"
-    path.write_text(lna.netlist(lna.Lna(dac_switch=narrow)))
-    found = calibrate.dac_table("ss_hot", path, tmp_path / "run")
+    found = calibrate.dac_table(calibrate.standalone(
+        "ss_hot", lna.netlist(lna.Lna(dac_switch=narrow)), tmp_path))
     steps = [high.cs_a - low.cs_a for low, high in zip(found, found[1:])]
     least = BLOCK.cs_current_a(1) - BLOCK.cs_current_a(0)
     assert min(steps) < 0.5 * least
@@ -166,7 +166,8 @@ def test_dac_with_the_narrow_switch_folds_over(tmp_path):
 def test_dac_table_fails_on_a_missing_current(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda *args, **values: "cs_0_a = 5e-05\n")
     with pytest.raises(spice.SpiceError, match="cg_0_a"):
-        calibrate.dac_table("tt", build.ROOT / "netlists" / "lna.spice", tmp_path)
+        calibrate.dac_table(calibrate.standalone(
+            "tt", (build.ROOT / "netlists" / "lna.spice").read_text(), tmp_path))
 
 
 # ----------------------------------------------------------------------
@@ -215,13 +216,9 @@ def test_fixed_compensation_and_bank_match_the_sized_core(views):
 @pytest.fixture(scope="module")
 def against_model(views):
     # block on extracted parts, and the model at the block's own bias
-    netlist = lna.netlist(BLOCK, views)
-    path = FOLDER / "model" / "lna.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist)
-    point, = calibrate.dac_table("tt", path, FOLDER / "model" / "dac",
-                                 codes=[lna.DEFAULT_DAC_CODE])
-    block = calibrate.simulate("ac", calibrate.standalone("tt", netlist, FOLDER / "model" / "ac"))
+    chosen = calibrate.standalone("tt", lna.netlist(BLOCK, views), FOLDER / "model")
+    point, = calibrate.dac_table(chosen, codes=[lna.DEFAULT_DAC_CODE])
+    block = calibrate.simulate("ac", chosen)
     core = replace(BLOCK.core, compensation_units=SIZED_COMPENSATION_UNITS)
     operating = sizing.core_run(core, sizing.Bias(point.cg_a, point.cs_a), SPEC, "tt",
                                 FOLDER / "model", views)

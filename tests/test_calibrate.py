@@ -76,7 +76,7 @@ def test_setting_fails_on_a_missing_netlist(environment, tmp_path):
 # Grid and decks
 # ----------------------------------------------------------------------
 
-def test_band_points_by_hand():
+def test_band_points_of_whole_steps():
     assert calibrate.band_points(0.5e9, 2.5e9) == 21
     assert calibrate.band_points(0.5e9, 0.6e9) == 2
 
@@ -339,7 +339,8 @@ def test_cal_prints_codes_and_flags(environment):
 # Two-tone bench on written windows
 # ----------------------------------------------------------------------
 # ngspice is replaced by a writer of the window that a cubic stage of
-# known intercept gives, so the bench's wiring is checked by hand.
+# known intercept gives, so the bench's wiring meets the intercept's
+# closed form.
 
 GAIN = 10.0                         # linear, at the output
 
@@ -379,7 +380,7 @@ def fake_tones(monkeypatch, chosen, iip3_dbm: float, slope: float) -> None:
     monkeypatch.setattr(spice, "run", run)
 
 
-def test_two_tones_give_the_intercept_by_hand(environment, monkeypatch):
+def test_two_tones_give_the_closed_form_intercept(environment, monkeypatch):
     chosen = calibrate.setting(environment)
     fake_tones(monkeypatch, chosen, 5.0, 3.0)
     found = calibrate.two_tones(chosen, 8, 4)

@@ -179,7 +179,7 @@ def test_wrap_refuses_a_non_number():
 
 
 # ----------------------------------------------------------------------
-# Gain, match and noise by hand
+# Gain, match and noise against closed forms
 # ----------------------------------------------------------------------
 
 def test_gain_diff_of_opposite_halves():
@@ -313,7 +313,7 @@ def test_at_frequency_refuses_a_bad_request(name, frequency_hz, message):
 
 
 # ----------------------------------------------------------------------
-# Two tones by hand
+# Two tones against closed forms
 # ----------------------------------------------------------------------
 
 def spec_tones() -> tuple[float, float, float]:
@@ -521,7 +521,7 @@ def test_iip3_of_a_cubic_source(tmp_path):
                                              highest_hz=2 * f2_hz)
         found[name] = measure.two_tone(amplitudes, f1_hz, f2_hz, spacing_hz)
 
-    # intercept by hand, the matched source halving the EMF
+    # intercept in closed form, the matched source halving the EMF
     intercept_v = math.sqrt(4 / 3 * abs(A1 / A3))
     hand_dbm = 10 * math.log10((2 * intercept_v) ** 2 / (8 * rsrc) / 1e-3)
     low = found["v(out_low)"]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# calibrate.py              LNA bench commands run by signoff
+# calibrate.py              LNA code search and bench commands
 # ----------------------------------------------------------------------
 
 import math
@@ -12,14 +12,17 @@ from pathlib import Path
 
 from yanbal import lna, measure, spice
 
-STEP_HZ = 100e6                     # S11 grid of the specification
-ROOM_C = 27.0                       # codes are set once at room temperature
-TIE = 0.001                         # J within this of the least is a tie
+MEASURED = ("ac", "s11", "noise")
+TONE_BENCHES = ("iip3",)
+BENCHES = MEASURED + TONE_BENCHES + ("cal", "reach")
 PARAMETERS = ("vdd", "cload", "fop", "fmin", "fmax", "rsrc", "gimb_max_db", "pimb_max_deg",
               "iip3_f1", "iip3_f2")
 SIGNED = ("iip3_pin_dbm",)
-MEASURED = ("ac", "s11", "noise")
-TONE_BENCHES = ("iip3",)
+NFET = "sky130_fd_pr__nfet_01v8"
+
+STEP_HZ = 100e6                     # S11 grid of the specification
+ROOM_C = 27.0                       # codes are set once at room temperature
+TIE = 0.001                         # J within this of the least is a tie
 PREROLL_S = 10e-9                   # two-tone start before the window
 
 # Step and reltol of the two-tone transient. At tt on the schematic, 10 ps
@@ -28,8 +31,6 @@ PREROLL_S = 10e-9                   # two-tone start before the window
 # linearize then raised the floor above the IM3 products.
 TONE_STEP_S = 10e-12
 TONE_RELTOL = 1e-4
-BENCHES = MEASURED + TONE_BENCHES + ("cal", "reach")
-NFET = "sky130_fd_pr__nfet_01v8"
 
 
 class BenchError(RuntimeError):
@@ -47,7 +48,7 @@ class Setting:
     header: Path
     netlist: Path
     params: dict[str, float]
-    temp_c: float = ROOM_C
+    temp_c: float
 
     def param(self, name: str) -> float:
         return self.params[name]
@@ -115,6 +116,17 @@ def band_points(fmin_hz: float, fmax_hz: float) -> int:
 # Decks
 # ----------------------------------------------------------------------
 
+def circuit(chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
+            trim_code: int = lna.DEFAULT_TRIM_CODE) -> dict:
+    """Values of lna_circuit.sp.j2, the block with its sources at two codes."""
+    lines = [f"vdac{bit}" for bit in range(lna.DAC_BITS)]
+    lines += [f"vptrim{bit}" for bit in range(lna.TRIM_BITS)]
+    supply = "(-i(vdd)" + "".join(f" - i({line})" for line in lines) + ") * 1e3"
+    return dict(cell=lna.BLOCK_CELL, header=chosen.header, netlist=chosen.netlist,
+                ibias_a=lna.IBIAS_A, dac_bits=lna.DAC_BITS, trim_bits=lna.TRIM_BITS,
+                dac_code=dac_code, trim_code=trim_code, supply=supply)
+
+
 def deck(bench: str, chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
          trim_code: int = lna.DEFAULT_TRIM_CODE) -> str:
     if bench not in MEASURED:
@@ -122,9 +134,7 @@ def deck(bench: str, chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
     if not 0 <= dac_code < 1 << lna.DAC_BITS or not 0 <= trim_code < 1 << lna.TRIM_BITS:
         raise BenchError(f"codes {dac_code} and {trim_code} lie outside the DAC and the trim")
     return spice.render(
-        "lna_bench.sp.j2", bench=bench, cell=lna.BLOCK_CELL, header=chosen.header,
-        netlist=chosen.netlist, ibias_a=lna.IBIAS_A, dac_bits=lna.DAC_BITS,
-        trim_bits=lna.TRIM_BITS, dac_code=dac_code, trim_code=trim_code,
+        "lna_bench.sp.j2", bench=bench, **circuit(chosen, dac_code, trim_code),
         fop=chosen.param("fop"), fmin=chosen.param("fmin"), fmax=chosen.param("fmax"),
         points=band_points(chosen.param("fmin"), chosen.param("fmax")),
         table=f"{bench}.txt", noise_table="noise_output.txt")
@@ -218,19 +228,14 @@ class Calibration:
     room: tuple[float, float]           # chosen code at 27 C
     far: tuple[float, float]            # chosen code at the corner
     default_far: tuple[float, float]    # default code at the corner
-    runs: int
     points: int
     seconds: float
 
 
 def code_runs(chosen: Setting, entries: list[Entry], name: str) -> dict[Entry, tuple[float, float]]:
     """Imbalances at each entry from one batch run."""
-    text = spice.render(
-        "lna_cal.sp.j2", name=name, cell=lna.BLOCK_CELL, header=chosen.header,
-        netlist=chosen.netlist, ibias_a=lna.IBIAS_A, dac_bits=lna.DAC_BITS,
-        trim_bits=lna.TRIM_BITS, dac_code=lna.DEFAULT_DAC_CODE,
-        trim_code=lna.DEFAULT_TRIM_CODE, points=entries, fop=chosen.param("fop"),
-        vdd=chosen.param("vdd"))
+    text = spice.render("lna_cal.sp.j2", name=name, **circuit(chosen), points=entries,
+                        fop=chosen.param("fop"), vdd=chosen.param("vdd"))
     names = [f"{side}_{part}_{entry.label}" for entry in entries
              for side in ("outp", "outn") for part in ("re", "im")]
     found = spice.parse(spice.run(text, chosen.folder / name, name), names)
@@ -273,17 +278,15 @@ def search(chosen: Setting) -> Calibration:
     # neighbourhood, at 27 C and at the corner
     codes = neighbourhood(dac, trim)
     entries = [Entry(*code, ROOM_C) for code in codes]
-    far_codes = codes + ([default] if default not in codes else [])
-    if chosen.temp_c != ROOM_C or default not in codes:
-        entries += [Entry(*code, chosen.temp_c) for code in far_codes
-                    if Entry(*code, chosen.temp_c) not in entries]
-    third = code_runs(chosen, entries, "codes_near")
+    entries += [Entry(*code, chosen.temp_c) for code in codes + [default]]
+    third = code_runs(chosen, list(dict.fromkeys(entries)), "codes_near")
     far = at(third, chosen.temp_c)
     room = {code: value for code, value in at(third, ROOM_C).items() if code in codes}
     final = choose(room, *limits, codes)
     points = len(first) + len(second) + len(third)
-    return Calibration(final[0], final[1], room[final], far[final], far[default], 3, points,
+    return Calibration(final[0], final[1], room[final], far[final], far[default], points,
                        time.monotonic() - started)
+
 
 # ----------------------------------------------------------------------
 # Benches
@@ -351,24 +354,20 @@ def gated(netlist: str, cell: str) -> list[str]:
     return found
 
 
-def dac_table(corner: str, netlist: Path, folder: Path, block: lna.Lna | None = None,
-              path: Path = spice.SHORT_FORM, codes: list[int] | None = None) -> list[DacPoint]:
+def dac_table(chosen: Setting, codes: list[int] | None = None,
+              block: lna.Lna | None = None) -> list[DacPoint]:
     """Replica currents and supply at DAC codes, all 16 unless given, trim at its default."""
     block = block or lna.Lna()
-    chosen = spice.corner(corner, path)
-    text = Path(netlist).read_text()
+    codes = list(range(1 << lna.DAC_BITS)) if codes is None else codes
+    netlist = chosen.netlist.read_text()
     cells = block.parts()
     text = spice.render(
-        "lna_dac.sp.j2", cell=lna.BLOCK_CELL, header=spice.model_header(chosen),
-        netlist=Path(netlist).resolve(), ibias_a=lna.IBIAS_A, dac_bits=lna.DAC_BITS,
-        trim_bits=lna.TRIM_BITS, trim_code=lna.DEFAULT_TRIM_CODE, vdd=chosen.vdd,
-        cs_fingers=gated(text, cells["cs_replica"].cell),
-        cg_fingers=gated(text, cells["cg_replica"].cell), model=NFET,
-        codes=list(range(1 << lna.DAC_BITS)) if codes is None else codes)
-    codes = list(range(1 << lna.DAC_BITS)) if codes is None else codes
+        "lna_dac.sp.j2", **circuit(chosen), vdd=chosen.param("vdd"), codes=codes, model=NFET,
+        cs_fingers=gated(netlist, cells["cs_replica"].cell),
+        cg_fingers=gated(netlist, cells["cg_replica"].cell))
     names = [f"{kind}_{code}_{unit}" for code in codes
              for kind, unit in (("cs", "a"), ("cg", "a"), ("supply", "ma"))]
-    found = spice.parse(spice.run(text, folder, f"dac_{corner}"), names)
+    found = spice.parse(spice.run(text, chosen.folder / "dac", f"dac_{chosen.corner}"), names)
     return [DacPoint(code, found[f"cs_{code}_a"], found[f"cg_{code}_a"], found[f"supply_{code}_ma"])
             for code in codes]
 
@@ -383,9 +382,7 @@ def two_tones(chosen: Setting, dac_code: int, trim_code: int) -> dict[str, float
         name = f"iip3_{label}"
         folder = chosen.folder / name
         text = spice.render(
-            "lna_iip3.sp.j2", name=name, cell=lna.BLOCK_CELL, header=chosen.header,
-            netlist=chosen.netlist, ibias_a=lna.IBIAS_A, dac_bits=lna.DAC_BITS,
-            trim_bits=lna.TRIM_BITS, dac_code=dac_code, trim_code=trim_code, pin_dbm=power,
+            "lna_iip3.sp.j2", name=name, **circuit(chosen, dac_code, trim_code), pin_dbm=power,
             tones={"emf_v": measure.tone_emf_v(power, chosen.param("rsrc")), "f1": f1, "f2": f2},
             step=TONE_STEP_S, stop=PREROLL_S + 1 / spacing, reltol=TONE_RELTOL,
             table=f"{name}.txt")

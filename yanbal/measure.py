@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+
+from yanbal.spice import NUMBER
 
 
 class MeasureError(ValueError):
@@ -74,9 +75,6 @@ def number(name: str, value: Value, above_zero: bool = False) -> float:
 # ----------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------
-
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-
 
 def read_table(path: Path, names: list[str], points: int | None = None,
                scale: str = "frequency") -> dict[str, numpy.ndarray]:
