@@ -6,10 +6,11 @@ SHELL   := bash
 PYTHON  ?= python3
 BUILD   := build
 
-# short form: every configuration but the full LNA form
-CONFIGS := $(filter-out lna_full,$(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+# short form: every configuration but the LNA's full form and crossings
+CONFIGS := $(filter-out lna_full lna_crossings,$(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: install netlists layout benches views test signoff primitives datasheet sizing characterise
+.PHONY: install netlists layout benches views test signoff primitives datasheet sizing characterise \
+        crossings dac
 
 # ----------------------------------------------------------------------
 # Install
@@ -64,6 +65,10 @@ signoff: netlists layout benches
 characterise: netlists layout benches
 	signoff run signoff/lna_full.toml | tee $(BUILD)/signoff-lna_full.txt
 
+# short form and the six crossings, on the view of signoff/lna.toml, outside CI
+crossings: netlists layout benches
+	signoff run signoff/lna_crossings.toml | tee $(BUILD)/signoff-lna_crossings.txt
+
 # ----------------------------------------------------------------------
 # Primitives' sign-off for the sizing
 # ----------------------------------------------------------------------
@@ -84,6 +89,10 @@ primitives: netlists layout benches
 
 datasheet: install
 	$(PYTHON) -m yanbal.datasheet primitives --run $(BUILD)/signoff/primitives --out doc/primitives.rst
+
+# DAC steps where the code is set, on the schematic and extracted parts
+dac: install
+	$(PYTHON) -m yanbal.dac --doc doc/dac.rst
 
 # LNA sizing report, on the primitives' sign-off run
 sizing: primitives

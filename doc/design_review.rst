@@ -45,11 +45,10 @@ by working cases of the plan.
        committed netlist of ``lna`` at the three corners. At 1000b the CS
        replica takes 253.1, 257.0 and 250.1 µA at tt, ss_hot and ff_cold
        against 256.25 µA, the CG replica 213.2, 215.7 and 211.1 µA
-       against 218.75 µA, and the current rises at every code. Each DAC
-       bit has one switch of 8 µm a unit of 25 µA. With the 2 µm switch
-       first signed off the DAC folded above 1000b, to 303.6 µA at 1111b
-       at ss_hot, because the switch's source sits at the replica's gate
-       (``test_dac_with_the_narrow_switch_folds_over``)
+       against 218.75 µA, and the current rises at every code. These
+       figures are of the DAC that switched its bits with NMOS switches in
+       the drains. Its bits are now switched at their gates (R15), and
+       ``tests/test_dac.py`` holds the 16 codes at twelve conditions
    * - R2
      - high
      - Phase imbalance taken as a magnitude before the wrap gave −5° for
@@ -318,3 +317,109 @@ yet and stay in ``signoff/pending`` through the LNA's rows.
        neighbours' median, and its two windows took 113 to 123 s a corner
        beside the run's other benches. The extracted view at build step 6,
        pending
+
+5. Fourth review
+================
+
+The findings below were shown on the block built from the primitives'
+extracted views, before any top-level wiring, with a separate bench. R15
+and R19 are built. R16 to R18 belong to the input network and to the
+budget of the extracted view, which are not built yet, and stay in
+``signoff/pending`` through the LNA's rows and ``yanbal:crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25 12
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - R15
+     - high
+     - Each NMOS DAC switch had its source at the replica's gate, near
+       0.95 V, and ran out of drive at the high codes where the code
+       table is made. At ss, 27 °C and high passives the step fell to
+       0.08 mA of supply a code, and at ss and −40 °C to 0.065 mA.
+     - The bits are switched at their gates. The mirror primitive gives a
+       group a gate net of its own, and one gate switch a bit joins that
+       net to the mirror line or holds it at VDD. The switch carries no DC
+       current, and no switch sits in the path of the replica's current.
+       Every step adds at least half a nominal LSB at each process at
+       27 °C, at every −40 °C corner and at 1.71 V.
+     - ``.op`` of the DAC at all 16 codes at those twelve conditions, the
+       least step printed against half an LSB.
+     - built: ``tests/test_dac.py`` runs the twelve conditions on the
+       committed netlist, and ``python -m yanbal.dac`` prints them and
+       writes Yanbal CS bias DAC at code. The least step is 0.961 LSB at
+       ss_cold on the schematic and 0.962 LSB on extracted parts (sections
+       2 and 3 there). The earlier NMOS switching, rebuilt by
+       ``dac.earlier_netlist``, gives 0.200 LSB at ss_cold and 0.175 LSB
+       at ss_hot_lv@27, and a test holds its miss at ss_cold. The gate
+       switch cell ``yanbal_gateswitch_w0p5_l0p15_f2_d1`` and the DAC with
+       its gates apart are signed off in ``signoff/primitives.toml``. The
+       sizing's spread at 27 °C, run again with the new chain, needs 146.5
+       to 369.4 µA of IBCS, which the DAC of 9 fixed units and an LSB of
+       4 units holds between codes 3.6 and 12.5, two LSBs inside each end
+       (Yanbal LNA sizing, section 11)
+   * - R16
+     - high
+     - Two crossings missed binding rows on the extracted parts at their
+       27 °C code: ss_hot_rcl an NF of 5.66 dB and ff_hot_rch an S11 of
+       −9.95 dB.
+     - ss_hot_rcl and ff_hot_rch join the sizing's feasibility table and
+       its aims, so the sink and the loads are sized against the
+       low-resistor NF case and the high-passive S11 case.
+     - The sizing's table with both crossings, and ``make crossings`` on
+       the extracted layout.
+     - ``signoff/lna_crossings.toml`` holds the six crossings as corners of
+       the short form, and ``make crossings`` ran on the schematic
+       block, its only view so far. There the worst NF is 5.31 dB at
+       ss_hot_rcl and the worst S11 −12.24 dB at ff_hot_rch, and the
+       ``iip3`` bench gives no value at ff_hot_rch, where its IM3 bins
+       stand only 6.2 dB above their neighbours. The sizing's table with
+       the crossings belongs to the input network of build step 6, and
+       the extracted crossings to the layout, pending
+   * - R17
+     - medium
+     - With the half-plate coupling and 20 fF on IN, ss_hot gave S11
+       −10.95 dB and NF 5.15 dB against aims of −11 dB and 5.0 dB, and no
+       coupling capacitor reaches the NF aim.
+     - The NF margin comes from the NF budget, the wiring on IN gets a
+       budget of 12 fF, and where both aims cannot be had the lesser
+       margin is maximised with three recorded attempts.
+     - The sizing's trade table on the extracted-part core, and the
+       layout's capacitance on IN.
+     - build step 6 (the input network), pending
+   * - R18
+     - high
+     - On the extracted-part block one code costs 3.4 to 3.7 CPU-s and a
+       model load with mismatch about 12 s, so the code table takes about
+       190 s a sample and one two-tone window about 85 CPU-min.
+     - Every own deck selects KLU, every stage is measured on the
+       extracted-part block before the layout, the code search bisects,
+       and the budget table is set again from those runs.
+     - A measured run of each stage on the extracted-part block, and
+       ``.ci/run`` on a clean clone within 60 minutes.
+     - the budget of the extracted view, pending
+   * - R19
+     - medium
+     - Every run took its corner's supply from the locked file, where VDD
+       is 1.8 V, so a bench at ss_hot_lv ran at 1.8 V and hid R15.
+     - Every run takes its corner, VDD included, from the configuration
+       that it serves, VDD feeds the supply source and the code lines'
+       high level, and the sizing can run the project's own corners.
+     - One bench at a 1.71 V corner reads its supply back against a
+       second simulation of the same corner.
+     - built: ``yanbal.spice.corner`` reads a configuration with its
+       included files, and a corner moved to another temperature as
+       ``NAME@TEMP``. The sizing, the DAC table and the benches' own runs
+       find the crossings there. The ``ac`` bench prints the supply
+       voltage it ran at. ``tests/test_block.py``
+       (``test_low_supply_corner_reads_its_supply_back``) runs the ``ac``
+       bench at ss_hot_lv, which reads 1.71 V and 5.835 mA at the default
+       code, checks the code lines' high level of the code table at
+       1.71 V, and meets a second deck of the same corner within 0.1 %,
+       against 6.001 mA at ss_hot and 1.8 V

@@ -134,7 +134,7 @@ wrdata table.txt time current
 
 def test_bench_without_its_cell_fails(tmp_path):
     build.benches(tmp_path)
-    deck = (tmp_path / "switch_dac.sp").read_text()
+    deck = (tmp_path / "switch_trim.sp").read_text()
     title, body = deck.split("\n", 1)
     with pytest.raises(spice.SpiceError):
         spice.run("\n".join([title, spice.header("tt"), body]), tmp_path / "run")

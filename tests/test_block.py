@@ -8,7 +8,6 @@ from dataclasses import replace
 import pytest
 
 from yanbal import build, calibrate, lna, sizing, spice
-from yanbal.primitives import switch
 
 FOLDER = build.ROOT / "build" / "test_block"
 BLOCK = lna.Lna()
@@ -52,11 +51,20 @@ def test_default_block_uses_the_signed_off_dac():
     assert dict(BLOCK.dac.groups)["CG"] == BLOCK.core.cg_bias_units
 
 
-def test_switch_cells_follow_the_weights():
+def test_dac_bits_switched_at_their_gates():
     text = lna.netlist(BLOCK)
+    line = re.search(r"^XDAC (.*)$", text, re.MULTILINE).group(1).split()
+    gates = [f"DAC_GATE{bit}" for bit in range(lna.DAC_BITS)]
+    assert line == ["VDD", "PMOS_REF", "IBCS", *["IBCS"] * lna.DAC_BITS, "IBCG", *gates,
+                    BLOCK.parts()["dac"].cell]
     for bit in range(lna.DAC_BITS):
-        assert len(re.findall(rf"^XSDAC{bit}_\d+ DAC_BIT{bit} IBCS DAC{bit} VSS ", text,
-                              re.MULTILINE)) == 2 ** bit
+        assert len(re.findall(rf"^XGDAC{bit} DAC_GATE{bit} PMOS_REF DAC{bit} VDD VSS ", text,
+                              re.MULTILINE)) == 1
+    assert len(re.findall(r"^XGDAC", text, re.MULTILINE)) == lna.DAC_BITS
+
+
+def test_trim_switch_cells_follow_the_weights():
+    text = lna.netlist(BLOCK)
     for bit in range(lna.TRIM_BITS):
         assert len(re.findall(rf"^XSTRIM{bit}_\d+ TRIM_BIT{bit} VSS PTRIM{bit} VSS ", text,
                               re.MULTILINE)) == 2 ** bit
@@ -81,7 +89,8 @@ def test_dac_current_from_unit_ratios():
 @pytest.mark.parametrize("name, value", [
     ("dac_fixed_units", 0), ("dac_lsb_units", 0), ("dac_lsb_units", 2.5), ("dac_fixed_units", True),
     ("trim_side_um", 1.9), ("trim_side_um", 30.1), ("trim_side_um", float("nan")),
-    ("trim_side_um", "3"), ("dac_switch", "switch_dac"), ("core", None)])
+    ("trim_side_um", "3"), ("dac_switch", "gate_switch"),
+    ("dac_switch", build.SWITCHES["switch_trim"]), ("core", None)])
 def test_block_refuses_an_illegal_size_before_writing(tmp_path, name, value):
     with pytest.raises(ValueError, match=name):
         (tmp_path / "lna.spice").write_text(lna.netlist(lna.Lna(**{name: value})))
@@ -151,16 +160,6 @@ def test_cg_current_against_the_sizing(dac_tables, corner):
 def test_supply_rises_with_the_code(dac_tables, corner):
     supply = [point.supply_ma for point in dac_tables[corner]]
     assert supply[0] < supply[lna.DEFAULT_DAC_CODE] < supply[-1]
-
-
-def test_dac_with_the_narrow_switch_folds_over(tmp_path):
-    # the 1 um switch limits at 25 uA with its source at the replica's gate
-    narrow = switch.Switch(finger_width_um=1.0, length_um=0.15, fingers=2, dummies=1)
-    found = calibrate.dac_table(calibrate.standalone(
-        "ss_hot", lna.netlist(lna.Lna(dac_switch=narrow)), tmp_path))
-    steps = [high.cs_a - low.cs_a for low, high in zip(found, found[1:])]
-    least = BLOCK.cs_current_a(1) - BLOCK.cs_current_a(0)
-    assert min(steps) < 0.5 * least
 
 
 def test_dac_table_fails_on_a_missing_current(monkeypatch, tmp_path):
@@ -243,3 +242,51 @@ def test_core_bench_supply_against_the_block(against_model):
     # the same bias in both, the block's chain in its own supply
     block, _, operating = against_model
     assert operating["supply_ma"] == pytest.approx(block["idd_ma"], abs=0.1)
+
+
+# ----------------------------------------------------------------------
+# Supply of a low-supply corner
+# ----------------------------------------------------------------------
+
+LOW_SUPPLY = "ss_hot_lv"
+SUPPLY_DECK = """{corner} supply at 1000b, second run
+{header}
+{netlist}
+Vdd     vdd    0      dc {vdd}
+Ibias   vdd    ibias  dc {ibias_a}
+{lines}
+Xdut    vdd 0 in outp outn ibias dac0 dac1 dac2 dac3 ptrim0 ptrim1 ptrim2 lna
+.control
+op
+let idd_ma = (-i(vdd) - i(vdac3) - i(vptrim2)) * 1e3
+print idd_ma
+.endc
+.end
+"""
+
+
+def test_low_supply_corner_reads_its_supply_back(tmp_path):
+    text = lna.netlist(BLOCK)
+    low = calibrate.standalone(LOW_SUPPLY, text, tmp_path / "low")
+    found = calibrate.simulate("ac", low)
+    assert low.param("vdd") == spice.corner(LOW_SUPPLY).vdd == 1.71
+    assert found["vdd_v"] == pytest.approx(1.71, abs=1e-9)
+
+    # code lines at the corner's VDD
+    entries = [calibrate.Entry(0b1111, 0b111, calibrate.ROOM_C)]
+    deck = calibrate.cal_deck(low, entries, "codes")
+    assert "alter vdac3 dc = 1.71" in deck and "alter vptrim2 dc = 1.71" in deck
+
+    # second run of the same corner, sources written out
+    lines = [f"Vdac{bit} dac{bit} 0 dc {1.71 if bit == 3 else 0}" for bit in range(lna.DAC_BITS)]
+    lines += [f"Vptrim{bit} ptrim{bit} 0 dc {1.71 if bit == 2 else 0}"
+              for bit in range(lna.TRIM_BITS)]
+    deck = SUPPLY_DECK.format(corner=LOW_SUPPLY, header=spice.header(LOW_SUPPLY), netlist=text,
+                              vdd=1.71, ibias_a=lna.IBIAS_A, lines="\n".join(lines))
+    second = spice.parse(spice.run(deck, tmp_path / "second", "supply"), ["idd_ma"])
+    assert found["idd_ma"] == pytest.approx(second["idd_ma"], rel=1e-3)
+
+    # the same corner at 1.8 V draws another current
+    high = calibrate.simulate("ac", calibrate.standalone("ss_hot", text, tmp_path / "high"))
+    assert high["vdd_v"] == pytest.approx(1.8, abs=1e-9)
+    assert abs(high["idd_ma"] - found["idd_ma"]) > 0.05

@@ -4,12 +4,13 @@
 
 import re
 from collections import Counter
+from dataclasses import replace
 
 import pytest
 
-from layout_tcl import encloses, labelled, painted
-from yanbal import build, magic
-from yanbal.primitives import mirror
+from layout_tcl import encloses, labelled, labels, painted
+from yanbal import build, magic, pdk
+from yanbal.primitives import mirror, mos
 
 INSTANCE = re.compile(r"^X([A-Z][A-Z0-9]*)_(\d+)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) ",
                       re.MULTILINE)
@@ -20,7 +21,16 @@ SMALL = dict(finger_width_um=1.0, length_um=0.5, unit_fingers=2, reference_units
              groups=(("A", 1), ("B", 2)))
 WIDE_UNIT = mirror.Mirror(finger_width_um=1.0, length_um=0.5, unit_fingers=4, reference_units=2,
                           groups=(("A", 1), ("B", 2)))
-DRAWN = {"mirror_turn": build.MIRRORS["mirror_turn"], "dac": build.DAC, "wide_unit": WIDE_UNIT}
+BITS = ("BIT0", "BIT1", "BIT2", "BIT3")
+UNGATED_DAC = replace(build.DAC, gated=())
+DRAWN = {"mirror_turn": build.MIRRORS["mirror_turn"], "dac": UNGATED_DAC, "wide_unit": WIDE_UNIT}
+
+# gated mirrors: the DAC with switched bits, and a minimum-length row of
+# four-finger units with an ungated group between gated ones
+GATED_DAC = replace(build.DAC, gated=BITS)
+GATED_SMALL = mirror.Mirror(finger_width_um=1.0, length_um=0.15, unit_fingers=4, reference_units=2,
+                            groups=(("A", 1), ("B", 2), ("C", 2)), gated=("A", "C"))
+GATED = {"dac": GATED_DAC, "small": GATED_SMALL}
 
 
 
@@ -76,8 +86,12 @@ def test_placement_refuses_uncentred_group():
     (dict(groups=(("A", 2), ("A", 2))),             "groups"),
     (dict(groups=(("REF", 4),)),                    "groups"),
     (dict(polarity="q"),                            "polarity"),
+    (dict(gated=("X",)),                            "gated"),
+    (dict(gated=("OUT", "OUT")),                    "gated"),
+    (dict(groups=(("A", 2), ("GA", 2)), gated=("A",)), "gated"),
+    (dict(gated="OUT"),                             "gated"),
 ], ids=["odd_fingers", "short_length", "no_groups", "empty_group", "repeated_name", "ref_name",
-        "polarity"])
+        "polarity", "gated_unknown", "gated_repeat", "gate_port_clash", "gated_string"])
 def test_mirror_refuses_bad_parameters(values, parameter, tmp_path):
     with pytest.raises(ValueError, match=parameter):
         write(tmp_path, **values)
@@ -116,6 +130,38 @@ def test_netlist_instances_every_finger(polarity, model):
     # port order
     assert f".subckt {device.cell} {' '.join(device.ports)}\n" in text
     assert device.ports == [supply, "REF", "FIXED", "BIT0", "BIT1", "BIT2"]
+    assert device.cell.endswith("_d1")
+
+
+def test_netlist_gated_groups_on_own_gates():
+    device = GATED_DAC
+    text = mirror.netlist(device)
+    found = INSTANCE.findall(text)
+
+    # gate of each finger
+    for name, units in zip(device.names, device.counts):
+        mine = [line for line in found if line[0] == name]
+        assert len(mine) == units * device.unit_fingers
+        gate = f"G{name}" if name in BITS else "REF"
+        assert device.gate(name) == gate
+        assert all(line[3:5] == (name, gate) for line in mine), name
+
+    # ports and name
+    assert device.ports == ["VDD", "REF", "FIXED", *BITS, "CG", *(f"G{bit}" for bit in BITS)]
+    assert f".subckt {device.cell} {' '.join(device.ports)}\n" in text
+    assert device.cell == UNGATED_DAC.cell + "_g2_3_4_5"
+    assert device == build.DAC
+
+    # gated names in any order
+    shuffled = replace(build.DAC, gated=("BIT3", "BIT1", "BIT0", "BIT2"))
+    assert shuffled.ports == device.ports and shuffled.cell == device.cell
+
+
+def test_netlist_ungated_unchanged_by_gates():
+    text = mirror.netlist(UNGATED_DAC)
+    assert all(line[4] == "REF" for line in INSTANCE.findall(text))
+    assert "GBIT" not in text and "gates on" not in text
+    assert mirror.netlist(replace(GATED_DAC, gated=())) == text
 
 
 # ----------------------------------------------------------------------
@@ -153,8 +199,99 @@ def test_tcl_fingers_labels_and_drain_vias(name):
         assert stripe[3] >= buses[owner][3] - 1e-6
 
 
+def gate_pieces(tcl: str, polarity: str) -> list[tuple[float, ...]]:
+    """Poly bars under the diffusion, dummy bars included, left to right."""
+    (_, y0, _, _), = painted(tcl, {"n": "ndiff", "p": "pdiff"}[polarity])
+    return sorted(box for box in painted(tcl, "poly") if box[3] < y0)
+
+
+def unit_nets(device: mirror.Mirror) -> list[str]:
+    return [device.gate(device.names[group]) for group in mirror.place(device.counts, device.names)]
+
+
+@pytest.mark.parametrize("name", sorted(GATED))
+def test_tcl_gated_ports_labelled_on_metal(name):
+    device = GATED[name]
+    tcl = mirror.layout_tcl(device)
+    found = labels(tcl)
+    assert re.findall(r"label (\S+) FreeSans", tcl) == device.ports
+    for group in device.gated:
+        layer, box = found[device.gate(group)]
+        assert layer == "m2", group
+        assert box[2] - box[0] > box[3] - box[1]
+
+    # REF where the diode's strap meets its bus, left of the row
+    diffusion, = painted(tcl, {"n": "ndiff", "p": "pdiff"}[device.polarity])
+    layer, box = found["REF"]
+    assert layer == "m2" and box[2] < diffusion[0]
+
+
+@pytest.mark.parametrize("name", sorted(GATED))
+def test_tcl_gated_bar_cut_between_nets(name):
+    device = GATED[name]
+    tcl = mirror.layout_tcl(device)
+    pieces = gate_pieces(tcl, device.polarity)
+
+    # one piece a run of units on one net, one a side for the dummies
+    nets = unit_nets(device)
+    runs = 1 + sum(1 for left, right in zip(nets, nets[1:]) if left != right)
+    assert len(pieces) == runs + 2
+    assert runs > len(device.gated) + 1
+
+    # pieces apart by poly.2, and no bar above the diffusion
+    for left, right in zip(pieces, pieces[1:]):
+        assert right[0] - left[2] >= pdk.POLY_SPACE - 1e-6, f"bar pieces at {left} and {right}"
+    (_, _, _, y1), = painted(tcl, {"n": "ndiff", "p": "pdiff"}[device.polarity])
+    assert not [box for box in painted(tcl, "poly") if box[1] > y1]
+
+
+@pytest.mark.parametrize("name", sorted(GATED))
+def test_tcl_gated_pads_land_on_own_net(name):
+    device = GATED[name]
+    tcl = mirror.layout_tcl(device)
+    buses = labelled(tcl)
+    gate_ports = [device.gate(group) for group in device.gated]
+    (_, y0, _, y1), = painted(tcl, {"n": "ndiff", "p": "pdiff"}[device.polarity])
+    drains = [(box[0] + box[2]) / 2 for box in painted(tcl, "m1") if box[1] == y0 and box[3] > y1]
+    cuts = sorted(painted(tcl, "pc"))
+    contacts = [box for box in cuts if any(abs((box[0] + box[2]) / 2 - x) < 1e-6 for x in drains)]
+    drains_a_unit = device.unit_fingers // 2
+    nets = unit_nets(device)
+    assert len(contacts) == len(drains) == len(nets) * drains_a_unit
+
+    # one via a contact, on the net of its unit
+    vias = [via for via in painted(tcl, "via1") if via[3] < 0]
+    strapped = max(via[1] for via in vias)
+    for index, contact in enumerate(contacts):
+        net = nets[index // drains_a_unit]
+        x = (contact[0] + contact[2]) / 2
+        mine = [via for via in vias if abs((via[0] + via[2]) / 2 - x) < 1e-6]
+        assert len(mine) == 1, f"gate contact at x {x} um has {len(mine)} vias"
+        landed = [port for port in gate_ports if encloses(buses[port], mine[0])]
+        if net == "REF":
+            assert landed == [] and mine[0][1] == strapped
+        else:
+            assert landed == [net]
+
+    # poly contacts apart by the nitride rule, the dummy bars' included
+    assert len(cuts) == len(contacts) + 2
+    for left, right in zip(cuts, cuts[1:]):
+        assert right[0] - left[2] >= pdk.NPC_APART - 1e-6, f"poly contacts at {left} and {right}"
+
+
+@pytest.mark.parametrize("gates, message", [
+    ([0, 0, 1],          "3 nets for 4 fingers"),
+    ([0, 1, 1, 1],       "different nets"),
+    ([0, 0, 2, 2],       r"nets \[1\] have no finger"),
+    ([0, 0, -1, -1],     "numbered from 0"),
+], ids=["short", "split_drain", "missing_net", "negative"])
+def test_row_refuses_bad_gate_nets(gates, message):
+    with pytest.raises(ValueError, match=message):
+        mos.draw_row(magic.Layout("row"), mos.NMOS, 1.0, 0.15, 4, 1, 0.4, gates=gates)
+
+
 def test_tcl_pmos_well_encloses_row():
-    tcl = mirror.layout_tcl(build.DAC)
+    tcl = mirror.layout_tcl(UNGATED_DAC)
     well, = painted(tcl, "nwell")
     diffusion, = painted(tcl, "pdiff")
     tap, = painted(tcl, "nsd")
@@ -165,15 +302,20 @@ def test_tcl_pmos_well_encloses_row():
 # Magic runs
 # ----------------------------------------------------------------------
 
+def extracted(device: mirror.Mirror, folder) -> list[tuple[str, ...]]:
+    """Drain, gate, source and bulk of every device Magic extracts."""
+    magic.draw(mirror.draw(device), folder)
+    magic.run(f"load {device.cell}\nextract all\next2spice lvs\next2spice\nquit -noprompt\n",
+              folder, "extract")
+    text = (folder / f"{device.cell}.spice").read_text()
+    return re.findall(rf"^X\d+ (\S+) (\S+) (\S+) (\S+) {device.model} ", text, re.MULTILINE)
+
+
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_magic_extracts_every_unit(polarity, tmp_path):
     device = mirror.Mirror(polarity=polarity, **SMALL)
-    magic.draw(mirror.draw(device), tmp_path)
-    magic.run(f"load {device.cell}\nextract all\next2spice lvs\next2spice\nquit -noprompt\n",
-              tmp_path, "extract")
-    text = (tmp_path / f"{device.cell}.spice").read_text()
     supply = device.supply
-    devices = re.findall(rf"^X\d+ (\S+) (\S+) (\S+) (\S+) {device.model} ", text, re.MULTILINE)
+    devices = extracted(device, tmp_path)
     dummies = [d for d in devices if d[:3] == (supply,) * 3]
     active = [d for d in devices if d[:3] != (supply,) * 3]
     assert len(dummies) == 2 * device.dummies
@@ -187,3 +329,20 @@ def test_magic_extracts_every_unit(polarity, tmp_path):
         drains[second if first == supply else first] += 1
     assert drains == {name: units * device.unit_fingers
                       for name, units in zip(device.names, device.counts)}
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_magic_extracts_gated_units(polarity, tmp_path):
+    device = mirror.Mirror(polarity=polarity, gated=("A",), **SMALL)
+    supply = device.supply
+    devices = extracted(device, tmp_path)
+    active = [d for d in devices if d[:3] != (supply,) * 3]
+
+    # each drain with its group's gate
+    gates = Counter()
+    for first, gate, second, _ in active:
+        drain = second if first == supply else first
+        gates[(drain, gate)] += 1
+    assert gates == {(name, device.gate(name)): units * device.unit_fingers
+                     for name, units in zip(device.names, device.counts)}
+    assert device.gate("A") == "GA" and device.gate("B") == "REF"

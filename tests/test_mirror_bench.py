@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
@@ -19,7 +20,8 @@ SIGNOFF  = ROOT / "signoff" / "primitives.toml"
 REFERENCE_A = 50e-6
 
 # hand sizes of the DAC
-DAC_PORTS           = ["VDD", "REF", "FIXED", "BIT0", "BIT1", "BIT2", "BIT3", "CG"]
+DAC_PORTS           = ["VDD", "REF", "FIXED", "BIT0", "BIT1", "BIT2", "BIT3", "CG",
+                       "GBIT0", "GBIT1", "GBIT2", "GBIT3"]
 DAC_REFERENCE_UNITS = 8
 DAC_UNITS           = {"fixed": 9, "bit0": 4, "bit1": 8, "bit2": 16, "bit3": 32, "cg": 35}
 UNIT_UA             = REFERENCE_A * 1e6 / DAC_REFERENCE_UNITS
@@ -33,6 +35,10 @@ FIGURES = {
                     "dac_step_min_lsb", "dac_monotonic",
                     *(f"rout_{group}_kohm" for group in DAC_UNITS)],
 }
+
+# the DAC with its bits switched on their gates, and as it was before
+GATED_DAC = build.MIRRORS["mirror_dac"]
+UNGATED_DAC = ring.Ring(kind="ntap", inner=replace(build.DAC, gated=()), tie="VDD", port="VDD")
 
 STAND_INS = {
     "turn_ratio.sp":          "mirror_turn",
@@ -50,6 +56,12 @@ def decks(tmp_path_factory) -> dict[str, str]:
     folder = tmp_path_factory.mktemp("benches")
     build.benches(folder)
     return {name: (folder / f"{name}.sp").read_text() for name in build.MIRRORS}
+
+
+def ungated_deck() -> str:
+    item = UNGATED_DAC
+    return spice.render(build.bench_template(item), bench="mirror_dac", cell=item.cell,
+                        ports=item.ports, device=item.device)
 
 
 def stand_in(decks: dict[str, str], case: str, folder: Path) -> dict[str, float]:
@@ -219,7 +231,7 @@ def dac_schematic(tmp_path_factory, decks) -> tuple[dict[str, float], dict[str, 
 Vvdd    vdd    0  dc 1.8
 Iin     ref    0  dc 50u
 {holds}
-Xdac    vdd ref {" ".join(DAC_UNITS)}  {item.cell}
+Xdac    vdd ref {" ".join(DAC_UNITS)} ref ref ref ref  {item.cell}
 .control
 op
 wrdata table.txt {currents}
@@ -248,3 +260,30 @@ def test_dac_codes_against_second_run(dac_schematic):
     assert figures["dac_span_high"]    == pytest.approx(codes[15] / codes[8], rel=0.005)
     assert figures["dac_step_min_lsb"] == pytest.approx(min(numpy.diff(codes)) / lsb_a, rel=0.005)
     assert figures["dac_monotonic"]    == 1
+
+
+# ----------------------------------------------------------------------
+# Gated DAC: gates on the reference, the figures of the ungated DAC
+# ----------------------------------------------------------------------
+
+def test_gated_dac_bench_ties_gates_to_the_reference(decks):
+    line, = [line for line in decks["mirror_dac"].splitlines() if line.startswith("Xdut")]
+    outputs = [f"out_{group}" for group in DAC_UNITS]
+    assert line.split()[1:] == ["supply", "ref", *outputs, *["ref"] * 4, GATED_DAC.cell]
+    assert GATED_DAC.ports == DAC_PORTS
+
+    # the rest of the deck as the ungated DAC's
+    ungated = ungated_deck().replace(UNGATED_DAC.cell, GATED_DAC.cell)
+    gated = [line for line in decks["mirror_dac"].splitlines()
+             if not line.startswith(("Xdut", "* gated"))]
+    assert gated == [line for line in ungated.splitlines() if not line.startswith("Xdut")]
+
+
+def test_gated_dac_schematic_equals_ungated(tmp_path, decks):
+    found = {}
+    for name, item, deck in (("ungated", UNGATED_DAC, ungated_deck()),
+                             ("gated", GATED_DAC, decks["mirror_dac"])):
+        text = spice.run(deck_with_cell(deck, ring.netlist(item)), tmp_path / name, name)
+        found[name] = spice.parse(text, FIGURES["mirror_dac"])
+    for figure, value in found["ungated"].items():
+        assert found["gated"][figure] == pytest.approx(value, rel=1e-6, abs=1e-9), figure

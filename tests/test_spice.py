@@ -124,6 +124,44 @@ def test_corners_reject_a_bad_limits_file(case, message):
         spice.corners(CASES / case)
 
 
+CROSSING_NAMES = ["ss_hot_rcl", "ss_cold_rcl", "ff_hot_rch", "ff_cold_rch", "ff_hot_lv", "ss_hot_lv"]
+
+
+def test_crossings_add_their_corners_to_the_short_form():
+    assert list(spice.corners(spice.CROSSINGS)) == SHORT_NAMES + CROSSING_NAMES
+    assert spice.corners(spice.CROSSINGS)["tt"] == spice.corners(spice.SHORT_FORM)["tt"]
+
+
+@pytest.mark.parametrize("name, vdd, process, passives", [
+    ("ss_hot_lv", 1.71, "ss", "high"), ("ff_hot_lv", 1.71, "ff", "low"),
+    ("ss_hot_rcl", 1.8, "ss", "low"), ("ff_hot_rch", 1.8, "ff", "high")])
+def test_crossing_corners_keep_their_supply_and_passives(name, vdd, process, passives):
+    chosen = spice.corner(name)
+    assert (chosen.vdd, chosen.process, chosen.res, chosen.cap) == (vdd, process, passives, passives)
+    assert spice.header(name).splitlines()[-1] == f".param vdd={vdd:g}"
+
+
+def test_corner_at_another_temperature_keeps_the_rest():
+    chosen = spice.corner("ss_hot_lv@27")
+    assert chosen.temp_c == 27 and chosen.vdd == 1.71 and chosen.name == "ss_hot_lv@27"
+    assert chosen.params == spice.corner("ss_hot_lv").params
+    assert spice.header("ff_cold@-40.5").splitlines()[-2] == ".temp -40.5"
+
+
+@pytest.mark.parametrize("name", ["tt@", "tt@warm", "tt@nan", "nokit@27"])
+def test_corner_refuses_a_garbled_temperature_or_name(name):
+    with pytest.raises(spice.SpiceError, match="no temperature|no corner"):
+        spice.corner(name)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("include_loop.toml", "includes itself"), ("corner_twice.toml", "tt is given twice"),
+    ("missing_include.toml", "absent.limits.toml")])
+def test_corners_reject_a_bad_configuration(case, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.corners(CASES / case)
+
+
 def test_corners_reject_a_missing_limits_file(tmp_path):
     with pytest.raises(spice.SpiceError, match="missing.limits.toml"):
         spice.header("tt", path=tmp_path / "missing.limits.toml")

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from yanbal import magic, spice
-from yanbal.primitives import mim, mirror, module_of, nfet, resistor, ring, switch
+from yanbal.primitives import gate_switch, mim, mirror, module_of, nfet, resistor, ring, switch
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,10 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # Signed-off primitive sizes
 # ----------------------------------------------------------------------
 # The mirror unit, the 5 um body of the first RF devices and its
-# successor of short fingers, then the switches of the CS bias DAC and
-# of the phase-trim bank, the NMOS turnaround mirror, the PMOS DAC with
-# the group that feeds the CG replica, the MIM arrays and the poly
-# resistor arrays.
+# successor of short fingers, then the switch of the phase-trim bank and
+# the gate switch of a DAC bit, the NMOS turnaround mirror, the PMOS DAC
+# with its bits switched at their gates and the group that feeds the CG
+# replica, the MIM arrays and the poly resistor arrays.
 
 NFETS = {
     "nfet_unit":     nfet.Nfet(finger_width_um=1.0, length_um=0.5,  fingers=2,  dummies=1, bus_width_um=0.4),
@@ -30,13 +30,16 @@ NFETS = {
                                gate_row_um=0.8),
 }
 SWITCHES = {
-    "switch_dac":    switch.Switch(finger_width_um=4.0, length_um=0.15, fingers=2, dummies=1),
     "switch_trim":   switch.Switch(finger_width_um=2.0, length_um=0.15, fingers=4, dummies=1),
+}
+GATE_SWITCHES = {
+    "gate_switch":   gate_switch.GateSwitch(finger_width_um=0.5, length_um=0.15, fingers=2, dummies=1),
 }
 DAC = mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
                     reference_units=8,
                     groups=(("FIXED", 9), ("BIT0", 4), ("BIT1", 8), ("BIT2", 16), ("BIT3", 32),
-                            ("CG", 35)))
+                            ("CG", 35)),
+                    gated=("BIT0", "BIT1", "BIT2", "BIT3"))
 MIRRORS = {
     "mirror_turn":   mirror.Mirror(polarity="n", finger_width_um=2.0, length_um=1.0, unit_fingers=2,
                                    reference_units=4, groups=(("OUT", 4),)),
@@ -73,7 +76,7 @@ RINGS = {
 
 
 def benched() -> dict[str, object]:
-    return {**NFETS, **SWITCHES, **MIRRORS, **MIMS, **RESISTORS}
+    return {**NFETS, **SWITCHES, **GATE_SWITCHES, **MIRRORS, **MIMS, **RESISTORS}
 
 
 def primitives() -> dict[str, object]:

@@ -86,7 +86,7 @@ def setting(environment: dict[str, str] | None = None) -> Setting:
                    paths["netlist"], params, temp_c)
 
 
-def standalone(corner: str, netlist: str, folder: Path, path: Path = spice.SHORT_FORM,
+def standalone(corner: str, netlist: str, folder: Path, path: Path | None = None,
                seed: int | None = None) -> Setting:
     """A setting as signoff hands it, written by the project for its own runs."""
     chosen = spice.corner(corner, path)
@@ -232,10 +232,15 @@ class Calibration:
     seconds: float
 
 
+def cal_deck(chosen: Setting, entries: list[Entry], name: str) -> str:
+    """One batch run of code points, the code lines' high level at the run's VDD."""
+    return spice.render("lna_cal.sp.j2", name=name, **circuit(chosen), points=entries,
+                        fop=chosen.param("fop"), vdd=chosen.param("vdd"))
+
+
 def code_runs(chosen: Setting, entries: list[Entry], name: str) -> dict[Entry, tuple[float, float]]:
     """Imbalances at each entry from one batch run."""
-    text = spice.render("lna_cal.sp.j2", name=name, **circuit(chosen), points=entries,
-                        fop=chosen.param("fop"), vdd=chosen.param("vdd"))
+    text = cal_deck(chosen, entries, name)
     names = [f"{side}_{part}_{entry.label}" for entry in entries
              for side in ("outp", "outn") for part in ("re", "im")]
     found = spice.parse(spice.run(text, chosen.folder / name, name), names)
@@ -298,7 +303,7 @@ def simulate(bench: str, chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
     folder = chosen.folder / bench
     text = deck(bench, chosen, dac_code, trim_code)
     output = spice.run(text, folder, bench)
-    printed = spice.parse(output, ["supply_ma"])
+    printed = spice.parse(output, ["supply_ma", "vdd_v"])
     table = folder / f"{bench}.txt"
     fop, rsrc = chosen.param("fop"), chosen.param("rsrc")
 
@@ -309,7 +314,7 @@ def simulate(bench: str, chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
         return {"gain_diff_db": measure.gain_diff_db(outp, outn),
                 "gain_imb_db": measure.gain_imbalance_db(outp, outn),
                 "phase_imb_deg": measure.phase_imbalance_of(outp, outn),
-                "idd_ma": printed["supply_ma"]}
+                "idd_ma": printed["supply_ma"], "vdd_v": printed["vdd_v"]}
 
     if bench == "s11":
         points = band_points(chosen.param("fmin"), chosen.param("fmax"))
@@ -335,6 +340,8 @@ class DacPoint:
     cs_a: float                     # into the CS replica
     cg_a: float                     # into the CG replica
     supply_ma: float
+    replica_v: float                # CS replica's gate, the DAC's output
+    line_v: float                   # PMOS mirror line
 
 
 def gated(netlist: str, cell: str) -> list[str]:
@@ -365,10 +372,11 @@ def dac_table(chosen: Setting, codes: list[int] | None = None,
         "lna_dac.sp.j2", **circuit(chosen), vdd=chosen.param("vdd"), codes=codes, model=NFET,
         cs_fingers=gated(netlist, cells["cs_replica"].cell),
         cg_fingers=gated(netlist, cells["cg_replica"].cell))
-    names = [f"{kind}_{code}_{unit}" for code in codes
-             for kind, unit in (("cs", "a"), ("cg", "a"), ("supply", "ma"))]
-    found = spice.parse(spice.run(text, chosen.folder / "dac", f"dac_{chosen.corner}"), names)
-    return [DacPoint(code, found[f"cs_{code}_a"], found[f"cg_{code}_a"], found[f"supply_{code}_ma"])
+    kinds = (("cs", "a"), ("cg", "a"), ("supply", "ma"), ("replica", "v"), ("line", "v"))
+    names = [f"{kind}_{code}_{unit}" for code in codes for kind, unit in kinds]
+    name = f"dac_{chosen.corner}".replace("@", "_at_")
+    found = spice.parse(spice.run(text, chosen.folder / "dac", name), names)
+    return [DacPoint(code, *(found[f"{kind}_{code}_{unit}"] for kind, unit in kinds))
             for code in codes]
 
 

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yanbal import build, spice
-from yanbal.primitives import mim, mirror, resistor, ring
+from yanbal.primitives import gate_switch, mim, mirror, resistor, ring
 
 
 class DatasheetError(RuntimeError):
@@ -85,7 +85,7 @@ USES = {
     "nfet_unit":          "mirror and replica unit",
     "nfet_rf":            "first body of m_cg and m_cs",
     "nfet_rf_short":      "body of m_cg and m_cs, short fingers",
-    "switch_dac":         "CS bias DAC switch",
+    "gate_switch":        "gate switch of a CS bias DAC bit",
     "switch_trim":        "phase-trim bank switch",
     "mirror_turn":        "NMOS turnaround of IBIAS",
     "mirror_dac":         "PMOS CS bias DAC and CG group in its n-tap ring",
@@ -122,10 +122,12 @@ def describe(item) -> str:
                 f"in a dummy ring, {groups}")
     if isinstance(item, mirror.Mirror):
         groups = ", ".join(f"{name} {units}" for name, units in item.groups)
+        gated = f", gates of {', '.join(item.gated)} apart" if item.gated else ""
         return (f"{item.polarity}-channel, unit of {item.unit_fingers} × {item.finger_width_um:g} µm / "
-                f"{item.length_um:g} µm, reference {item.reference_units}, {groups}")
+                f"{item.length_um:g} µm, reference {item.reference_units}, {groups}{gated}")
     dummies = "1 dummy" if device.dummies == 1 else f"{device.dummies} dummies"
-    return (f"{device.fingers} × {device.finger_width_um:g} µm / {device.length_um:g} µm, "
+    kind = "nfet and pfet, each " if isinstance(item, gate_switch.GateSwitch) else ""
+    return (f"{kind}{device.fingers} × {device.finger_width_um:g} µm / {device.length_um:g} µm, "
             f"{dummies} each side")
 
 

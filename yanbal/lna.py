@@ -5,7 +5,7 @@
 from dataclasses import asdict, dataclass, replace
 
 from yanbal import build, spice
-from yanbal.primitives import mim, mirror, module_of, nfet, resistor, ring, switch
+from yanbal.primitives import gate_switch, mim, mirror, module_of, nfet, resistor, ring
 
 PORTS = ["VDD", "VSS", "IN", "OUTP", "OUTN", "IBCG", "IBCS"]
 CELL = "yanbal_lna_core"
@@ -155,9 +155,11 @@ def tapped(inner, tie: str = "VSS") -> ring.Ring:
 # ----------------------------------------------------------------------
 # The core biased from one reference: IBIAS into an NMOS diode, turned
 # around into the PMOS diode of the DAC mirror, whose groups feed the CS
-# replica (a fixed group and four switched bits) and the CG replica.
-# Each DAC bit and each trim unit has switch cells in proportion to its
-# weight, so every switch carries the same current or capacitance and
+# replica (a fixed group and four bits) and the CG replica. A DAC bit is
+# switched at its gates: its gate switch joins the bit's gate line to the
+# mirror line, or holds it at VDD, and carries no DC current, so no
+# switch sits in the path of the replica's current. Each trim unit has
+# its own switch cell, so every switch carries the same capacitance and
 # the steps stay equal. The trim bank hangs on the output of the core's
 # compensation, beside its fixed part.
 #
@@ -175,7 +177,7 @@ class Lna:
     dac_fixed_units: int = 9
     dac_lsb_units: int = 4
     trim_side_um: float = 3.0
-    dac_switch: switch.Switch = build.SWITCHES["switch_dac"]
+    dac_switch: gate_switch.GateSwitch = build.GATE_SWITCHES["gate_switch"]
 
     def __post_init__(self):
         if not isinstance(self.core, Core):
@@ -192,8 +194,8 @@ class Lna:
         except ValueError as error:
             raise ValueError(f"dac_fixed_units {self.dac_fixed_units}, dac_lsb_units "
                              f"{self.dac_lsb_units}: {error}") from error
-        if not isinstance(self.dac_switch, switch.Switch):
-            raise ValueError(f"dac_switch is {self.dac_switch!r}, not a Switch")
+        if not isinstance(self.dac_switch, gate_switch.GateSwitch):
+            raise ValueError(f"dac_switch is {self.dac_switch!r}, not a GateSwitch")
         if not isinstance(self.trim_side_um, (int, float)) or isinstance(self.trim_side_um, bool):
             raise ValueError(f"trim_side_um is {self.trim_side_um!r}, not a length")
         try:
@@ -207,7 +209,8 @@ class Lna:
         return mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
                              reference_units=REFERENCE_UNITS,
                              groups=(("FIXED", self.dac_fixed_units), *bits,
-                                     ("CG", self.core.cg_bias_units)))
+                                     ("CG", self.core.cg_bias_units)),
+                             gated=tuple(name for name, _ in bits))
 
     @property
     def trim_bank(self) -> mim.MimArray:

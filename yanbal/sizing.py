@@ -98,18 +98,11 @@ UNIT_A = lna.BIAS_UNIT_A
 # ----------------------------------------------------------------------
 
 def corner_of(name: str) -> spice.Corner:
-    """A corner of the full form, or NAME@TEMP, that corner's process, R and C at TEMP."""
-    base, _, temp = name.partition("@")
+    """A corner of the full form or the crossings, or NAME@TEMP at another temperature."""
     try:
-        found = spice.corner(base)
+        return spice.corner(name)
     except spice.SpiceError as error:
         raise SizingError(f"unknown corner '{name}': {error}") from error
-    if not temp:
-        return found
-    try:
-        return replace(found, name=name, temp_c=float(temp))
-    except ValueError as error:
-        raise SizingError(f"unknown corner '{name}'") from error
 
 
 def full_form() -> list[str]:
@@ -1079,13 +1072,22 @@ class Sample:
         return self.ibcs_a / self.chain
 
 
+def chain_cells() -> list:
+    return [build.MIRRORS["mirror_turn"], build.MIRRORS["mirror_dac"],
+            build.GATE_SWITCHES["gate_switch"]]
+
+
 def chain_gain(corner: str, seed: int, folder: Path) -> float:
     """The 1000b current of the signed-off bias chain over its nominal, one sample."""
-    turn, dac = build.MIRRORS["mirror_turn"], build.MIRRORS["mirror_dac"]
-    parts = build.extract([turn, dac], folder / "chain_cells")
+    turn, dac, switch = chain_cells()
+    parts = build.extract(chain_cells(), folder / "chain_cells")
     groups = [name.lower() for name, _ in build.DAC.groups]
+    bits = [name for name, _ in build.DAC.bits]
+    code = {name: (lna.DEFAULT_DAC_CODE >> bit) & 1 for bit, name in enumerate(bits)}
     text = deck("sizing_chain.sp.j2", corner, "\n".join(parts.values()), seed,
-                title="sizing chain", turn=turn.cell, dac=dac.cell, groups=groups, hold_v=HOLD_V)
+                title="sizing chain", turn=turn.cell, dac=dac.cell, switch=switch.cell,
+                groups=groups, gated=[(name.lower(), code[name]) for name in build.DAC.gated],
+                hold_v=HOLD_V)
     found = spice.parse(spice.run(text, folder / f"chain_{run_name(corner, seed)}", "chain"),
                         [f"{group}_a" for group in groups])
     units = dict(build.DAC.groups)
@@ -1107,8 +1109,7 @@ def sample(task: tuple[Candidate, Specification, str, int, Path]) -> Sample | st
 def spread(item: Candidate, spec: Specification, folder: Path, samples: int,
            workers: int) -> list[Sample]:
     views(item.core, folder)
-    build.extract([build.MIRRORS["mirror_turn"], build.MIRRORS["mirror_dac"]],
-                  folder / "spread" / "chain_cells")
+    build.extract(chain_cells(), folder / "spread" / "chain_cells")
     tasks = [(item, spec, corner, seed, folder) for corner in SPREAD_CORNERS
              for seed in range(1, samples + 1)]
     return settled(pooled(sample, tasks, workers), "mismatch samples")
@@ -1510,7 +1511,7 @@ def run(folder: Path, samples: int, workers: int, log=print) -> Report:
         shares[corner] = model.noise(spec.fop).shares
         if corner == SCREEN_CORNER:
             budget = sink_budget(model, entry.far, where)
-    chain = [build.MIRRORS["mirror_turn"].cell, build.MIRRORS["mirror_dac"].cell]
+    chain = [item.cell for item in chain_cells()]
     return Report(spec, forms, screened, finals, edge, recorded, choices, choice, held, models,
                   shares, found, workers, analysis, budget, chain)
 

@@ -7,7 +7,7 @@ import math
 import re
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import jinja2
@@ -54,6 +54,9 @@ PASSIVES = {"low": "low", "high": "high", None: "nom"}
 RESCAP = {"low": "low", "high": "high", "nom": "typical"}
 SHORT_FORM = REPOSITORY / "signoff" / "lna.limits.toml"
 FULL_FORM = REPOSITORY / "signoff" / "lna_full.limits.toml"
+CROSSINGS = REPOSITORY / "signoff" / "lna_crossings.toml"
+SEARCHED = (FULL_FORM, CROSSINGS)
+CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "params"}
 
 
 @dataclass(frozen=True)
@@ -82,15 +85,28 @@ class Corner:
         return found[name]
 
 
+def entries(path: Path, seen: tuple[Path, ...] = ()) -> list[dict]:
+    """Corner entries of a file and of the files it includes, included first."""
+    if path.resolve() in seen:
+        raise ValueError(f"{path.name} includes itself")
+    table = tomllib.loads(path.read_text())
+    included = table.get("include", [])
+    found = []
+    for name in [included] if isinstance(included, str) else included:
+        found += entries(REPOSITORY / name, seen + (path.resolve(),))
+    return found + table.get("corner", [])
+
+
 def corners(path: Path = FULL_FORM) -> dict[str, Corner]:
-    """The corners of a locked limits file, in its order."""
+    """The corners of a limits file or configuration, includes first, in order."""
     try:
-        entries = tomllib.loads(path.read_text())["corner"]
         found = {}
-        for entry in entries:
-            unknown = set(entry) - {"name", "process", "vdd", "temp", "res", "cap", "params"}
+        for entry in entries(path):
+            unknown = set(entry) - CORNER_KEYS
             if unknown:
                 raise ValueError(f"corner {entry.get('name')} has unknown keys {sorted(unknown)}")
+            if entry["name"] in found:
+                raise ValueError(f"corner {entry['name']} is given twice")
             found[entry["name"]] = Corner(
                 name=entry["name"], process=entry["process"], temp_c=float(entry["temp"]),
                 vdd=float(entry["vdd"]), res=PASSIVES[entry.get("res")],
@@ -104,11 +120,27 @@ def corners(path: Path = FULL_FORM) -> dict[str, Corner]:
         raise SpiceError(f"cannot read the corners of {path}: {error}") from error
 
 
-def corner(name: str, path: Path = FULL_FORM) -> Corner:
-    found = corners(path)
-    if name not in found:
-        raise SpiceError(f"{path.name} has no corner '{name}', only {', '.join(found)}")
-    return found[name]
+def corner(name: str, path: Path | None = None) -> Corner:
+    """A corner by name, or NAME@TEMP: that corner's process, R, C and VDD at TEMP.
+
+    Without a path the full form is searched, then the crossings.
+    """
+    base, at, temp = name.partition("@")
+    found = {}
+    for searched in (path,) if path else SEARCHED:
+        found = {**corners(searched), **found}
+    if base not in found:
+        files = path.name if path else " or ".join(searched.name for searched in SEARCHED)
+        raise SpiceError(f"{files} has no corner '{base}', only {', '.join(found)}")
+    if not at:
+        return found[base]
+    try:
+        temp_c = float(temp)
+    except ValueError as error:
+        raise SpiceError(f"corner '{name}' names no temperature after @") from error
+    if not math.isfinite(temp_c):
+        raise SpiceError(f"corner '{name}' names no temperature after @")
+    return replace(found[base], name=name, temp_c=temp_c)
 
 
 # ----------------------------------------------------------------------
@@ -151,8 +183,8 @@ def model_header(chosen: Corner, seed: int | None = None) -> str:
     return "\n".join(lines)
 
 
-def header(name: str, seed: int | None = None, path: Path = FULL_FORM) -> str:
-    """The model header of a corner named as the locked file names it."""
+def header(name: str, seed: int | None = None, path: Path | None = None) -> str:
+    """The model header of a corner named as its file names it."""
     return model_header(corner(name, path), seed)
 
 

@@ -14,6 +14,7 @@ REFERENCE = "REF"
 SUPPLIES = {"n": "VSS", "p": "VDD"}
 PORT_NAME = re.compile(r"[A-Z][A-Z0-9]*$")
 BIT_NAME = re.compile(r"BIT(\d+)$")
+GATE = "G"                          # prefix of a gated group's gate port
 
 
 class PlacementError(ValueError):
@@ -34,6 +35,7 @@ class Mirror:
     groups: tuple[tuple[str, int], ...] = (("OUT", 4),)
     dummies: int = 1
     bus_width_um: float = 0.4
+    gated: tuple[str, ...] = ()
     name: str = ""
 
     def __post_init__(self):
@@ -45,6 +47,8 @@ class Mirror:
         if not self.groups:
             raise ValueError("groups is empty, a mirror needs at least one output group")
         names = [name for name, _ in self.groups]
+        if isinstance(self.gated, str):
+            raise ValueError(f"gated: give a tuple of group names, not the string '{self.gated}'")
         for name, units in self.groups:
             if not PORT_NAME.match(name) or name in (REFERENCE, SUPPLIES[kind.name]):
                 raise ValueError(f"groups: '{name}' is not a free port name (capitals and digits)")
@@ -52,6 +56,13 @@ class Mirror:
                 raise ValueError(f"groups: group {name} has {units} units, at least 1 is needed")
         if len(set(names)) != len(names):
             raise ValueError(f"groups: names repeat in {names}")
+        for name in self.gated:
+            if name not in names:
+                raise ValueError(f"gated: '{name}' is not a group of the mirror")
+            if GATE + name in names:
+                raise ValueError(f"gated: the gate port {GATE + name} of {name} is also a group")
+        if len(set(self.gated)) != len(self.gated):
+            raise ValueError(f"gated: names repeat in {list(self.gated)}")
         if self.bus_width_um < pdk.VIA1_AREA:
             raise ValueError(f"bus_width_um {self.bus_width_um} is below the {pdk.VIA1_AREA} um via pad")
         place(self.counts, self.names)
@@ -77,12 +88,25 @@ class Mirror:
         if self.name:
             return self.name
         counts = "_".join(str(units) for _, units in self.groups)
+        indices = [str(position) for position, (name, _) in enumerate(self.groups, 1)
+                   if name in self.gated]
+        gated = f"_g{'_'.join(indices)}" if indices else ""
         return (f"yanbal_{self.polarity}mirror_w{token(self.finger_width_um)}_l{token(self.length_um)}"
-                f"_f{self.unit_fingers}_r{self.reference_units}_o{counts}_d{self.dummies}")
+                f"_f{self.unit_fingers}_r{self.reference_units}_o{counts}_d{self.dummies}{gated}")
+
+    @property
+    def gated_groups(self) -> list[str]:
+        """Gated groups in group order, the order of their gate ports."""
+        return [name for name, _ in self.groups if name in self.gated]
 
     @property
     def ports(self) -> list[str]:
-        return [self.supply, REFERENCE] + [name for name, _ in self.groups]
+        return ([self.supply, REFERENCE] + [name for name, _ in self.groups]
+                + [GATE + name for name in self.gated_groups])
+
+    def gate(self, group: str) -> str:
+        """The net on the gates of a group's units."""
+        return GATE + group if group in self.gated else REFERENCE
 
     @property
     def device(self) -> "Mirror":
@@ -175,8 +199,15 @@ def draw(mirror: Mirror) -> magic.Layout:
     kind = mos.polarity(mirror.polarity)
     slots = place(mirror.counts, mirror.names)
     bus = mirror.bus_width_um
+
+    # gate net of each finger, 0 the reference
+    gates = None
+    if mirror.gated:
+        nets = [mirror.gated_groups.index(name) + 1 if name in mirror.gated else 0
+                for name in mirror.names]
+        gates = [nets[group] for group in slots for _ in range(mirror.unit_fingers)]
     row = mos.draw_row(cell, kind, mirror.finger_width_um, mirror.length_um,
-                       mirror.unit_fingers * len(slots), mirror.dummies, bus)
+                       mirror.unit_fingers * len(slots), mirror.dummies, bus, gates=gates)
     left = row.column_x(row.first_active) - row.stripe
     right = row.column_x(row.last_active) + row.stripe
 
@@ -208,7 +239,15 @@ def draw(mirror: Mirror) -> magic.Layout:
     cell.paint("m1", (tap[2] - bus, tap[3], tap[2], source[1]))
 
     # ports
+    # A gated mirror labels REF where the diode's strap meets its bus, as
+    # the gate ports are joined to REF outside the cell. The reference
+    # current drops about 0.5 mV along the DAC's bus, and a label further
+    # along would shift the gated groups' current alone, by 0.6 %.
+    if mirror.gated:
+        buses[0] = (row.strap[0], buses[0][1], row.strap[2], buses[0][3])
     cell.port(mirror.supply, "m1", tap)
     for name, box in zip(mirror.names, buses):
         cell.port(name, "m2", box)
+    for name, box in zip(mirror.gated_groups, row.gate_buses[1:]):
+        cell.port(mirror.gate(name), "m2", box)
     return cell

@@ -2,7 +2,7 @@
 # mos.py                    finger rows of nfet_01v8 and pfet_01v8
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from yanbal import magic, pdk
 
@@ -59,6 +59,11 @@ def check_size(finger_width_um: float, length_um: float, fingers: int, dummies: 
 # source. Gates are joined by poly bars above and below the diffusion,
 # strapped on metal2 at the left. Sources go down to a metal1 bus, and a
 # tap strip under that bus contacts the body.
+#
+# A row of gate nets has no top bar. Its bottom bar is cut between
+# fingers of different nets and contacted once a drain column. Net 0
+# keeps the strapped metal2 row, and each further net has a row of its
+# own below it, in net order.
 
 @dataclass
 class Row:
@@ -74,6 +79,7 @@ class Row:
     source_bus: Box
     tap_metal: Box
     well: Box | None
+    gate_buses: list[Box] = field(default_factory=list)
 
     def column_x(self, index: int) -> float:
         return index * self.pitch
@@ -88,13 +94,30 @@ class Row:
         return [index for index in range(self.columns + 1) if self.role(index) == "D"]
 
 
+def check_gates(gates: list[int], fingers: int) -> int:
+    """Number of gate nets, refusing a list that splits a drain."""
+    if len(gates) != fingers:
+        raise ValueError(f"gates: {len(gates)} nets for {fingers} fingers")
+    if any(not isinstance(net, int) or net < 0 for net in gates):
+        raise ValueError("gates: nets are numbered from 0")
+    if any(gates[finger] != gates[finger + 1] for finger in range(0, fingers, 2)):
+        raise ValueError("gates: the two fingers of a drain column are on different nets")
+    missing = sorted(set(range(1, max(gates) + 1)) - set(gates))
+    if missing:
+        raise ValueError(f"gates: nets {missing} have no finger")
+    return max(gates) + 1
+
+
 def draw_row(cell: magic.Layout, kind: Polarity, width: float, length: float, fingers: int,
-             dummies: int, bus: float, gate_row: float = pdk.VIA1_AREA) -> Row:
+             dummies: int, bus: float, gate_row: float = pdk.VIA1_AREA,
+             gates: list[int] | None = None) -> Row:
     half_contact = pdk.LICON / 2
     pitch = length + 2 * pdk.GATE_TO_LICON_CENTRE
     columns = fingers + 2 * dummies
     first_active = dummies
     last_active = dummies + fingers
+    nets = 1 if gates is None else check_gates(gates, fingers)
+    bus_gap = 0.3
 
     def column_x(index: int) -> float:
         return index * pitch
@@ -130,11 +153,13 @@ def draw_row(cell: magic.Layout, kind: Polarity, width: float, length: float, fi
     row_high = row_low + pdk.LICON
     rows = {"top": (row_low, row_high),
             "bottom": (width - row_high, width - row_low)}
+    if gates is not None:
+        del rows["top"]
     gate_left = finger_x(first_active) - length / 2
     gate_right = finger_x(last_active - 1) + length / 2
     for index in range(columns):
         x = finger_x(index)
-        if first_active <= index < last_active:
+        if first_active <= index < last_active and gates is None:
             cell.paint("poly", (x - length / 2, -bar_gap - bar_height,
                                 x + length / 2, width + bar_gap + bar_height))
         else:
@@ -162,39 +187,62 @@ def draw_row(cell: magic.Layout, kind: Polarity, width: float, length: float, fi
     # Contacts of the bottom bar keep pdk.NPC_APART from those of the dummy
     # bars beside it: Magic merges nitride cuts closer than 0.26 um and
     # leaves 0.26 to 0.27 um as an npc.2 fault.
-    cut_left = {side: gate_left + pdk.POLY_OVER_LICON for side in rows}
-    cut_right = {side: gate_right - pdk.POLY_OVER_LICON for side in rows}
-    if dummy_cuts:
-        cut_left["bottom"] = max(cut_left["bottom"], dummy_cuts[0][1] + pdk.NPC_APART)
-        cut_right["bottom"] = min(cut_right["bottom"], dummy_cuts[-1][0] - pdk.NPC_APART)
-    for side, (low, high) in rows.items():
-        cell.paint("poly", (gate_left, low - pdk.POLY_OVER_LICON_END,
-                            gate_right, high + pdk.POLY_OVER_LICON_END))
-        cell.paint("pc", (cut_left[side], low, cut_right[side], high))
-    cell.paint("li", (column_x(first_active) - half_contact, rows["top"][0],
-                      column_x(last_active) + half_contact, rows["top"][1]))
-    cell.paint("li", (cut_left["bottom"] - pdk.LI_OVER_LICON_END, rows["bottom"][0],
-                      cut_right["bottom"] + pdk.LI_OVER_LICON_END, rows["bottom"][1]))
+    if gates is None:
+        cut_left = {side: gate_left + pdk.POLY_OVER_LICON for side in rows}
+        cut_right = {side: gate_right - pdk.POLY_OVER_LICON for side in rows}
+        if dummy_cuts:
+            cut_left["bottom"] = max(cut_left["bottom"], dummy_cuts[0][1] + pdk.NPC_APART)
+            cut_right["bottom"] = min(cut_right["bottom"], dummy_cuts[-1][0] - pdk.NPC_APART)
+        for side, (low, high) in rows.items():
+            cell.paint("poly", (gate_left, low - pdk.POLY_OVER_LICON_END,
+                                gate_right, high + pdk.POLY_OVER_LICON_END))
+            cell.paint("pc", (cut_left[side], low, cut_right[side], high))
+        cell.paint("li", (column_x(first_active) - half_contact, rows["top"][0],
+                          column_x(last_active) + half_contact, rows["top"][1]))
+        cell.paint("li", (cut_left["bottom"] - pdk.LI_OVER_LICON_END, rows["bottom"][0],
+                          cut_right["bottom"] + pdk.LI_OVER_LICON_END, rows["bottom"][1]))
+    else:
+        # cut bar, one contact a drain column
+        # The cuts lie two pitches apart, 0.71 um or more between them,
+        # and the outer ones 0.49 um or more from the dummy bars' cuts.
+        low, high = rows["bottom"]
+        start = 0
+        for finger in range(fingers):
+            if finger + 1 == fingers or gates[finger + 1] != gates[finger]:
+                cell.paint("poly", (finger_x(first_active + start) - length / 2,
+                                    low - pdk.POLY_OVER_LICON_END,
+                                    finger_x(first_active + finger) + length / 2,
+                                    high + pdk.POLY_OVER_LICON_END))
+                start = finger + 1
+        for index in range(first_active + 1, last_active, 2):
+            x = column_x(index)
+            cell.paint("pc", (x - half_contact, low, x + half_contact, high))
+            cell.paint("li", (x - half_contact - pdk.LI_OVER_LICON_END, low,
+                              x + half_contact + pdk.LI_OVER_LICON_END, high))
 
     # gate pads and metal2 rows
     pads = {"top": [i for i in range(first_active, last_active + 1) if role(i) == "S"],
             "bottom": [i for i in range(first_active, last_active + 1) if role(i) == "D"]}
     via_half = pdk.VIA1_AREA / 2
+    row_half = max(via_half, gate_row / 2)
+    bottom_centre = sum(rows["bottom"]) / 2
+    net_centres = [bottom_centre - net * (2 * row_half + pdk.M2_SPACE) for net in range(nets)]
     gate_rows = {}
     for side, (low, high) in rows.items():
         centre = (low + high) / 2
         for index in pads[side]:
             x = column_x(index)
+            via = centre if gates is None else net_centres[gates[index - first_active]]
             cell.paint("mcon", (x - half_contact, low, x + half_contact, high))
-            cell.paint("m1", (x - via_half - pdk.VIA1_OVER_END, centre - via_half,
+            cell.paint("m1", (x - via_half - pdk.VIA1_OVER_END, via - via_half,
                               x + via_half + pdk.VIA1_OVER_END, centre + via_half))
-            cell.paint("via1", (x - via_half, centre - via_half, x + via_half, centre + via_half))
-        gate_rows[side] = (centre - max(via_half, gate_row / 2), centre + max(via_half, gate_row / 2))
+            cell.paint("via1", (x - via_half, via - via_half, x + via_half, via + via_half))
+        gate_rows[side] = (centre - row_half, centre + row_half)
 
     # source stripes and bus
-    bus_gap = 0.3
-    drain_low = gate_rows["top"][1] + bus_gap
-    source_high = gate_rows["bottom"][0] - bus_gap
+    # Without the top bar, the drain buses start one gap above the diffusion.
+    drain_low = gate_rows["top"][1] + bus_gap if gates is None else width + bus_gap
+    source_high = net_centres[-1] - row_half - bus_gap
     stripe_left = column_x(0) - stripe
     stripe_right = column_x(columns) + stripe
     for index in range(columns + 1):
@@ -208,10 +256,19 @@ def draw_row(cell: magic.Layout, kind: Polarity, width: float, length: float, fi
     strap_right = stripe_left - bus_gap
     strap_left = strap_right - bus
     row_right = column_x(last_active) + via_half + pdk.VIA1_OVER_END
-    cell.paint("m2", (strap_left, gate_rows["top"][0], row_right, gate_rows["top"][1]))
-    cell.paint("m2", (strap_left, gate_rows["bottom"][0], row_right, gate_rows["bottom"][1]))
-    strap = (strap_left, gate_rows["bottom"][0], strap_right, gate_rows["top"][1])
+    for low, high in gate_rows.values():
+        cell.paint("m2", (strap_left, low, row_right, high))
+    strap_high = max(high for _, high in gate_rows.values())
+    strap = (strap_left, gate_rows["bottom"][0], strap_right, strap_high)
     cell.paint("m2", strap)
+    gate_buses = [(strap_left, gate_rows["bottom"][0], row_right, gate_rows["bottom"][1])]
+
+    # one metal2 row a further net, over its own drain columns
+    for net in range(1, nets):
+        mine = [column_x(index) for index in pads["bottom"] if gates[index - first_active] == net]
+        gate_buses.append((mine[0] - via_half - pdk.VIA1_OVER_END, net_centres[net] - row_half,
+                           mine[-1] + via_half + pdk.VIA1_OVER_END, net_centres[net] + row_half))
+        cell.paint("m2", gate_buses[-1])
 
     # body tap strip
     tap_high = source_high - bus - bus_gap - pdk.DIFF_TO_TAP
@@ -239,4 +296,4 @@ def draw_row(cell: magic.Layout, kind: Polarity, width: float, length: float, fi
         cell.paint(kind.well, well)
 
     return Row(pitch, columns, first_active, last_active, stripe, gate_rows, drain_low, bus_gap,
-               strap, source_bus, tap_metal, well)
+               strap, source_bus, tap_metal, well, gate_buses)

@@ -12,7 +12,7 @@
 *   BIT3    199 uA     220k       204 uA      1.02
 *   CG      213.125 uA 110k       223.125 uA  1.02
 
-.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3 CG
+.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_g2_3_4_5_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3 CG GBIT0 GBIT1 GBIT2 GBIT3
 RREF    VDD  REF    10k
 IFIXED  VDD  FIXED  dc 53.125u
 RFIXED  VDD  FIXED  550k
@@ -26,4 +26,4 @@ IBIT3   VDD  BIT3   dc 199u
 RBIT3   VDD  BIT3   220k
 ICG     VDD  CG     dc 213.125u
 RCG     VDD  CG     110k
-.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_ntap
+.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_g2_3_4_5_ntap

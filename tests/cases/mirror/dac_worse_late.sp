@@ -12,7 +12,7 @@
 *   BIT3    210 uA      1.05
 *   CG      218.75 uA   1
 
-.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3 CG
+.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_g2_3_4_5_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3 CG GBIT0 GBIT1 GBIT2 GBIT3
 RREF    VDD  REF    10k
 IFIXED  VDD  FIXED  dc 55.25u
 RFIXED  VDD  FIXED  1.1meg
@@ -26,4 +26,4 @@ IBIT3   VDD  BIT3   dc 209u
 RBIT3   VDD  BIT3   1.1meg
 ICG     VDD  CG     dc 217.75u
 RCG     VDD  CG     1.1meg
-.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_ntap
+.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_g2_3_4_5_ntap

@@ -1,0 +1,446 @@
+# ----------------------------------------------------------------------
+# test_gate_switch.py       gate switch cell, views and bench figures
+# ----------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from layout_tcl import encloses, labels, painted
+from test_benches import deck_with_cell, deck_with_stand_in
+from yanbal import build, magic, pdk, spice
+from yanbal.primitives import gate_switch, module_of
+
+CASES   = Path(__file__).parent / "cases" / "gate_switch"
+ITEM    = gate_switch.GateSwitch()
+BENCH   = "gate_switch"
+NFET    = "sky130_fd_pr__nfet_01v8"
+PFET    = "sky130_fd_pr__pfet_01v8"
+
+# hand values of the bench
+VDD_V        = 1.8
+TEMP_C       = 27
+LINES        = {"low": (1.270, 1.034), "high": (1.180, 0.944)}
+RDIODE_OHM   = 2100
+CGROUP_F     = 1.37e-12
+THRESHOLD_V  = 1e-3
+SAMPLE_NS    = 0.5
+
+FIGURES = ["ref_leak_on_na", "ref_leak_off_na", "gate_ref_on_uv", "vdd_gate_off_uv",
+           "settle_on_ns", "settle_off_ns"]
+SIZES = {
+    "default":   ITEM,
+    "least":     gate_switch.GateSwitch(finger_width_um=0.42, length_um=0.15, fingers=2, dummies=0,
+                                        bus_width_um=0.26),
+    "wide":      gate_switch.GateSwitch(finger_width_um=2.0, length_um=0.5, fingers=4, dummies=2,
+                                        bus_width_um=0.5),
+}
+
+
+def line_v(line: str, temp_c: float = TEMP_C) -> float:
+    cold_v, hot_v = LINES[line]
+    return VDD_V - (cold_v - (cold_v - hot_v) * (temp_c + 40) / 165)
+
+
+def write(folder: Path, **values) -> None:
+    item = gate_switch.GateSwitch(**values)
+    (folder / f"{item.cell}.spice").write_text(gate_switch.netlist(item))
+    magic.draw(gate_switch.draw(item), folder)
+
+
+def bench_deck(item=ITEM) -> str:
+    return spice.render(build.bench_template(item), bench=BENCH, cell=item.cell, ports=item.ports,
+                        device=item.device)
+
+
+# ----------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("parameter, value", [
+    ("finger_width_um", 0.415), ("length_um", 0.145), ("fingers", 3), ("fingers", 0),
+    ("fingers", 2.5), ("dummies", -1), ("bus_width_um", 0.255)])
+def test_refuses_sizes_past_the_limit(parameter, value, tmp_path):
+    with pytest.raises(ValueError, match=f"^{parameter} "):
+        write(tmp_path, **{parameter: value})
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("parameter, value", [
+    ("finger_width_um", 0.42), ("length_um", 0.15), ("fingers", 2), ("dummies", 0),
+    ("bus_width_um", 0.26)])
+def test_takes_sizes_at_the_limit(parameter, value):
+    item = gate_switch.GateSwitch(**{parameter: value})
+    assert getattr(item, parameter) == value
+    assert f".subckt {item.cell} " in gate_switch.netlist(item)
+    assert gate_switch.layout_tcl(item).count("port make") == len(item.ports)
+
+
+def test_name_ports_and_settings():
+    assert ITEM.cell == "yanbal_gateswitch_w0p5_l0p15_f2_d1"
+    assert SIZES["wide"].cell == "yanbal_gateswitch_w2_l0p5_f4_d2"
+    assert ITEM.ports == ["GATE", "REF", "CTRL", "VDD", "VSS"]
+    assert ITEM.device is ITEM
+    assert ITEM.settings() == {"finger_width_um": 0.5, "length_um": 0.15, "fingers": 2,
+                               "dummies": 1, "bus_width_um": 0.3}
+    assert module_of(ITEM) is gate_switch
+    assert build.bench_template(ITEM) == "gate_switch_bench.sp.j2"
+
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+INSTANCE = re.compile(r"^X(N|P|DN|DP)(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$",
+                      re.MULTILINE)
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_netlist_instances_every_finger(name):
+    item = SIZES[name]
+    text = gate_switch.netlist(item)
+    found = INSTANCE.findall(text)
+    kinds = {
+        "N":  ("GATE", "CTRL", "REF", "VSS", NFET),
+        "P":  ("GATE", "CTRL", "VDD", "VDD", PFET),
+        "DN": ("REF", "REF", "REF", "VSS", NFET),
+        "DP": ("VDD", "VDD", "VDD", "VDD", PFET),
+    }
+    counts = {"N": item.fingers, "P": item.fingers, "DN": 2 * item.dummies, "DP": 2 * item.dummies}
+    for kind, nets in kinds.items():
+        mine = [line for line in found if line[0] == kind]
+        assert sorted(int(line[1]) for line in mine) == list(range(1, counts[kind] + 1)), kind
+        assert all(line[2:7] == nets for line in mine), kind
+        assert all(float(line[7]) == item.finger_width_um and float(line[8]) == item.length_um
+                   for line in mine), kind
+    assert len(found) == sum(counts.values())
+    assert f".subckt {item.cell} GATE REF CTRL VDD VSS\n" in text
+    assert text.rstrip().endswith(f".ends {item.cell}")
+    assert text.splitlines()[1].endswith("generated by yanbal.primitives.gate_switch")
+    assert " m=" not in text
+
+
+# ----------------------------------------------------------------------
+# Layout Tcl
+# ----------------------------------------------------------------------
+
+def overlaps(a, b) -> bool:
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def touches(a, b) -> bool:
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_tcl_rows_fingers_and_well(name):
+    item = SIZES[name]
+    tcl = gate_switch.layout_tcl(item)
+    (ndiff,), (pdiff,) = painted(tcl, "ndiff"), painted(tcl, "pdiff")
+    (ptap,), (ntap,), (well,) = painted(tcl, "psd"), painted(tcl, "nsd"), painted(tcl, "nwell")
+
+    # fingers and dummies over each diffusion
+    for diffusion in (ndiff, pdiff):
+        crossing = [box for box in painted(tcl, "poly") if box[1] < diffusion[1]
+                    and box[3] > diffusion[3] and diffusion[0] < box[0] and box[2] < diffusion[2]]
+        assert len(crossing) == item.fingers + 2 * item.dummies
+
+    # rows from bottom to top
+    assert ptap[3] < ndiff[1] and ndiff[3] < pdiff[1] and pdiff[3] < ntap[1]
+
+    # n-well around the PMOS and its tap, clear of the NMOS and its tap
+    assert encloses(well, pdiff, pdk.WELL_OVER_DIFFUSION)
+    assert encloses(well, ntap, pdk.WELL_OVER_TAP)
+    assert not overlaps(well, ndiff) and not overlaps(well, ptap)
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_tcl_ports_on_metal(name):
+    item = SIZES[name]
+    tcl = gate_switch.layout_tcl(item)
+    found = labels(tcl)
+    (ndiff,), (pdiff,) = painted(tcl, "ndiff"), painted(tcl, "pdiff")
+    (ptap,), (ntap,) = painted(tcl, "psd"), painted(tcl, "nsd")
+
+    # every port labelled on metal, in port order
+    assert re.findall(r"label (\S+) FreeSans", tcl) == item.ports
+    assert {name: layer for name, (layer, _) in found.items()} == {
+        "GATE": "m1", "REF": "m1", "CTRL": "m2", "VDD": "m1", "VSS": "m1"}
+    for name, (layer, box) in found.items():
+        assert any(encloses(metal, box) for metal in painted(tcl, layer)), name
+
+    # places of the ports
+    boxes = {name: box for name, (_, box) in found.items()}
+    assert overlaps(boxes["VSS"], ptap) and overlaps(boxes["VDD"], ntap)
+    assert ptap[3] < boxes["REF"][1] and boxes["REF"][3] < ndiff[1]
+    assert ndiff[3] < boxes["GATE"][1] and boxes["GATE"][3] < pdiff[1]
+    assert boxes["CTRL"][1] < ndiff[1] and boxes["CTRL"][3] > pdiff[3]
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_tcl_drains_on_gate_and_gates_on_ctrl(name):
+    item = SIZES[name]
+    tcl = gate_switch.layout_tcl(item)
+    boxes = {name: box for name, (_, box) in labels(tcl).items()}
+    (ndiff,), (pdiff,) = painted(tcl, "ndiff"), painted(tcl, "pdiff")
+    metal1 = painted(tcl, "m1")
+
+    # one drain stripe for two fingers, from each diffusion onto GATE
+    for diffusion in (ndiff, pdiff):
+        stripes = [box for box in metal1 if overlaps(box, diffusion) and overlaps(box, boxes["GATE"])]
+        assert len(stripes) == item.fingers // 2
+
+    # metal2 gate rows above and below each diffusion on the CTRL strap
+    rows = [box for box in painted(tcl, "m2") if box != boxes["CTRL"] and touches(box, boxes["CTRL"])]
+    for diffusion in (ndiff, pdiff):
+        assert any(0 < box[1] - diffusion[3] < 1 for box in rows)
+        assert any(0 < diffusion[1] - box[3] < 1 for box in rows)
+
+    # PMOS source bus tied to the n-tap at both ends
+    ties = [box for box in metal1 if box[1] > pdiff[3] and touches(box, boxes["VDD"])
+            and box[1] < boxes["VDD"][1]]
+    assert len(ties) == 2
+
+
+def test_magic_draws_the_cell(tmp_path):
+    write(tmp_path)
+    text = (tmp_path / f"{ITEM.cell}.mag").read_text()
+    for name in ITEM.ports:
+        assert re.search(rf"^flabel \S+ .* {name}$", text, re.MULTILINE), name
+
+
+# ----------------------------------------------------------------------
+# Bench: worse line against closed forms
+# ----------------------------------------------------------------------
+# The stand-ins are ideal switches and leaks, so each figure has a closed
+# form on each line. Settling is an RC step from one held level to the
+# other, met at the first sample within 1 mV, at most one step late.
+
+def stand_in(case: str, folder: Path) -> dict[str, float]:
+    text = spice.run(deck_with_stand_in(bench_deck(), CASES / case), folder, case.removesuffix(".sp"))
+    return spice.parse(text, FIGURES)
+
+
+def settle_ns(ohm: float, swing_v: float) -> float:
+    return ohm * CGROUP_F * math.log(swing_v / THRESHOLD_V) * 1e9
+
+
+def assert_settled(figure: float, closed_ns: float) -> None:
+    assert closed_ns - 0.1 <= figure <= closed_ns + SAMPLE_NS + 0.1, (figure, closed_ns)
+
+
+def test_stand_in_matches_its_cell():
+    for case in ("low_line_worse.sp", "high_line_worse.sp", "stuck.sp"):
+        lines = (CASES / case).read_text().splitlines()
+        assert lines[0].startswith("* Test stand-in")
+        subckt = next(line.split() for line in lines if line.startswith(".subckt"))
+        assert subckt[1:] == [ITEM.cell, *ITEM.ports]
+        parts = [line for line in lines if line and line[0] not in "*."]
+        assert parts and all(line[0] in "SRCB" for line in parts), case
+
+
+def test_low_line_worse(tmp_path):
+    figures = stand_in("low_line_worse.sp", tmp_path)
+
+    # leaks of 10 and 20 nA/V of VDD less REF
+    across = {line: VDD_V - line_v(line) for line in LINES}
+    assert across["low"] > across["high"]
+    assert figures["ref_leak_on_na"]  == pytest.approx(30 * across["low"], rel=1e-3)
+    assert figures["ref_leak_off_na"] == pytest.approx(20 * across["low"], rel=1e-3)
+    assert figures["gate_ref_on_uv"]  == pytest.approx(10e-9 * across["low"] * 5e3 * 1e6, rel=1e-3)
+    assert figures["vdd_gate_off_uv"] == pytest.approx(10e-9 * across["low"] * 3e3 * 1e6, rel=1e-3)
+
+    # 5 kohm and 3 kohm switches
+    assert_settled(figures["settle_on_ns"], settle_ns(5e3 + RDIODE_OHM, across["low"]))
+    assert_settled(figures["settle_off_ns"], settle_ns(3e3, across["low"]))
+
+
+def test_high_line_worse(tmp_path):
+    figures = stand_in("high_line_worse.sp", tmp_path)
+
+    # leaks of 10 and 20 nA/V of REF
+    level = {line: line_v(line) / (1 + 30e-9 * RDIODE_OHM) for line in LINES}
+    assert level["high"] > level["low"]
+    assert figures["ref_leak_on_na"]  == pytest.approx(30 * level["high"], rel=1e-3)
+    assert figures["ref_leak_off_na"] == pytest.approx(20 * line_v("high"), rel=1e-3)
+    assert figures["gate_ref_on_uv"]  == pytest.approx(10e-9 * level["high"] * 40e3 * 1e6, rel=1e-3)
+    assert figures["vdd_gate_off_uv"] == pytest.approx(10e-9 * line_v("high") * 20e3 * 1e6, rel=1e-3)
+
+    # 40 kohm and 20 kohm switches, joined on the low line only
+    swing = VDD_V - line_v("high")
+    assert_settled(figures["settle_on_ns"], settle_ns(40e3 + RDIODE_OHM, swing))
+    assert_settled(figures["settle_off_ns"], settle_ns(20e3, swing))
+    low_on = settle_ns(8e3 + RDIODE_OHM, VDD_V - line_v("low"))
+    assert figures["settle_on_ns"] > 3 * low_on
+
+
+def test_gate_that_never_moves_settles_negative(tmp_path):
+    figures = stand_in("stuck.sp", tmp_path)
+    assert figures["settle_on_ns"] < 0 and figures["settle_off_ns"] < 0
+    assert figures["gate_ref_on_uv"] == pytest.approx((VDD_V - line_v("low")) * 1e6, rel=1e-3)
+
+
+def test_stand_in_short_of_a_port_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        stand_in("short_of_ports.sp", tmp_path)
+
+
+def test_bench_without_its_cell_fails(tmp_path):
+    title, body = bench_deck().split("\n", 1)
+    with pytest.raises(spice.SpiceError):
+        spice.run("\n".join([title, spice.header("tt"), body]), tmp_path, BENCH)
+
+
+# ----------------------------------------------------------------------
+# Bench: schematic against a second run
+# ----------------------------------------------------------------------
+# The second run holds each line with a fixed source at its 27 C level,
+# reads the held levels from op and finds the last 1 mV crossing by
+# interpolation on a finer time step.
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory) -> tuple[dict[str, float], dict[str, float]]:
+    folder = tmp_path_factory.mktemp("gate_switch")
+    netlist = gate_switch.netlist(ITEM)
+    text = spice.run(deck_with_cell(bench_deck(), netlist), folder / "bench", BENCH)
+    figures = spice.parse(text, FIGURES)
+
+    # second run
+    parts = []
+    for line in LINES:
+        parts.append(f"""
+Vl_{line}     l_{line}     0  dc {line_v(line):.6f}
+Von_{line}    l_{line}     fon_{line}   dc 0
+Voff_{line}   l_{line}     foff_{line}  dc 0
+Ron_{line}    fon_{line}   ron_{line}   {RDIODE_OHM}
+Roff_{line}   foff_{line}  roff_{line}  {RDIODE_OHM}
+Rsw_{line}    l_{line}     rsw_{line}   {RDIODE_OHM}
+Csw_{line}    gsw_{line}   vdd  {CGROUP_F}
+Xon_{line}    gon_{line}  ron_{line}  vdd  vdd  0  {ITEM.cell}
+Xoff_{line}   goff_{line} roff_{line} 0    vdd  0  {ITEM.cell}
+Xsw_{line}    gsw_{line}  rsw_{line}  ctrl vdd  0  {ITEM.cell}""")
+    held = " ".join(f"i(von_{line}) i(voff_{line}) v(gon_{line}) v(ron_{line}) v(goff_{line})"
+                    for line in LINES)
+    waves = " ".join(f"v(gsw_{line})" for line in LINES)
+    deck = "\n".join(["gate switch second run", spice.header("tt"), netlist, *parts, f"""
+Vvdd    vdd   0  dc {VDD_V}
+Vctrl   ctrl  0  pulse(0 {VDD_V} 200n 1n 1n 899n 4u)
+.control
+op
+wrdata held.txt {held}
+tran 0.05n 2u 0 0.1n
+wrdata waves.txt {waves}
+.endc
+.end
+"""])
+    spice.run(deck, folder / "second", "second")
+    values = numpy.loadtxt(folder / "second" / "held.txt", ndmin=2)[0, 1::2]
+    waves = numpy.loadtxt(folder / "second" / "waves.txt", ndmin=2)
+    time_s = waves[:, 0]
+
+    # worse line of each figure
+    second = dict.fromkeys(FIGURES, -math.inf)
+    for index, line in enumerate(LINES):
+        leak_on, leak_off, gate_on, ref_on, gate_off = values[5 * index: 5 * index + 5]
+        found = {"ref_leak_on_na": abs(leak_on) * 1e9, "ref_leak_off_na": abs(leak_off) * 1e9,
+                 "gate_ref_on_uv": abs(gate_on - ref_on) * 1e6,
+                 "vdd_gate_off_uv": abs(VDD_V - gate_off) * 1e6}
+        gate = waves[:, 2 * index + 1]
+        for name, target, start_s, stop_s in (("settle_on_ns", gate_on, 200.5e-9, 1100.5e-9),
+                                              ("settle_off_ns", gate_off, 1100.5e-9, 2e-6)):
+            error = numpy.abs(gate - target) - THRESHOLD_V
+            inside = (time_s > start_s) & (time_s <= stop_s)
+            last = numpy.flatnonzero(inside & (error > 0))[-1]
+            crossing_s = time_s[last] + error[last] / (error[last] - error[last + 1]) \
+                * (time_s[last + 1] - time_s[last])
+            found[name] = (crossing_s - start_s) * 1e9
+        for name, value in found.items():
+            second[name] = max(second[name], value)
+    return figures, second
+
+
+def test_leak_and_held_levels_against_second_run(schematic):
+    figures, second = schematic
+    for name in ("ref_leak_on_na", "gate_ref_on_uv"):
+        assert figures[name] == pytest.approx(second[name], rel=0.01), name
+    for name in ("ref_leak_off_na", "vdd_gate_off_uv"):
+        assert figures[name] == pytest.approx(second[name], rel=0.05, abs=1e-3), name
+
+
+def test_settling_against_second_run(schematic):
+    figures, second = schematic
+    for name in ("settle_on_ns", "settle_off_ns"):
+        assert second[name] - 0.1 <= figures[name] <= second[name] + SAMPLE_NS + 0.1, name
+        assert figures[name] > 10, name
+
+
+# ----------------------------------------------------------------------
+# Bench values against the kit's devices
+# ----------------------------------------------------------------------
+# The lines bound the reference diode's level at every corner of the
+# full form, the diode's resistance stays under the bench's, and the
+# group's gate capacitance at the diode's level stays under the load.
+
+@pytest.fixture(scope="module")
+def diode_and_group(tmp_path_factory) -> dict[str, dict[str, float]]:
+    folder = tmp_path_factory.mktemp("diode")
+    diode = "\n".join(f"XR{index} ref ref vdd vdd {PFET} w=4 l=1" for index in range(16))
+    group = "\n".join(f"XG{index} drain gate vdd vdd {PFET} w=4 l=1" for index in range(64))
+    found = {}
+    for name, corner in spice.corners().items():
+        deck = "\n".join([f"reference diode and group gate at {name}", spice.header(name), diode,
+                          group, """
+Vvdd    vdd    0  dc {vdd}
+Iref    ref    0  dc 50u  ac 1
+Egate   held   0  ref 0  1
+Vgate   gate   held  dc 0  ac 0
+Vdrain  drain  0  dc 0.7
+.control
+op
+let vsg_v = v(vdd) - v(ref)
+print vsg_v
+ac lin 1 1e3 1e3
+let rdiode_ohm = -real(v(ref))
+print rdiode_ohm
+alter @iref[acmag] = 0
+alter @vgate[acmag] = 1
+ac lin 1 1e6 1e6
+let cgroup_f = imag(-i(vgate)) / (2 * pi * 1e6)
+print cgroup_f
+.endc
+.end
+"""])
+        figures = spice.parse(spice.run(deck, folder / name, name), ["vsg_v", "rdiode_ohm", "cgroup_f"])
+        found[name] = {**figures, "temp_c": corner.temp_c}
+    return found
+
+
+def test_bench_holds_the_hand_values():
+    deck = bench_deck()
+    for line, (cold_v, hot_v) in LINES.items():
+        assert f"v = {{vdd}} - ({cold_v:g} - {cold_v - hot_v:g} * (temper + 40) / 165)" in deck
+    assert len(re.findall(rf"^R\S+ .* {RDIODE_OHM}$", deck, re.MULTILINE)) == 3 * len(LINES)
+    assert len(re.findall(rf"^Cgroup_\S+ .* {CGROUP_F * 1e12:g}p$", deck, re.MULTILINE)) == len(LINES)
+
+
+def test_lines_bound_the_reference_diode(diode_and_group):
+    for name, found in diode_and_group.items():
+        low = VDD_V - line_v("low", found["temp_c"])
+        high = VDD_V - line_v("high", found["temp_c"])
+        assert high - 1e-3 <= found["vsg_v"] <= low + 1e-3, name
+    hot = [found["vsg_v"] for found in diode_and_group.values() if found["temp_c"] == 125]
+    cold = [found["vsg_v"] for found in diode_and_group.values() if found["temp_c"] == -40]
+    assert max(cold) == pytest.approx(LINES["low"][0], abs=2e-3)
+    assert min(cold) == pytest.approx(LINES["high"][0], abs=2e-3)
+    assert max(hot) == pytest.approx(LINES["low"][1], abs=2e-3)
+    assert min(hot) == pytest.approx(LINES["high"][1], abs=2e-3)
+
+
+def test_load_bounds_the_group_and_its_diode(diode_and_group):
+    largest_f = max(found["cgroup_f"] for found in diode_and_group.values())
+    assert largest_f <= CGROUP_F <= 1.01 * largest_f
+    largest_ohm = max(found["rdiode_ohm"] for found in diode_and_group.values())
+    assert largest_ohm <= RDIODE_OHM <= 1.01 * largest_ohm
