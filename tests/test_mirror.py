@@ -27,7 +27,7 @@ DRAWN = {"mirror_turn": build.MIRRORS["mirror_turn"], "dac": UNGATED_DAC, "wide_
 
 # gated mirrors: the DAC with switched bits, and a minimum-length row of
 # four-finger units with an ungated group between gated ones
-GATED_DAC = replace(build.DAC, gated=BITS)
+GATED_DAC = build.DAC
 GATED_SMALL = mirror.Mirror(finger_width_um=1.0, length_um=0.15, unit_fingers=4, reference_units=2,
                             groups=(("A", 1), ("B", 2), ("C", 2)), gated=("A", "C"))
 GATED = {"dac": GATED_DAC, "small": GATED_SMALL}
@@ -149,8 +149,8 @@ def test_netlist_gated_groups_on_own_gates():
     # ports and name
     assert device.ports == ["VDD", "REF", "FIXED", *BITS, "CG", *(f"G{bit}" for bit in BITS)]
     assert f".subckt {device.cell} {' '.join(device.ports)}\n" in text
+    assert device.gated == BITS
     assert device.cell == UNGATED_DAC.cell + "_g2_3_4_5"
-    assert device == build.DAC
 
     # gated names in any order
     shuffled = replace(build.DAC, gated=("BIT3", "BIT1", "BIT0", "BIT2"))

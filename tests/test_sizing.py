@@ -242,6 +242,32 @@ def test_full_form_has_eleven_corners():
     assert len(sizing.full_form()) == 11 and sizing.full_form()[0] == "tt"
 
 
+def test_crossing_corner_keeps_its_supply():
+    found = sizing.corner_of("ss_hot_lv@27")
+    assert (found.process, found.res, found.vdd, found.temp_c) == ("ss", "high", 1.71, 27.0)
+
+
+# ----------------------------------------------------------------------
+# Bias chain of the spread
+# ----------------------------------------------------------------------
+
+def test_chain_gain_at_the_default_code():
+    # a mismatch sample of the turnaround and DAC at 1000b lies within a
+    # few percent of its unit ratio, and only BIT3's switch is driven
+    gain = sizing.chain_gain("tt", 1, FOLDER / "chain")
+    assert gain == pytest.approx(1.0, abs=0.06)
+    deck = (FOLDER / "chain" / "chain_tt_seed1" / "chain.sp").read_text()
+    drives = dict(re.findall(r"^Vctrl_(bit\d)\s+\S+\s+0\s+dc (\S+)$", deck, re.MULTILINE))
+    assert drives == {"bit0": "0", "bit1": "0", "bit2": "0", "bit3": "1.8"}
+    assert deck.count(build.GATE_SWITCHES["gate_switch"].cell) >= 4
+
+
+def test_chain_gain_fails_on_a_missing_current(monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *args, **values: "fixed_a = 5e-05\n")
+    with pytest.raises(spice.SpiceError, match="bit0_a"):
+        sizing.chain_gain("tt", 1, FOLDER / "chain_missing")
+
+
 # ----------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------

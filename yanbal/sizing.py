@@ -1079,8 +1079,9 @@ def chain_cells() -> list:
 
 def chain_gain(corner: str, seed: int, folder: Path) -> float:
     """The 1000b current of the signed-off bias chain over its nominal, one sample."""
-    turn, dac, switch = chain_cells()
-    parts = build.extract(chain_cells(), folder / "chain_cells")
+    cells = chain_cells()
+    turn, dac, switch = cells
+    parts = build.extract(cells, folder / "chain_cells")
     groups = [name.lower() for name, _ in build.DAC.groups]
     bits = [name for name, _ in build.DAC.bits]
     code = {name: (lna.DEFAULT_DAC_CODE >> bit) & 1 for bit, name in enumerate(bits)}
