@@ -49,10 +49,12 @@ views: netlists
 test: install
 	$(PYTHON) -m pytest -q
 
+# each configuration's CPU time printed after its verdict
 signoff: netlists layout benches
 	@failed=""; \
 	for config in $(CONFIGS); do \
-	    signoff run signoff/$$config.toml | tee $(BUILD)/signoff-$$config.txt; \
+	    TIMEFORMAT="=== signoff $$config CPU %U s user, %S s system"; \
+	    { time signoff run signoff/$$config.toml | tee $(BUILD)/signoff-$$config.txt; } 2>&1; \
 	    verdict=$$(tail -n 1 $(BUILD)/signoff-$$config.txt); \
 	    case "$$verdict" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \

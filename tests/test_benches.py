@@ -54,6 +54,7 @@ def test_nfet_id_and_gm_id_against_dc_sweep(tmp_path):
 Vdrain  drain  0  dc 0.9
 Vgate   gate   0  dc 0.7
 Xdut    drain gate 0 0  """ + RF.cell + """
+.options klu
 .control
 dc vgate 0.695 0.705 0.005
 let id_a = -i(vdrain)
@@ -99,6 +100,7 @@ def test_switch_ron_against_dc_slope(tmp_path, trim_figures):
 Vdon    drain_on  0  dc 0
 Vctrl   ctrl_on   0  dc 1.8
 Xon     drain_on 0 ctrl_on 0  """ + TRIM.cell + """
+.options klu
 .control
 dc vdon 0 0.02 0.005
 let id_a = -i(vdon)
@@ -114,6 +116,7 @@ def test_switch_coff_against_ramp_charge(tmp_path, trim_figures):
     table = sweep("""
 Vdoff   drain_off  0  pwl(0 0 1n 0 2n 0.01)
 Xoff    drain_off 0 0 0  """ + TRIM.cell + """
+.options klu
 .control
 tran 10p 2n
 let current = -i(vdoff)
@@ -138,3 +141,20 @@ def test_bench_without_its_cell_fails(tmp_path):
     title, body = deck.split("\n", 1)
     with pytest.raises(spice.SpiceError):
         spice.run("\n".join([title, spice.header("tt"), body]), tmp_path / "run")
+
+
+# ----------------------------------------------------------------------
+# Solver of every deck
+# ----------------------------------------------------------------------
+# Every deck template selects KLU before its control section, the
+# include of the LNA decks' circuit aside.
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def test_every_deck_template_selects_klu():
+    decks = [path for path in sorted(TEMPLATES.glob("*.sp.j2")) if ".control" in path.read_text()]
+    assert len(decks) >= 15
+    missing = [path.name for path in decks
+               if ".options klu" not in path.read_text().split(".control", 1)[0].splitlines()]
+    assert not missing

@@ -183,7 +183,7 @@ def views() -> dict[str, str]:
 def effective_ff(views: dict[str, str], folder, rows: list[str], names: list[str]) -> dict:
     """Capacitance at fop into nodes driven by 1 V of ac, at tt."""
     frequency = SPEC.fop
-    control = [".control", f"ac lin 1 {frequency} {frequency}"]
+    control = [".options klu", ".control", f"ac lin 1 {frequency} {frequency}"]
     for name in names:
         control += [f"let {name}_ff = imag(-i(v{name})) / (2 * pi * {frequency}) * 1e15",
                     f"print {name}_ff"]
@@ -206,6 +206,38 @@ def test_fixed_compensation_and_bank_match_the_sized_core(views):
              "Vunit unit 0 dc 0 ac 1", f"Xunit unit 0 0 {parts['compensation'].cell}"]
     found = effective_ff(views, FOLDER / "bank", rows, ["bank", "sized", "unit"])
     assert abs(found["bank_ff"] - found["sized_ff"]) < 0.5 * found["unit_ff"]
+
+
+# ----------------------------------------------------------------------
+# Solver on the extracted parts
+# ----------------------------------------------------------------------
+# The same gain, phase and NF at tt with KLU and with ngspice's default
+# sparse solver, the deck's .options klu line taken out, on the block
+# of extracted parts that the budget serves.
+
+SAME_SOLUTION = {"gain_diff_db":  1e-4,
+                 "gain_imb_db":   1e-4,
+                 "phase_imb_deg": 1e-3,
+                 "nf_db":         1e-4,
+                 "idd_ma":        1e-6}
+
+
+def test_klu_gives_the_figures_of_the_default_solver(views, tmp_path, monkeypatch):
+    chosen = calibrate.standalone("tt", lna.netlist(BLOCK, views), tmp_path)
+    found = {"klu": {}, "default": {}}
+    for bench in ("ac", "noise"):
+        found["klu"].update(calibrate.simulate(bench, chosen))
+    run = spice.run
+
+    def without_klu(deck, folder, name="deck", timeout_s=600):
+        assert ".options klu\n" in deck
+        return run(deck.replace(".options klu\n", ""), folder, name, timeout_s)
+
+    monkeypatch.setattr(spice, "run", without_klu)
+    for bench in ("ac", "noise"):
+        found["default"].update(calibrate.simulate(bench, chosen))
+    for name, within in SAME_SOLUTION.items():
+        assert found["klu"][name] == pytest.approx(found["default"][name], abs=within)
 
 
 # ----------------------------------------------------------------------
@@ -256,6 +288,7 @@ Vdd     vdd    0      dc {vdd}
 Ibias   vdd    ibias  dc {ibias_a}
 {lines}
 Xdut    vdd 0 in outp outn ibias dac0 dac1 dac2 dac3 ptrim0 ptrim1 ptrim2 lna
+.options klu
 .control
 op
 let idd_ma = (-i(vdd) - i(vdac3) - i(vptrim2)) * 1e3

@@ -2,6 +2,7 @@
 # test_calibrate.py         LNA bench commands and their inputs
 # ----------------------------------------------------------------------
 
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -305,12 +306,12 @@ def test_search_against_the_full_grid(tmp_path, corner, seed):
     assert found.room == pytest.approx(grid[searched], abs=1e-6)
 
 
-def test_search_holds_the_draw_across_its_runs(tmp_path):
-    # a sample's default code in the first run and in the third
+def test_search_holds_the_draw_for_the_next_run(tmp_path):
+    # a sample's default code in the search run and in a run of its own
     chosen = calibrate.standalone("tt", NETLIST.read_text(), tmp_path, seed=7)
     found = calibrate.search(chosen)
-    first = calibrate.code_runs(chosen, [calibrate.Entry(8, 4, calibrate.ROOM_C)], "again")
-    assert found.default_far == pytest.approx(next(iter(first.values())), abs=1e-9)
+    again = calibrate.code_runs(chosen, [calibrate.Entry(8, 4, calibrate.ROOM_C)], "again")
+    assert found.default_far == pytest.approx(next(iter(again.values())), abs=1e-9)
 
 
 def test_search_reads_the_flags_at_the_corner_temperature(tmp_path):
@@ -322,9 +323,203 @@ def test_search_reads_the_flags_at_the_corner_temperature(tmp_path):
 
 
 def test_search_fails_on_a_garbled_code_table(environment, monkeypatch):
-    monkeypatch.setattr(spice, "run", lambda *args, **values: "outp_re_d0_t4_at27 = 0.1\n")
-    with pytest.raises(spice.SpiceError, match="outp_im_d0_t4_at27"):
+    monkeypatch.setattr(spice, "run", lambda *args, **values: "points = 2\ndac_0 = 8\n")
+    with pytest.raises(spice.SpiceError, match="trim_0"):
         calibrate.search(calibrate.setting(environment))
+
+
+def test_search_fails_on_a_count_of_points_not_whole(environment, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *args, **values: "points = 2.5\n")
+    with pytest.raises(calibrate.CalibrationError, match="not a whole code"):
+        calibrate.search(calibrate.setting(environment))
+
+
+# ----------------------------------------------------------------------
+# Senses of the bisections
+# ----------------------------------------------------------------------
+
+def test_senses_that_the_bisections_take(tmp_path):
+    chosen = calibrate.standalone("tt", NETLIST.read_text(), tmp_path)
+    entries = [calibrate.Entry(0, 4, 27.0), calibrate.Entry(15, 4, 27.0),
+               calibrate.Entry(8, 0, 27.0), calibrate.Entry(8, 7, 27.0)]
+    text = calibrate.cal_deck(chosen, entries, "ends")
+    names = [f"{side}_{part}_{entry.label}" for entry in entries
+             for side in ("outp", "outn") for part in ("re", "im")]
+    found = spice.parse(spice.run(text, tmp_path / "ends", "ends"), names)
+    value = {}
+    for entry in entries:
+        outp = complex(found[f"outp_re_{entry.label}"], found[f"outp_im_{entry.label}"])
+        outn = complex(found[f"outn_re_{entry.label}"], found[f"outn_im_{entry.label}"])
+        value[entry.dac, entry.trim] = (measure.signed_gain_imbalance_db(outp, outn),
+                                        measure.signed_phase_imbalance_deg(outp, outn))
+    assert (value[15, 4][0] < value[0, 4][0]) == lna.GAIN_FALLS_WITH_DAC
+    assert (value[8, 7][1] > value[8, 0][1]) == lna.PHASE_RISES_WITH_TRIM
+
+
+# ----------------------------------------------------------------------
+# Bisection replay
+# ----------------------------------------------------------------------
+
+def bisected(values: list[float], falls: bool) -> list[tuple[int, float]]:
+    """The steps that a bisection for the first code past balance takes."""
+    low, high, steps = 0, len(values), []
+    while low < high:
+        middle = (low + high) // 2
+        steps.append((middle, values[middle]))
+        past = values[middle] <= 0 if falls else values[middle] >= 0
+        low, high = (low, middle) if past else (middle + 1, high)
+    return steps
+
+
+# values at each of 16 codes, first code past balance when falling
+FALLING = {
+    "middle":     ([3.0 - code for code in range(16)], 3),
+    "just_past":  ([4.5 - code for code in range(16)], 5),
+    "at_zero":    ([6.0 - code for code in range(16)], 6),
+    "all_past":   ([-1.0 - code for code in range(16)], 0),
+    "none_past":  ([20.0 - code for code in range(16)], 15),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FALLING))
+def test_replay_of_a_falling_bisection(case):
+    values, first = FALLING[case]
+    steps = bisected(values, True)
+    assert calibrate.replay(steps, 16, True, "DAC") == (first, len(steps))
+
+
+@pytest.mark.parametrize("case", sorted(FALLING))
+def test_replay_of_the_same_values_rising(case):
+    values, first = FALLING[case]
+    rising = [-value for value in values]
+    steps = bisected(rising, False)
+    assert calibrate.replay(steps, 16, False, "DAC") == (first, len(steps))
+
+
+def test_replay_takes_one_step_more_where_no_code_is_past():
+    assert len(bisected(FALLING["all_past"][0], True)) == 5
+    assert len(bisected(FALLING["middle"][0], True)) == 4
+
+
+def test_replay_of_a_step_the_bisection_would_not_take():
+    steps = bisected([3.0 - code for code in range(16)], True)
+    steps[1] = (steps[1][0] + 1, steps[1][1])
+    with pytest.raises(calibrate.CalibrationError, match="step 2"):
+        calibrate.replay(steps, 16, True, "DAC")
+
+
+def test_replay_of_a_sign_flipped_value():
+    steps = bisected([3.0 - code for code in range(16)], True)
+    steps[0] = (steps[0][0], -steps[0][1])
+    with pytest.raises(calibrate.CalibrationError, match="took code"):
+        calibrate.replay(steps, 16, True, "DAC")
+
+
+def test_replay_of_too_few_steps():
+    steps = bisected([3.0 - code for code in range(16)], True)
+    with pytest.raises(calibrate.CalibrationError, match="stopped after 3 steps"):
+        calibrate.replay(steps[:-1], 16, True, "DAC")
+
+
+def test_replay_leaves_a_step_past_its_end():
+    steps = bisected([3.0 - code for code in range(16)], True)
+    assert calibrate.replay(steps + [steps[-1]], 16, True, "DAC") == (3, len(steps))
+
+
+@pytest.mark.parametrize("value, falls, past", [
+    (calibrate.BALANCE, True, True), (2 * calibrate.BALANCE, True, False),
+    (-calibrate.BALANCE, False, True), (-2 * calibrate.BALANCE, False, False)])
+def test_past_balance_just_either_side(value, falls, past):
+    assert calibrate.past(value, falls) == past
+
+
+# ----------------------------------------------------------------------
+# Search run on a stand-in
+# ----------------------------------------------------------------------
+# The control loop of lna_search.sp.j2 on a block of ideal parts whose
+# first codes past balance are set by two parameters.
+
+STAND_IN = Path(__file__).parent / "cases" / "calibrate" / "search_stand_in.spice"
+
+# gain crossing, phase crossing, centre of the neighbourhood
+CROSSINGS = {
+    "middle":      (4.5, 2.5, (5, 3)),
+    "at_zero":     (6.0, 3.0, (6, 3)),
+    "low_ends":    (-1.0, -1.0, (0, 0)),
+    "high_ends":   (20.0, 10.0, (15, 7)),
+}
+
+
+def stand_in_setting(tmp_path: Path, corner: str, gain_cross: float,
+                     phase_cross: float) -> calibrate.Setting:
+    chosen = calibrate.standalone(corner, STAND_IN.read_text(), tmp_path)
+    params = [line for line in chosen.header.read_text().splitlines()
+              if line.startswith((".param", ".temp"))]
+    params += [f".param gain_cross={gain_cross!r}", f".param phase_cross={phase_cross!r}"]
+    chosen.header.write_text("\n".join(params) + "\n")
+    return chosen
+
+
+@pytest.mark.parametrize("case", sorted(CROSSINGS))
+def test_search_run_finds_the_first_codes_past_balance(tmp_path, case):
+    gain_cross, phase_cross, centre = CROSSINGS[case]
+    found = calibrate.search(stand_in_setting(tmp_path, "ss_hot", gain_cross, phase_cross))
+    assert found.centre == centre
+    assert found.points == len(planned(gain_cross, phase_cross, 125.0))
+
+
+def test_search_run_at_27c_measures_the_neighbourhood_once(tmp_path):
+    found = calibrate.search(stand_in_setting(tmp_path, "tt", 4.5, 2.5))
+    assert found.points == lna.DAC_BITS + lna.TRIM_BITS + 9 + 1
+    assert found.far == found.room
+
+
+# ----------------------------------------------------------------------
+# Points of a search run
+# ----------------------------------------------------------------------
+
+def planned(gain_cross: float, phase_cross: float, temp_c: float) -> list[calibrate.Point]:
+    """The points that a search run prints for the stand-in's crossings."""
+    def point(dac, trim, temp):
+        gain = 10 ** ((gain_cross - dac) / 20)
+        turn = math.radians(2 * (phase_cross - trim))
+        return calibrate.Point(dac, trim, temp, complex(gain, 0), -complex(math.cos(turn),
+                                                                            math.sin(turn)))
+    points = [point(code, 4, 27.0) for code, _ in
+              bisected([gain_cross - code for code in range(16)], True)]
+    dac, _ = calibrate.replay([(p.dac, gain_cross - p.dac) for p in points], 16, True, "DAC")
+    steps = [point(dac, code, 27.0) for code, _ in
+             bisected([2 * (code - phase_cross) for code in range(8)], False)]
+    trim, _ = calibrate.replay([(p.trim, 2 * (p.trim - phase_cross)) for p in steps], 8, False,
+                               "trim")
+    codes = calibrate.neighbourhood(dac, trim)
+    points += steps + [point(*code, 27.0) for code in codes]
+    if temp_c != 27.0:
+        points += [point(*code, temp_c) for code in codes]
+    return points + [point(8, 4, temp_c)]
+
+
+def test_points_give_the_neighbourhood_choice(environment):
+    chosen = calibrate.setting(environment)
+    found = calibrate.searched(planned(4.5, 2.5, 27.0), chosen)
+    assert found.centre == (5, 3)
+    assert (found.dac, found.trim) in calibrate.neighbourhood(5, 3)
+
+
+@pytest.mark.parametrize("change", ["dropped", "extra", "moved_temperature", "moved_code"])
+def test_points_off_the_plan_fail(environment, change):
+    chosen = calibrate.setting(environment)
+    points = planned(4.5, 2.5, 27.0)
+    if change == "dropped":
+        points = points[:-1]
+    elif change == "extra":
+        points = points + points[-1:]
+    elif change == "moved_temperature":
+        points[10] = dataclasses.replace(points[10], temp_c=125.0)
+    else:
+        points[10] = dataclasses.replace(points[10], trim=points[10].trim + 1)
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.searched(points, chosen)
 
 
 def test_cal_prints_codes_and_flags(environment):

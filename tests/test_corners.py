@@ -55,6 +55,7 @@ Xres    top    0  0  sky130_fd_pr__res_high_po_0p35  l={RES_LENGTH_UM}
 Vmim    plate  0  dc 0  ac 1
 Xmim    plate  0  sky130_fd_pr__cap_mim_m3_1  w={MIM_SIDE_UM} l={MIM_SIDE_UM}
 
+.options klu
 .control
 op
 let r_ohm = -{RES_BIAS_V} / i(vres)

@@ -328,6 +328,7 @@ Xsw_{line}    gsw_{line}  rsw_{line}  ctrl vdd  0  {ITEM.cell}""")
     deck = "\n".join(["gate switch second run", spice.header("tt"), netlist, *parts, f"""
 Vvdd    vdd   0  dc {VDD_V}
 Vctrl   ctrl  0  pulse(0 {VDD_V} 200n 1n 1n 899n 4u)
+.options klu
 .control
 op
 wrdata held.txt {held}
@@ -398,6 +399,7 @@ Iref    ref    0  dc 50u  ac 1
 Egate   held   0  ref 0  1
 Vgate   gate   held  dc 0  ac 0
 Vdrain  drain  0  dc 0.7
+.options klu
 .control
 op
 let vsg_v = v(vdd) - v(ref)

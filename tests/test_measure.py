@@ -27,11 +27,14 @@ TRAN_S    = 5e-12
 LETTER_28GHZ = dict(gain_db=20.1, bandwidth_ghz=9.0, nf_db=2.8, power_mw=28.5)
 
 NOISE_CONTROL = """\
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
 ac lin 3 1e9 3e9
 wrdata ac.txt v(out)
+* noise runs only under the sparse solver (ngspice 45)
+option sparse
 noise v(out) vsource lin 3 1e9 3e9
 setplot noise1
 wrdata noise.txt onoise_spectrum
@@ -70,6 +73,7 @@ Rsource  emf  in   50
 Rload    in   0    50
 Cload    in   0    1p
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -101,6 +105,7 @@ Xlow     out_low   chain  emf_v={low_v!r}
 Xhigh    out_high  chain  emf_v={high_v!r}
 
 .options reltol=1e-5
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -232,6 +232,7 @@ Vvdd    vdd    0  dc 1.8
 Iin     ref    0  dc 50u
 {holds}
 Xdac    vdd ref {" ".join(DAC_UNITS)} ref ref ref ref  {item.cell}
+.options klu
 .control
 op
 wrdata table.txt {currents}

@@ -72,7 +72,7 @@ def port_capacitance_ff(cell: str, ports: list[str], netlist: str, folder) -> di
             lines.append(f"V{one}_{port} {one}_{port} 0 dc {DRAIN_V.get(port, 0)} "
                          f"ac {1 if port == one else 0}")
         lines.append(f"X{one} {' '.join(f'{one}_{port}' for port in ports)} {cell}")
-    lines += [".control", "ac lin 1 1e6 1e6"]
+    lines += [".options klu", ".control", "ac lin 1 1e6 1e6"]
     for one in driven:
         lines += [f"let c_{one}_ff = imag(i(v{one}_{supply})) / (2 * pi * 1e6) * 1e15",
                   f"print c_{one}_ff"]
@@ -96,6 +96,7 @@ Cloadp  outp  0     {cload}
 Cloadn  outn  0     {cload}
 
 * every 100 MHz from fmin to fmax
+.options klu
 .control
 ac lin {points} {fmin} {fmax}
 let zin = v(in) / (-i(vsource))
@@ -161,7 +162,7 @@ def test_view_keeps_the_schematic_ports_and_runs(views, cell, tmp_path):
     deck = "\n".join([f"{cell} parse", spice.header("tt"), views[cell],
                       *(f"V{port} n_{port} 0 dc 0" for port in ports),
                       f"X1 {' '.join(f'n_{port}' for port in ports)} {cell}",
-                      ".control", "op", "let done = 1", "print done", ".endc", ".end"])
+                      ".options klu", ".control", "op", "let done = 1", "print done", ".endc", ".end"])
     assert spice.parse(spice.run(deck, tmp_path, "parse"), ["done"])["done"] == 1
 
 

@@ -30,6 +30,7 @@ Vdrain  drain  0  dc 0.9
 Vgate   gate   0  dc 0.9
 XM1     drain  gate  0  0  sky130_fd_pr__nfet_01v8  w=5 l=0.15
 
+.options klu
 .control
 op
 let id_ua = -i(vdrain) * 1e6

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -24,6 +25,7 @@ STEP_HZ = 100e6                     # S11 grid of the specification
 ROOM_C = 27.0                       # codes are set once at room temperature
 TIE = 0.001                         # J within this of the least is a tie
 PREROLL_S = 10e-9                   # two-tone start before the window
+BALANCE = 1e-6                      # dB or degrees from zero, taken as balance
 
 # Step and reltol of the two-tone transient. At tt on the schematic, 10 ps
 # with reltol 1e-4 gave the IIP3 of 5 ps with 1e-5 within 0.01 dB in half
@@ -201,13 +203,11 @@ def choose(table: Table, gimb_max_db: float, pimb_max_deg: float,
 
 
 # ----------------------------------------------------------------------
-# Code search
+# Code tables
 # ----------------------------------------------------------------------
-# Three batch runs on the same header, so the same seed and draw: the 16
-# DAC codes at the default trim, the 8 trim codes at the best DAC code,
-# then the 3 x 3 neighbourhood of the best point. The table is made at
-# 27 C, and the third run measures its points at the corner's
-# temperature as well, with the default code for the raw flags.
+# A table of given code points, one batch run on the same header, so
+# the same seed and draw. The search below does not use it; it serves
+# the full 128-code grid that the search is held against.
 
 @dataclass(frozen=True)
 class Entry:
@@ -221,17 +221,6 @@ class Entry:
         return f"d{self.dac}_t{self.trim}_at{temp}"
 
 
-@dataclass(frozen=True)
-class Calibration:
-    dac: int
-    trim: int
-    room: tuple[float, float]           # chosen code at 27 C
-    far: tuple[float, float]            # chosen code at the corner
-    default_far: tuple[float, float]    # default code at the corner
-    points: int
-    seconds: float
-
-
 def cal_deck(chosen: Setting, entries: list[Entry], name: str) -> str:
     """One batch run of code points, the code lines' high level at the run's VDD."""
     return spice.render("lna_cal.sp.j2", name=name, **circuit(chosen), points=entries,
@@ -240,10 +229,15 @@ def cal_deck(chosen: Setting, entries: list[Entry], name: str) -> str:
 
 def code_runs(chosen: Setting, entries: list[Entry], name: str) -> dict[Entry, tuple[float, float]]:
     """Imbalances at each entry from one batch run."""
-    text = cal_deck(chosen, entries, name)
+    output = spice.run(cal_deck(chosen, entries, name), chosen.folder / name, name)
+    return code_table(output, entries)
+
+
+def code_table(output: str, entries: list[Entry]) -> dict[Entry, tuple[float, float]]:
+    """Imbalances at each entry from the output of a run of cal_deck."""
     names = [f"{side}_{part}_{entry.label}" for entry in entries
              for side in ("outp", "outn") for part in ("re", "im")]
-    found = spice.parse(spice.run(text, chosen.folder / name, name), names)
+    found = spice.parse(output, names)
     table = {}
     for entry in entries:
         outp = complex(found[f"outp_re_{entry.label}"], found[f"outp_im_{entry.label}"])
@@ -263,34 +257,157 @@ def neighbourhood(dac: int, trim: int) -> list[tuple[int, int]]:
             if 0 <= d < 1 << lna.DAC_BITS and 0 <= t < 1 << lna.TRIM_BITS]
 
 
-def search(chosen: Setting) -> Calibration:
-    """Codes chosen at 27 C with the corner's process and the run's draw."""
+# ----------------------------------------------------------------------
+# Code search
+# ----------------------------------------------------------------------
+# One batch run on the header (lna_search.sp.j2): a bisection on the
+# signed gain imbalance over the DAC codes at the default trim, one on
+# the signed phase imbalance over the trim codes at the DAC code found,
+# then the 3 x 3 neighbourhood of that point at 27 C and at the corner's
+# temperature, and the default code at the corner for the raw flags.
+# The control loop takes each step; Python replays every step from the
+# printed outputs and fails on any that it would have taken otherwise.
+# choose() then ranks the neighbourhood at 27 C.
+
+@dataclass(frozen=True)
+class Point:
+    dac: int
+    trim: int
+    temp_c: float
+    outp: complex
+    outn: complex
+
+    @property
+    def imbalance(self) -> tuple[float, float]:
+        return (float(measure.gain_imbalance_db(self.outp, self.outn)),
+                float(measure.phase_imbalance_of(self.outp, self.outn)))
+
+
+@dataclass(frozen=True)
+class Calibration:
+    dac: int
+    trim: int
+    room: tuple[float, float]           # chosen code at 27 C
+    far: tuple[float, float]            # chosen code at the corner
+    default_far: tuple[float, float]    # default code at the corner
+    points: int
+    seconds: float
+    centre: tuple[int, int] = (lna.DEFAULT_DAC_CODE, lna.DEFAULT_TRIM_CODE)
+
+
+POINT_FIGURES = ("dac", "trim", "temp", "outp_re", "outp_im", "outn_re", "outn_im")
+
+
+def search_deck(chosen: Setting, name: str) -> str:
+    return spice.render(
+        "lna_search.sp.j2", name=name, **circuit(chosen), fop=chosen.param("fop"),
+        vdd=chosen.param("vdd"), room_c=ROOM_C, temp_c=chosen.temp_c,
+        default_dac=lna.DEFAULT_DAC_CODE, default_trim=lna.DEFAULT_TRIM_CODE,
+        gain_falls=lna.GAIN_FALLS_WITH_DAC, phase_rises=lna.PHASE_RISES_WITH_TRIM,
+        balance=BALANCE)
+
+
+def whole(value: float, name: str) -> int:
+    if value != round(value):
+        raise CalibrationError(f"{name} is {value!r}, not a whole code")
+    return int(round(value))
+
+
+def search_points(output: str) -> list[Point]:
+    """The points of a search run, in the order of the run."""
+    count = whole(spice.parse(output, ["points"])["points"], "the count of points")
+    names = [f"{figure}_{index}" for index in range(count) for figure in POINT_FIGURES]
+    found = spice.parse(output, names)
+    return [Point(whole(found[f"dac_{index}"], f"dac_{index}"),
+                  whole(found[f"trim_{index}"], f"trim_{index}"), found[f"temp_{index}"],
+                  complex(found[f"outp_re_{index}"], found[f"outp_im_{index}"]),
+                  complex(found[f"outn_re_{index}"], found[f"outn_im_{index}"]))
+            for index in range(count)]
+
+
+def past(value: float, falls: bool) -> bool:
+    """Past balance: a falling value at or below zero, a rising one at or above."""
+    return value <= BALANCE if falls else value >= -BALANCE
+
+
+def replay(steps: list[tuple[int, float]], codes: int, falls: bool, what: str) -> tuple[int, int]:
+    """The first code past balance and the steps taken, replayed from the visited codes' values.
+
+    The bisection takes up to one step more than the code's bits, since
+    no code past balance is an outcome too; then the last code stands.
+    """
+    low, high, used = 0, codes, 0
+    while low < high:
+        if used == len(steps):
+            raise CalibrationError(f"the {what} bisection stopped after {used} steps")
+        code, value = steps[used]
+        middle = (low + high) // 2
+        if code != middle:
+            raise CalibrationError(f"step {used + 1} of the {what} bisection took code {code}, "
+                                   f"the replay takes {middle}")
+        low, high = (low, middle) if past(value, falls) else (middle + 1, high)
+        used += 1
+    return min(low, codes - 1), used
+
+
+def taken(points: list[Point], count: int, where: str) -> list[Point]:
+    if len(points) < count:
+        raise CalibrationError(f"the search run printed {len(points)} points too few for {where}")
+    return [points.pop(0) for _ in range(count)]
+
+
+def held(found: list[Point], codes: list[tuple[int, int]], temp_c: float, where: str) -> None:
+    for point, code in zip(found, codes):
+        if (point.dac, point.trim) != code or point.temp_c != temp_c:
+            raise CalibrationError(f"{where} holds DAC {point.dac} trim {point.trim} at "
+                                   f"{point.temp_c:g} C in place of {code} at {temp_c:g} C")
+
+
+def searched(points: list[Point], chosen: Setting, seconds: float = 0.0) -> Calibration:
+    """The chosen code and its imbalances from the points of one search run."""
     limits = chosen.param("gimb_max_db"), chosen.param("pimb_max_deg")
-    started = time.monotonic()
-    default = (lna.DEFAULT_DAC_CODE, lna.DEFAULT_TRIM_CODE)
+    left = list(points)
+    dacs, trims = 1 << lna.DAC_BITS, 1 << lna.TRIM_BITS
 
-    # DAC codes at the default trim
-    codes = [(dac, lna.DEFAULT_TRIM_CODE) for dac in range(1 << lna.DAC_BITS)]
-    first = at(code_runs(chosen, [Entry(*code, ROOM_C) for code in codes], "codes_dac"), ROOM_C)
-    dac, _ = choose(first, *limits, codes)
+    # DAC bisection at the default trim
+    dac, used = replay([(point.dac, measure.signed_gain_imbalance_db(point.outp, point.outn))
+                        for point in left], dacs, lna.GAIN_FALLS_WITH_DAC, "DAC")
+    steps = taken(left, used, "the DAC bisection")
+    held(steps, [(point.dac, lna.DEFAULT_TRIM_CODE) for point in steps], ROOM_C,
+         "the DAC bisection")
 
-    # trim codes at that DAC code
-    codes = [(dac, trim) for trim in range(1 << lna.TRIM_BITS)]
-    second = at(code_runs(chosen, [Entry(*code, ROOM_C) for code in codes], "codes_trim"),
-                ROOM_C)
-    _, trim = choose(second, *limits, codes)
+    # trim bisection at that DAC code
+    trim, used = replay([(point.trim, measure.signed_phase_imbalance_deg(point.outp, point.outn))
+                         for point in left], trims, not lna.PHASE_RISES_WITH_TRIM, "trim")
+    steps = taken(left, used, "the trim bisection")
+    held(steps, [(dac, point.trim) for point in steps], ROOM_C, "the trim bisection")
 
     # neighbourhood, at 27 C and at the corner
     codes = neighbourhood(dac, trim)
-    entries = [Entry(*code, ROOM_C) for code in codes]
-    entries += [Entry(*code, chosen.temp_c) for code in codes + [default]]
-    third = code_runs(chosen, list(dict.fromkeys(entries)), "codes_near")
-    far = at(third, chosen.temp_c)
-    room = {code: value for code, value in at(third, ROOM_C).items() if code in codes}
+    room_points = taken(left, len(codes), "the neighbourhood at 27 C")
+    held(room_points, codes, ROOM_C, "the neighbourhood at 27 C")
+    far_points = room_points
+    if chosen.temp_c != ROOM_C:
+        far_points = taken(left, len(codes), "the neighbourhood at the corner")
+        held(far_points, codes, chosen.temp_c, "the neighbourhood at the corner")
+    default = taken(left, 1, "the default code")
+    held(default, [(lna.DEFAULT_DAC_CODE, lna.DEFAULT_TRIM_CODE)], chosen.temp_c,
+         "the default code")
+    if left:
+        raise CalibrationError(f"the search run printed {len(left)} points past its plan")
+
+    room = {(point.dac, point.trim): point.imbalance for point in room_points}
+    far = {(point.dac, point.trim): point.imbalance for point in far_points}
     final = choose(room, *limits, codes)
-    points = len(first) + len(second) + len(third)
-    return Calibration(final[0], final[1], room[final], far[final], far[default], points,
-                       time.monotonic() - started)
+    return Calibration(final[0], final[1], room[final], far[final], default[0].imbalance,
+                       len(points), seconds, (dac, trim))
+
+
+def search(chosen: Setting) -> Calibration:
+    """Codes chosen at 27 C with the corner's process and the run's draw."""
+    started = time.monotonic()
+    output = spice.run(search_deck(chosen, "codes"), chosen.folder / "codes", "codes")
+    return searched(search_points(output), chosen, time.monotonic() - started)
 
 
 # ----------------------------------------------------------------------
@@ -380,32 +497,61 @@ def dac_table(chosen: Setting, codes: list[int] | None = None,
             for code in codes]
 
 
-def two_tones(chosen: Setting, dac_code: int, trim_code: int) -> dict[str, float]:
-    """IIP3 from one window at Pin, and the IM3 slope from one 10 dB higher."""
+@dataclass(frozen=True)
+class Tones:
+    step_s: float                   # time step, and the grid of the window
+    reltol: float
+    preroll_s: float                # start before the window
+
+
+TONES = Tones(TONE_STEP_S, TONE_RELTOL, PREROLL_S)
+WINDOWS = (("low", 0.0), ("high", measure.SLOPE_STEP_DB))
+
+
+def child_cpu_s() -> float:
+    """CPU time of this process's ended children, ngspice's runs."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def tone_deck(chosen: Setting, dac_code: int, trim_code: int, power_dbm: float, name: str,
+              tones: Tones = TONES) -> str:
+    """One two-tone window at a power, the tones of the corner's file."""
+    f1, f2 = chosen.param("iip3_f1"), chosen.param("iip3_f2")
+    return spice.render(
+        "lna_iip3.sp.j2", name=name, **circuit(chosen, dac_code, trim_code), pin_dbm=power_dbm,
+        tones={"emf_v": measure.tone_emf_v(power_dbm, chosen.param("rsrc")), "f1": f1, "f2": f2},
+        step=tones.step_s, stop=tones.preroll_s + 1 / (f2 - f1), reltol=tones.reltol,
+        table=f"{name}.txt")
+
+
+def tone_window(chosen: Setting, folder: Path, name: str,
+                tones: Tones = TONES) -> measure.TwoTone:
+    """Tone and IM3 powers of the window that a run wrote."""
     f1, f2 = chosen.param("iip3_f1"), chosen.param("iip3_f2")
     spacing = f2 - f1
+    table = measure.read_table(folder / f"{name}.txt", ["vdiff"], scale="time")
+    amplitudes = measure.window_spectrum(table["time"], table["vdiff"], tones.preroll_s, spacing,
+                                         highest_hz=f2 + 2 * spacing * measure.IM3_NEIGHBOURS)
+    return measure.two_tone(amplitudes, f1, f2, spacing)
+
+
+def two_tones(chosen: Setting, dac_code: int, trim_code: int,
+              tones: Tones = TONES) -> dict[str, float]:
+    """IIP3 from one window at Pin, and the IM3 slope from one 10 dB higher."""
     pin = chosen.param("iip3_pin_dbm")
     found = {}
-    for label, power in (("low", pin), ("high", pin + measure.SLOPE_STEP_DB)):
+    started, used = time.monotonic(), child_cpu_s()
+    for label, step_db in WINDOWS:
         name = f"iip3_{label}"
         folder = chosen.folder / name
-        text = spice.render(
-            "lna_iip3.sp.j2", name=name, **circuit(chosen, dac_code, trim_code), pin_dbm=power,
-            tones={"emf_v": measure.tone_emf_v(power, chosen.param("rsrc")), "f1": f1, "f2": f2},
-            step=TONE_STEP_S, stop=PREROLL_S + 1 / spacing, reltol=TONE_RELTOL,
-            table=f"{name}.txt")
-        started = time.monotonic()
-        spice.run(text, folder, name)
-        found[f"{label}_s"] = time.monotonic() - started
-        table = measure.read_table(folder / f"{name}.txt", ["vdiff"], scale="time")
-        amplitudes = measure.window_spectrum(table["time"], table["vdiff"], PREROLL_S, spacing,
-                                             highest_hz=f2 + 2 * spacing * measure.IM3_NEIGHBOURS)
-        found[label] = measure.two_tone(amplitudes, f1, f2, spacing)
+        spice.run(tone_deck(chosen, dac_code, trim_code, pin + step_db, name, tones), folder, name)
+        found[label] = tone_window(chosen, folder, name, tones)
     slope = measure.checked_slope(measure.im3_slope(found["low"].p3_db, found["high"].p3_db,
                                                     measure.SLOPE_STEP_DB))
     return {"iip3_dbm": measure.iip3_dbm(pin, found["low"].p1_db, found["low"].p3_db),
             "im3_slope": slope, "im3_height_db": min(found["low"].im3_height_db),
-            "window_s": found["low_s"] + found["high_s"]}
+            "window_s": time.monotonic() - started, "window_cpu_s": child_cpu_s() - used}
 
 
 def flags(value: tuple[float, float], chosen: Setting) -> tuple[int, int]:

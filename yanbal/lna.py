@@ -33,6 +33,13 @@ TRIM_BITS = 3
 DEFAULT_DAC_CODE = 0b1000
 DEFAULT_TRIM_CODE = 0b100
 
+# Senses that the code search bisects on, OUTP the CG side: a higher DAC
+# code raises the CS gain, so OUTP less OUTN in dB falls, and a higher
+# trim code adds compensation, so OUTP's lag behind the opposite of OUTN
+# shrinks and the signed phase imbalance rises.
+GAIN_FALLS_WITH_DAC = True
+PHASE_RISES_WITH_TRIM = True
+
 
 @dataclass(frozen=True)
 class Core:

@@ -2,6 +2,7 @@
 # measure.py                figures of merit from simulated values
 # ----------------------------------------------------------------------
 
+import cmath
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -179,6 +180,13 @@ def phase_imbalance_deg(outp_deg: float, outn_deg: float) -> float:
     return abs(wrap_deg(outp_deg - outn_deg - 180.0))
 
 
+def signed_phase_imbalance_deg(outp: complex, outn: complex) -> float:
+    """wrap(angle OUTP - angle OUTN - 180) of two complex output voltages."""
+    outp_deg = math.degrees(cmath.phase(complex(checked("outp", outp, nonzero=True))))
+    outn_deg = math.degrees(cmath.phase(complex(checked("outn", outn, nonzero=True))))
+    return wrap_deg(outp_deg - outn_deg - 180.0)
+
+
 def phase_imbalance_of(outp: Value, outn: Value) -> Value:
     """Phase imbalance in degrees of two complex output voltages."""
     outp_deg = numpy.degrees(numpy.angle(checked("outp", outp, nonzero=True)))
@@ -187,6 +195,13 @@ def phase_imbalance_of(outp: Value, outn: Value) -> Value:
     found = [phase_imbalance_deg(float(p), float(n))
              for p, n in zip(outp_deg.ravel(), outn_deg.ravel())]
     return shaped(numpy.reshape(found, outp_deg.shape))
+
+
+def signed_gain_imbalance_db(outp: complex, outn: complex) -> float:
+    """20 log10|OUTP| - 20 log10|OUTN| of two complex output voltages."""
+    outp_db = 20 * math.log10(abs(complex(checked("outp", outp, nonzero=True))))
+    outn_db = 20 * math.log10(abs(complex(checked("outn", outn, nonzero=True))))
+    return outp_db - outn_db
 
 
 def gain_imbalance_db(outp: Value, outn: Value) -> Value:

@@ -9,4 +9,5 @@ C1      b  0  1p
 
 .tran 0.1n 20n
 .meas tran v_avg avg v(b) from=2n to=8n
+.options klu
 .end

@@ -6,6 +6,7 @@ dropped line
 V1      a  0  dc 1
 R1      a  0
 
+.options klu
 .control
 op
 print v(a)

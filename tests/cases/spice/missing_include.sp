@@ -8,6 +8,7 @@ missing include
 V1      a  0  dc 1
 R1      a  0  1k
 
+.options klu
 .control
 op
 print v(a)

@@ -6,6 +6,7 @@ missing vector
 V1      a  0  dc 1
 R1      a  0  1k
 
+.options klu
 .control
 op
 print gain_db
