@@ -124,6 +124,12 @@ def test_tone_met_just_either_side_of_each_bound():
     assert not budget.tone_met(tone("a", 5.0, 1.0, slope=2.69), REFERENCE)
 
 
+def test_a_failed_setting_is_never_met():
+    failed = budget.ToneRun("failed", TONES, True, 5.0, 3.0, 40.0, (1.0,), "ngspice failed")
+    assert not budget.tone_met(failed, REFERENCE)
+    assert not budget.tone_met(tone("a", 5.0, 1.0), failed)
+
+
 def test_chosen_tones_is_the_cheapest_met_in_both_orders():
     runs = [tone("cheap_off", 5.6, 10.0), tone("cheap", 5.2, 20.0), tone("dear", 5.0, 30.0)]
     for ordered in (runs, runs[::-1]):

@@ -350,6 +350,51 @@ def measured(lines: dict[float, float]) -> measure.TwoTone:
     return measure.two_tone(amplitudes, f1_hz, f2_hz, f2_hz - f1_hz)
 
 
+# ----------------------------------------------------------------------
+# Transient points on a grid
+# ----------------------------------------------------------------------
+
+def uneven(step_s: float, count: int) -> numpy.ndarray:
+    """Time points of a grid with one point between each tenth pair, and a repeat."""
+    grid = numpy.arange(count) * step_s
+    between = grid[5::10][:-1] + 0.37 * step_s
+    times = numpy.sort(numpy.concatenate([grid, between, grid[20:21]]))
+    return times
+
+
+def test_on_grid_puts_a_tone_on_the_grid_within_a_cubic_error():
+    # 2.4 GHz at 10 ps: the cubic's error is near (w h)^4 / 384 of the amplitude
+    step_s, frequency = 10e-12, 2.4e9
+    times = uneven(step_s, 2001)
+    grid, values = measure.on_grid(times, numpy.sin(2 * math.pi * frequency * times), step_s)
+    assert grid.size == 2001
+    assert grid[-1] == pytest.approx(2000 * step_s)
+    exact = numpy.sin(2 * math.pi * frequency * grid)
+    assert numpy.max(numpy.abs(values - exact)) < 1e-5
+    # a straight line between the points errs by (w h)^2 / 8
+    line = numpy.interp(grid + 0.5 * step_s, times, numpy.sin(2 * math.pi * frequency * times))
+    assert numpy.max(numpy.abs(line - numpy.sin(2 * math.pi * frequency * (grid + 0.5 * step_s)))) > 1e-3
+
+
+def test_on_grid_keeps_a_repeated_point_once():
+    times = numpy.array([0.0, 1.0, 1.0, 2.0, 3.0, 4.0])
+    grid, values = measure.on_grid(times, times * 2, 1.0)
+    assert list(grid) == [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert values == pytest.approx(grid * 2)
+
+
+@pytest.mark.parametrize("times, values, step, message", [
+    ([0.0, 2.0, 1.0, 3.0, 4.0], [0.0] * 5, 1.0, "falls back at sample 2"),
+    ([0.0, 1.0, 1.0, 2.0], [0.0] * 4, 1.0, "too few"),
+    ([0.0, 1.0, 2.0, 3.0], [0.0] * 3, 1.0, "3 samples"),
+    ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, float("nan"), 3.0], 1.0, "not finite"),
+    ([0.0, 1.0, 2.0, 3.0], [0.0] * 4, 0.0, "step_s"),
+])
+def test_on_grid_refuses_garbled_points(times, values, step, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.on_grid(numpy.array(times), numpy.array(values), step)
+
+
 def test_window_spectrum_gives_peak_complex_amplitudes():
     # Put 30 MHz between the 20 MHz bins on whole cycles of the window, so it must not leak.
     time_s, voltage = signal({20e6: 0.25, 30e6: 0.5})
@@ -385,6 +430,19 @@ def test_im3_21db_above_the_floor_passes_and_19db_fails():
         measured(sidebands(floor_v * 10 ** (19 / 20), floor_v * 10 ** (30 / 20), floor_v))
     with pytest.raises(measure.MeasureError, match="2.42e\\+09 Hz stands 19.00 dB"):
         measured(sidebands(floor_v * 10 ** (30 / 20), floor_v * 10 ** (19 / 20), floor_v))
+
+
+def test_im3_clearance_given_by_the_caller():
+    # 15 dB passes a clearance of 14 dB and of none, and fails one of 16 dB
+    floor_v = 1e-6
+    lines = sidebands(floor_v * 10 ** (15 / 20), floor_v * 10 ** (30 / 20), floor_v)
+    f1_hz, f2_hz, _ = spec_tones()
+    amplitudes = measure.window_spectrum(*signal(lines), PREROLL_S, f2_hz - f1_hz)
+    for clearance in (14.0, -math.inf):
+        found = measure.two_tone(amplitudes, f1_hz, f2_hz, f2_hz - f1_hz, clearance)
+        assert found.im3_height_db == pytest.approx((15.0, 30.0))
+    with pytest.raises(measure.MeasureError, match="less than 16 dB"):
+        measure.two_tone(amplitudes, f1_hz, f2_hz, f2_hz - f1_hz, 16.0)
 
 
 @pytest.mark.parametrize("f1_hz, f2_hz, message", [

@@ -207,6 +207,7 @@ class ToneRun:
     slope: float
     height_db: float                # least IM3 height over neighbours
     cpu_s: tuple[float, ...]        # each window
+    error: str = ""                 # why the setting gave no figures
 
 
 # name, step, reltol, pre-roll, KLU
@@ -218,29 +219,32 @@ TONE_SETTINGS = (
     ("s20_r1e-3", 20e-12, 1e-3, 10e-9, True),
     ("s20_p5",    20e-12, 1e-4, 5e-9,  True),
     ("s25_r1e-4", 25e-12, 1e-4, 10e-9, True),
+    ("s40_r1e-4", 40e-12, 1e-4, 10e-9, True),
 )
 
 
-def tone_run(task: tuple) -> ToneRun | str:
+def tone_run(task: tuple) -> ToneRun:
+    """A setting's windows, its figures judged later; a run that fails keeps its reason."""
     name, step, reltol, preroll, klu, netlist, folder, codes, windows = task
     tones = calibrate.Tones(step, reltol, preroll)
-    chosen = setting(netlist, folder / name, corner=TONE_CORNER, seed=None)
-    pin = chosen.param("iip3_pin_dbm")
+    found, cpu = {}, []
     try:
-        found, cpu = {}, []
+        chosen = setting(netlist, folder / name, corner=TONE_CORNER, seed=None)
+        pin = chosen.param("iip3_pin_dbm")
         for label, step_db in windows:
             window = f"iip3_{label}"
             deck = calibrate.tone_deck(chosen, *codes, pin + step_db, window, tones)
             used, _ = timed(solver(deck, klu), chosen.folder / window, window)
             cpu.append(used)
-            found[label] = calibrate.tone_window(chosen, chosen.folder / window, window, tones)
+            found[label] = calibrate.tone_window(chosen, chosen.folder / window, window, tones,
+                                                 clearance_db=-math.inf)
         low = found["low"]
         slope = (measure.im3_slope(low.p3_db, found["high"].p3_db, measure.SLOPE_STEP_DB)
-                 if "high" in found else float("nan"))
+                 if "high" in found else math.nan)
         return ToneRun(name, tones, klu, measure.iip3_dbm(pin, low.p1_db, low.p3_db), slope,
                        min(low.im3_height_db), tuple(cpu))
-    except (spice.SpiceError, measure.MeasureError, BudgetError) as error:
-        return f"{name}: {error}"
+    except (spice.SpiceError, measure.MeasureError, BudgetError, calibrate.BenchError) as error:
+        return ToneRun(name, tones, klu, math.nan, math.nan, math.nan, tuple(cpu), str(error))
 
 
 def tone_study(netlist: str, folder: Path, workers: int) -> tuple[tuple[int, int], list[ToneRun]]:
@@ -248,7 +252,7 @@ def tone_study(netlist: str, folder: Path, workers: int) -> tuple[tuple[int, int
     found = calibrate.search(setting(netlist, folder / "search", corner=TONE_CORNER, seed=None))
     codes = (found.dac, found.trim)
     tasks = [(*entry, netlist, folder, codes, calibrate.WINDOWS) for entry in TONE_SETTINGS]
-    return codes, settled(pooled(tone_run, tasks, workers), "two-tone settings")
+    return codes, pooled(tone_run, tasks, workers)
 
 
 def pooled(function, tasks: list, workers: int) -> list:
@@ -258,13 +262,6 @@ def pooled(function, tasks: list, workers: int) -> list:
         return list(pool.map(function, tasks))
 
 
-def settled(found: list, what: str) -> list:
-    failed = [text for text in found if isinstance(text, str)]
-    if failed:
-        raise BudgetError(f"{len(failed)} of {len(found)} {what} failed, first: {failed[0]}")
-    return found
-
-
 def window_stages(netlist: str, folder: Path, codes: tuple[int, int]) -> list[Stage]:
     """One window at the bench's settings with KLU, and at the earlier ones without."""
     found = []
@@ -272,8 +269,8 @@ def window_stages(netlist: str, folder: Path, codes: tuple[int, int]) -> list[St
                              ("bench", calibrate.TONES, True)):
         run = tone_run((name, tones.step_s, tones.reltol, tones.preroll_s, klu, netlist,
                         folder / "windows", codes, calibrate.WINDOWS[:1]))
-        if isinstance(run, str):
-            raise BudgetError(run)
+        if run.error:
+            raise BudgetError(f"the {name} window failed: {run.error}")
         found.append(Stage("one two-tone window", "klu" if klu else "default", run.cpu_s[0],
                            note=f"{tones.step_s * 1e12:g} ps, reltol {tones.reltol:g}"))
     return found
@@ -288,7 +285,8 @@ TONE_HEIGHT_DB = 20.0
 
 
 def tone_met(run: ToneRun, reference: ToneRun) -> bool:
-    return (abs(run.iip3_dbm - reference.iip3_dbm) <= TONE_ERROR_DB
+    return (not run.error and not reference.error
+            and abs(run.iip3_dbm - reference.iip3_dbm) <= TONE_ERROR_DB
             and run.height_db >= TONE_HEIGHT_DB
             and abs(run.slope - measure.IM3_SLOPE) <= measure.IM3_SLOPE_MARGIN)
 

@@ -27,10 +27,12 @@ TIE = 0.001                         # J within this of the least is a tie
 PREROLL_S = 10e-9                   # two-tone start before the window
 BALANCE = 1e-6                      # dB or degrees from zero, taken as balance
 
-# Step and reltol of the two-tone transient. At tt on the schematic, 10 ps
-# with reltol 1e-4 gave the IIP3 of 5 ps with 1e-5 within 0.01 dB in half
-# the time. A tighter reltol at 10 ps put timepoints off the grid, and
-# linearize then raised the floor above the IM3 products.
+# Step and reltol of the two-tone transient, chosen by the budget's
+# two-tone study (Yanbal LNA simulation budget, section 5). The window
+# is read at ngspice's own time points and put on the grid by a cubic
+# spline: ngspice's linearize, a straight line between them, raised the
+# floor and moved the IM3 products by up to 1 dB wherever a tight reltol
+# put time points off the grid.
 TONE_STEP_S = 10e-12
 TONE_RELTOL = 1e-4
 
@@ -525,15 +527,16 @@ def tone_deck(chosen: Setting, dac_code: int, trim_code: int, power_dbm: float, 
         table=f"{name}.txt")
 
 
-def tone_window(chosen: Setting, folder: Path, name: str,
-                tones: Tones = TONES) -> measure.TwoTone:
-    """Tone and IM3 powers of the window that a run wrote."""
+def tone_window(chosen: Setting, folder: Path, name: str, tones: Tones = TONES,
+                clearance_db: float = measure.IM3_CLEARANCE_DB) -> measure.TwoTone:
+    """Tone and IM3 powers of the window that a run wrote, the IM3 clear of its neighbours."""
     f1, f2 = chosen.param("iip3_f1"), chosen.param("iip3_f2")
     spacing = f2 - f1
     table = measure.read_table(folder / f"{name}.txt", ["vdiff"], scale="time")
-    amplitudes = measure.window_spectrum(table["time"], table["vdiff"], tones.preroll_s, spacing,
+    time_s, vdiff = measure.on_grid(table["time"], table["vdiff"], tones.step_s)
+    amplitudes = measure.window_spectrum(time_s, vdiff, tones.preroll_s, spacing,
                                          highest_hz=f2 + 2 * spacing * measure.IM3_NEIGHBOURS)
-    return measure.two_tone(amplitudes, f1, f2, spacing)
+    return measure.two_tone(amplitudes, f1, f2, spacing, clearance_db)
 
 
 def two_tones(chosen: Setting, dac_code: int, trim_code: int,

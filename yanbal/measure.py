@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+from scipy.interpolate import CubicSpline
 
 from yanbal.spice import NUMBER
 
@@ -284,6 +285,32 @@ def trace(name: str, values: Value) -> numpy.ndarray:
     return array.astype(float)
 
 
+def on_grid(time_s: Value, voltage: Value, step_s: float) -> tuple[numpy.ndarray, numpy.ndarray]:
+    """A transient's own time points put on a uniform grid from its start by a cubic spline.
+
+    ngspice writes a point at each time step that it took, some of them
+    between the grid's points; a repeated time point at a breakpoint is
+    kept once. A cubic carries an error of the step's fourth power, where
+    ngspice's linearize carries one of its square into the spectrum.
+    """
+    times = trace("time_s", time_s)
+    values = trace("voltage", voltage)
+    if values.size != times.size:
+        raise MeasureError(f"voltage has {values.size} samples, time_s {times.size}")
+    step = number("step_s", step_s, above_zero=True)
+    steps = numpy.diff(times)
+    if numpy.any(steps < 0):
+        back = int(numpy.flatnonzero(steps < 0)[0]) + 1
+        raise MeasureError(f"time_s falls back at sample {back}")
+    kept = numpy.concatenate([[True], steps > 0])
+    times, values = times[kept], values[kept]
+    if times.size < 4:
+        raise MeasureError(f"time_s has {times.size} distinct points, too few for a cubic")
+    count = int(math.floor((times[-1] - times[0]) / step * (1 + 1e-12))) + 1
+    grid = times[0] + numpy.arange(count) * step
+    return grid, CubicSpline(times, values)(grid)
+
+
 def window_spectrum(time_s: Value, voltage: Value, start_s: float, spacing_hz: float,
                     periods: int = 1, highest_hz: float | None = None) -> numpy.ndarray:
     """Peak complex amplitude at each multiple of spacing_hz from 0 Hz."""
@@ -373,8 +400,9 @@ def tone_bin(name: str, frequency_hz: float, spacing_hz: float) -> int:
     return index
 
 
-def two_tone(amplitudes: Value, f1_hz: float, f2_hz: float, spacing_hz: float) -> TwoTone:
-    """P1 and P3 in dB of peak volts, and each IM3 bin's height."""
+def two_tone(amplitudes: Value, f1_hz: float, f2_hz: float, spacing_hz: float,
+             clearance_db: float = IM3_CLEARANCE_DB) -> TwoTone:
+    """P1 and P3 in dB of peak volts, and each IM3 bin's height, at least clearance_db."""
     magnitudes = numpy.abs(checked("amplitudes", amplitudes))
     if magnitudes.ndim != 1:
         raise MeasureError("amplitudes is not a one-dimensional spectrum")
@@ -410,10 +438,10 @@ def two_tone(amplitudes: Value, f1_hz: float, f2_hz: float, spacing_hz: float) -
             neighbours += found
         floor = float(numpy.median(neighbours))
         height_db = math.inf if floor == 0 else level_db(magnitudes[index] / floor)
-        if height_db < IM3_CLEARANCE_DB:
+        if height_db < clearance_db:
             raise MeasureError(f"the IM3 bin at {index * spacing:g} Hz stands {height_db:.2f} dB "
                                f"above the median of its neighbours, less than "
-                               f"{IM3_CLEARANCE_DB:g} dB")
+                               f"{clearance_db:g} dB")
         heights.append(height_db)
 
     # means in dB
