@@ -10,7 +10,7 @@ BUILD   := build
 CONFIGS := $(filter-out lna_full lna_crossings,$(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 .PHONY: install netlists layout benches views test signoff primitives datasheet sizing characterise \
-        crossings dac
+        crossings dac budget
 
 # ----------------------------------------------------------------------
 # Install
@@ -99,3 +99,16 @@ dac: install
 # LNA sizing report, on the primitives' sign-off run
 sizing: primitives
 	$(PYTHON) -m yanbal.sizing --doc doc/sizing.rst
+
+# ----------------------------------------------------------------------
+# Simulation budget on the extracted parts, outside CI
+# ----------------------------------------------------------------------
+# The two-tone study runs its settings side by side, then every stage
+# runs alone; the datasheet reads a saved .ci/run output as well.
+
+CI_RUN ?= $(BUILD)/ci-run.txt
+
+budget: install
+	$(PYTHON) -m yanbal.budget tones
+	$(PYTHON) -m yanbal.budget stages
+	$(PYTHON) -m yanbal.budget doc --ci $(CI_RUN)

@@ -177,7 +177,7 @@ def test_projection_against_a_hand_calculation():
     assert found["alpha"] == pytest.approx(0.5)
     layout = found["views"]["layout"]
     assert layout["equations"] == 4000 + 3 * 400
-    growth = (5200 / 4000) ** 0.5
+    growth = 5200 / 4000
     # 96 runs' Python starts stay, the rest grows
     lna_s = 96 * 0.5 + (209.2 - 96 * 0.5) * growth
     assert layout["lna_s"] == pytest.approx(lna_s)

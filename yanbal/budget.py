@@ -331,14 +331,18 @@ def fault_stage(folder: Path) -> tuple[Stage, int]:
 # ----------------------------------------------------------------------
 # The layout's wiring, extracted with resistance, is taken to add
 # WIRING_NODES equations for every pin that the block's top level
-# joins: a contact stack, a bend and a branch of its route. Each cost
-# grows with the equations at the power that the per-code cost shows
-# between the schematic and the extracted parts. The short form's runs
+# joins: a contact stack, a bend and a branch of its route. Each
+# simulation's cost is taken to grow in proportion to the equations.
+# The wiring adds resistors and capacitors, cheap to evaluate, so the
+# matrix grows and the device evaluation does not; the power that the
+# per-code cost shows between the schematic and the extracted parts,
+# which add devices' fingers and wiring together, is printed beside. The short form's runs
 # are counted from the locked file: each corner runs ac, s11, noise and
 # reach (a search and a bench run each, reach without the run) and iip3
 # (a search and two windows); each cal sample runs one search.
 
 WIRING_NODES = 3
+GROWTH_POWER = 1.0                  # of the equations, for the wiring
 CI_CORES = 2
 CI_LIMIT_S = 3600
 CI_STAGE = re.compile(r"^=== stage (\w+) (?:took (\d+) s|CPU ([\d.]+) s user, ([\d.]+) s system)$")
@@ -463,7 +467,7 @@ def projection(found: dict, ci: dict[str, dict[str, float]], pins: int) -> dict:
     for name, equations_count in (("extracted parts", counts["extracted"]),
                                   ("layout", layout), ("layout, wiring doubled",
                                                        counts["extracted"] + 2 * WIRING_NODES * pins)):
-        growth = (equations_count / counts["extracted"]) ** alpha
+        growth = (equations_count / counts["extracted"]) ** GROWTH_POWER
         lna_s = runs * cost["python"] + (parts_s - runs * cost["python"]) * growth
         checks_s = 0.0 if name == "extracted parts" else ci["signoff primitives"]["cpu_s"]
         signoff_s = ci["signoff primitives"]["cpu_s"] + lna_s + checks_s

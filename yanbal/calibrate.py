@@ -33,7 +33,7 @@ BALANCE = 1e-6                      # dB or degrees from zero, taken as balance
 # spline: ngspice's linearize, a straight line between them, raised the
 # floor and moved the IM3 products by up to 1 dB wherever a tight reltol
 # put time points off the grid.
-TONE_STEP_S = 10e-12
+TONE_STEP_S = 40e-12
 TONE_RELTOL = 1e-4
 
 
