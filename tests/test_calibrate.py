@@ -441,36 +441,40 @@ def test_past_balance_just_either_side(value, falls, past):
 
 STAND_IN = Path(__file__).parent / "cases" / "calibrate" / "search_stand_in.spice"
 
-# gain crossing, phase crossing, centre of the neighbourhood
+# gain crossing, phase crossing, gain a trim code, centre of the neighbourhood
 CROSSINGS = {
-    "middle":      (4.5, 2.5, (5, 3)),
-    "at_zero":     (6.0, 3.0, (6, 3)),
-    "low_ends":    (-1.0, -1.0, (0, 0)),
-    "high_ends":   (20.0, 10.0, (15, 7)),
+    "middle":      (4.5, 2.5, 0.0, (5, 3)),
+    "at_zero":     (6.0, 3.0, 0.0, (6, 3)),
+    "low_ends":    (-1.0, -1.0, 0.0, (0, 0)),
+    "high_ends":   (20.0, 10.0, 0.0, (15, 7)),
+    # 5 at trim 4, then trim 2, where the gain is 2 dB lower: DAC 3
+    "coupled":     (4.5, 1.5, 1.0, (3, 2)),
 }
 
 
-def stand_in_setting(tmp_path: Path, corner: str, gain_cross: float,
-                     phase_cross: float) -> calibrate.Setting:
+def stand_in_setting(tmp_path: Path, corner: str, gain_cross: float, phase_cross: float,
+                     trim_gain: float = 0.0) -> calibrate.Setting:
     chosen = calibrate.standalone(corner, STAND_IN.read_text(), tmp_path)
     params = [line for line in chosen.header.read_text().splitlines()
               if line.startswith((".param", ".temp"))]
-    params += [f".param gain_cross={gain_cross!r}", f".param phase_cross={phase_cross!r}"]
+    params += [f".param gain_cross={gain_cross!r}", f".param phase_cross={phase_cross!r}",
+               f".param trim_gain={trim_gain!r}"]
     chosen.header.write_text("\n".join(params) + "\n")
     return chosen
 
 
 @pytest.mark.parametrize("case", sorted(CROSSINGS))
 def test_search_run_finds_the_first_codes_past_balance(tmp_path, case):
-    gain_cross, phase_cross, centre = CROSSINGS[case]
-    found = calibrate.search(stand_in_setting(tmp_path, "ss_hot", gain_cross, phase_cross))
+    gain_cross, phase_cross, trim_gain, centre = CROSSINGS[case]
+    found = calibrate.search(stand_in_setting(tmp_path, "ss_hot", gain_cross, phase_cross,
+                                              trim_gain))
     assert found.centre == centre
-    assert found.points == len(planned(gain_cross, phase_cross, 125.0))
+    assert found.points == len(planned(gain_cross, phase_cross, 125.0, trim_gain))
 
 
 def test_search_run_at_27c_measures_the_neighbourhood_once(tmp_path):
     found = calibrate.search(stand_in_setting(tmp_path, "tt", 4.5, 2.5))
-    assert found.points == lna.DAC_BITS + lna.TRIM_BITS + 9 + 1
+    assert found.points == 2 * lna.DAC_BITS + lna.TRIM_BITS + 9 + 1
     assert found.far == found.room
 
 
@@ -478,20 +482,29 @@ def test_search_run_at_27c_measures_the_neighbourhood_once(tmp_path):
 # Points of a search run
 # ----------------------------------------------------------------------
 
-def planned(gain_cross: float, phase_cross: float, temp_c: float) -> list[calibrate.Point]:
+def planned(gain_cross: float, phase_cross: float, temp_c: float,
+            trim_gain: float = 0.0) -> list[calibrate.Point]:
     """The points that a search run prints for the stand-in's crossings."""
+    def signed_gain(dac, trim):
+        return gain_cross - dac + trim_gain * (trim - 4)
+
     def point(dac, trim, temp):
-        gain = 10 ** ((gain_cross - dac) / 20)
+        gain = 10 ** (signed_gain(dac, trim) / 20)
         turn = math.radians(2 * (phase_cross - trim))
         return calibrate.Point(dac, trim, temp, complex(gain, 0), -complex(math.cos(turn),
                                                                             math.sin(turn)))
     points = [point(code, 4, 27.0) for code, _ in
-              bisected([gain_cross - code for code in range(16)], True)]
-    dac, _ = calibrate.replay([(p.dac, gain_cross - p.dac) for p in points], 16, True, "DAC")
+              bisected([signed_gain(code, 4) for code in range(16)], True)]
+    dac, _ = calibrate.replay([(p.dac, signed_gain(p.dac, 4)) for p in points], 16, True, "DAC")
     steps = [point(dac, code, 27.0) for code, _ in
              bisected([2 * (code - phase_cross) for code in range(8)], False)]
     trim, _ = calibrate.replay([(p.trim, 2 * (p.trim - phase_cross)) for p in steps], 8, False,
                                "trim")
+    again = [point(code, trim, 27.0) for code, _ in
+             bisected([signed_gain(code, trim) for code in range(16)], True)]
+    dac, _ = calibrate.replay([(p.dac, signed_gain(p.dac, trim)) for p in again], 16, True,
+                              "second DAC")
+    steps += again
     codes = calibrate.neighbourhood(dac, trim)
     points += steps + [point(*code, 27.0) for code in codes]
     if temp_c != 27.0:

@@ -265,7 +265,8 @@ def neighbourhood(dac: int, trim: int) -> list[tuple[int, int]]:
 # One batch run on the header (lna_search.sp.j2): a bisection on the
 # signed gain imbalance over the DAC codes at the default trim, one on
 # the signed phase imbalance over the trim codes at the DAC code found,
-# then the 3 x 3 neighbourhood of that point at 27 C and at the corner's
+# the DAC bisection again at that trim code, since the trim moves the
+# gain, then the 3 x 3 neighbourhood of that point at 27 C and at the corner's
 # temperature, and the default code at the corner for the raw flags.
 # The control loop takes each step; Python replays every step from the
 # printed outputs and fails on any that it would have taken otherwise.
@@ -383,6 +384,12 @@ def searched(points: list[Point], chosen: Setting, seconds: float = 0.0) -> Cali
                          for point in left], trims, not lna.PHASE_RISES_WITH_TRIM, "trim")
     steps = taken(left, used, "the trim bisection")
     held(steps, [(dac, point.trim) for point in steps], ROOM_C, "the trim bisection")
+
+    # DAC bisection again at that trim code
+    dac, used = replay([(point.dac, measure.signed_gain_imbalance_db(point.outp, point.outn))
+                        for point in left], dacs, lna.GAIN_FALLS_WITH_DAC, "second DAC")
+    steps = taken(left, used, "the second DAC bisection")
+    held(steps, [(point.dac, trim) for point in steps], ROOM_C, "the second DAC bisection")
 
     # neighbourhood, at 27 C and at the corner
     codes = neighbourhood(dac, trim)

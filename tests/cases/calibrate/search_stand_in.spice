@@ -2,9 +2,9 @@
 * search_stand_in.spice     LNA of ideal parts for the code search
 * ----------------------------------------------------------------------
 * A test stand-in with the block's ports. OUTP less OUTN in dB is
-* gain_cross less the DAC code, and the signed phase imbalance is
-* 2 degrees a trim code less phase_cross: the first code past balance
-* is known for any pair of crossings.
+* gain_cross less the DAC code, plus trim_gain dB a trim code above 4,
+* and the signed phase imbalance is 2 degrees a trim code less
+* phase_cross: the first code past balance is known for any crossings.
 
 .subckt lna VDD VSS IN OUTP OUTN IBIAS DAC0 DAC1 DAC2 DAC3 PTRIM0 PTRIM1 PTRIM2
 
@@ -26,7 +26,7 @@ Hquad   quad   VSS    Vquad     {1 / (6.283185307179586 * fop * 1e-12)}
 Rquad   quad   VSS    1k
 
 * outputs
-Bp      OUTP   VSS    v = v(IN) * pwr(10, (gain_cross - v(dac)) / 20)
+Bp      OUTP   VSS    v = v(IN) * pwr(10, (gain_cross - v(dac) + trim_gain * (v(trim) - 4)) / 20)
 Bn      OUTN   VSS    v = -(v(IN) * cos(2 * pi / 180 * (phase_cross - v(trim))) + v(quad) * sin(2 * pi / 180 * (phase_cross - v(trim))))
 
 .ends lna
