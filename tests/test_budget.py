@@ -192,3 +192,31 @@ def test_projection_fails_on_a_missing_stage():
     ci = budget.ci_stages((CASES / "ci_run.txt").read_text())
     with pytest.raises(budget.BudgetError, match="0 rows"):
         budget.projection(found, ci, pins=400)
+
+
+# ----------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------
+
+def run_record() -> dict:
+    return {"command": "python -m yanbal.budget stages", "date": "2026-12-23 12:00 UTC",
+            "commit": "abc1234", "cores": 8, "load_before": 0.1, "load_after": 1.0}
+
+
+def test_document_names_its_runs_and_the_chosen_setting():
+    found = stages_found() | run_record() | {"caught": 0, "agreement": [
+        {"corner": "tt", "seed": None, "searched": [7, 5], "best": [7, 5], "agrees": True,
+         "points": 20, "searched_j": 0.12, "best_j": 0.12}]}
+    for row in list(found["stages"]["extracted"]):
+        found["stages"]["extracted"].append(row | {"solver": "default", "cpu_s": 2 * row["cpu_s"]})
+    runs = [tone("reference", 5.0, 1000.0), tone("cheap", 5.2, 20.0),
+            budget.ToneRun("broken", TONES, True, float("nan"), float("nan"), float("nan"), (),
+                           "ngspice failed")]
+    tones = run_record() | {"codes": [7, 5], "runs": [
+        {**run.__dict__, "tones": run.tones.__dict__, "cpu_s": list(run.cpu_s)} for run in runs]}
+    ci = budget.ci_stages((CASES / "ci_run.txt").read_text())
+    text = budget.document(tones, found, ci, "ci_run.txt")
+    assert "``python -m yanbal.budget stages``" in text
+    assert "The cheapest met setting is ``cheap``" in text
+    assert "failed: ngspice failed" in text
+    assert "trim_reach_ok = 0" in text

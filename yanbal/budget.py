@@ -357,8 +357,8 @@ def top_pins(netlist: str) -> int:
                       re.MULTILINE | re.DOTALL)
     if not found:
         raise BudgetError(f"the netlist holds no subcircuit {lna.BLOCK_CELL}")
-    return sum(len(line.split()) - 2 for line in found.group(0).splitlines()
-               if line[:1] in "Xx")
+    words = [line.split() for line in found.group(0).splitlines()]
+    return sum(len(word) - 2 for word in words if word and word[0][0] in "Xx")
 
 
 def exponent(cost_from: float, equations_from: int, cost_to: float, equations_to: int) -> float:
@@ -486,11 +486,18 @@ def document(tones: dict, found: dict, ci: dict, ci_run: str) -> str:
     chosen = chosen_tones(runs)
     reference = next(run for run in runs if run.name == "reference")
     block = lna.Lna()
+    stages = {view: [Stage(**row) for row in rows] for view, rows in found["stages"].items()}
+    pairs = []
+    for view, rows in stages.items():
+        for name in dict.fromkeys(row.name for row in rows):
+            pairs.append((view, name, *(next((row for row in rows if row.name == name
+                                              and row.solver == kind), None)
+                                        for kind in ("default", "klu"))))
     return spice.render(
-        "budget.rst.j2", tones=tones, runs=runs, chosen=chosen, reference=reference,
+        "budget.rst.j2", tones=tones, runs=runs, pairs=pairs, chosen=chosen, reference=reference,
         met={run.name: tone_met(run, reference) for run in runs}, found=found, ci=ci,
         ci_run=ci_run, projected=projection(found, ci, top_pins(lna.netlist(block))),
-        stages={view: [Stage(**row) for row in rows] for view, rows in found["stages"].items()},
+        stages=stages,
         bench_tones=calibrate.TONES, error_db=TONE_ERROR_DB, height_db=TONE_HEIGHT_DB,
         slope=measure.IM3_SLOPE, slope_margin=measure.IM3_SLOPE_MARGIN, wiring=WIRING_NODES,
         cores=CI_CORES, limit_s=CI_LIMIT_S, stage_corner=STAGE_CORNER, tone_corner=TONE_CORNER,

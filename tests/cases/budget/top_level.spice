@@ -7,6 +7,7 @@ R1 A B 1k
 
 .subckt lna VDD VSS IN OUTP
 X1 IN OUTP inner
+
 X2 VDD VSS inner
 X3 VDD IN inner
 R9 OUTP VSS 1k
