@@ -106,9 +106,11 @@ sizing: primitives
 # The two-tone study runs its settings side by side, then every stage
 # runs alone; the datasheet reads a saved .ci/run output as well.
 
-CI_RUN ?= $(BUILD)/ci-run.txt
+CI_RUN    ?= $(BUILD)/ci-run.txt
+CI_COMMIT ?= not named
+CI_DATE   ?= not named
 
 budget: install
 	$(PYTHON) -m yanbal.budget tones
 	$(PYTHON) -m yanbal.budget stages
-	$(PYTHON) -m yanbal.budget doc --ci $(CI_RUN)
+	$(PYTHON) -m yanbal.budget doc --ci $(CI_RUN) --ci-commit "$(CI_COMMIT)" --ci-date "$(CI_DATE)"

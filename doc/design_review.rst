@@ -322,10 +322,10 @@ yet and stay in ``signoff/pending`` through the LNA's rows.
 ================
 
 The findings below were shown on the block built from the primitives'
-extracted views, before any top-level wiring, with a separate bench. R15
-and R19 are built. R16 to R18 belong to the input network and to the
-budget of the extracted view, which are not built yet, and stay in
-``signoff/pending`` through the LNA's rows and ``yanbal:crossings``.
+extracted views, before any top-level wiring, with a separate bench. R15,
+R18 and R19 are built. R16 and R17 belong to the input network, which is
+not built yet, and stay in ``signoff/pending`` through the LNA's rows and
+``yanbal:crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -377,9 +377,12 @@ budget of the extracted view, which are not built yet, and stay in
      - ``signoff/lna_crossings.toml`` holds the six crossings as corners of
        the short form, and ``make crossings`` ran on the schematic
        block, its only view so far. There the worst NF is 5.31 dB at
-       ss_hot_rcl and the worst S11 −12.24 dB at ff_hot_rch, and the
-       ``iip3`` bench gives no value at ff_hot_rch, where its IM3 bins
-       stand only 6.2 dB above their neighbours. The sizing's table with
+       ss_hot_rcl and the worst S11 −12.24 dB at ff_hot_rch. The
+       ``iip3`` bench gave no value at ff_hot_rch while it read its window
+       through ngspice's linearize (IM3 bins 6.2 dB above their
+       neighbours); read through a cubic spline since R18, it gives
+       8.19 dBm there, the bins 23.9 dB above their neighbours and the
+       slope 3.02 (``make crossings`` at commit ``928724b``). The sizing's table with
        the crossings belongs to the input network of build step 6, and
        the extracted crossings to the layout, pending
    * - R17
@@ -403,7 +406,29 @@ budget of the extracted view, which are not built yet, and stay in
        and the budget table is set again from those runs.
      - A measured run of each stage on the extracted-part block, and
        ``.ci/run`` on a clean clone within 60 minutes.
-     - the budget of the extracted view, pending
+     - built: every deck template selects KLU
+       (``test_every_deck_template_selects_klu``), and
+       ``test_klu_gives_the_figures_of_the_default_solver`` in
+       ``tests/test_block.py`` meets gain, imbalances, NF and supply of the
+       default solver on the extracted parts at tt; ngspice 45 refuses
+       ``.noise`` under KLU, so the noise decks switch to the sparse solver
+       for that analysis. The code search is one run
+       (``benches/lna_search.sp.j2``) of three bisections on the signed
+       imbalances and the 3 × 3 neighbourhood, replayed step by step in
+       ``calibrate.searched``. The two-tone window is read at ngspice's
+       own time points through a cubic spline, and the bench runs 40 ps
+       steps, within 0.03 dB of the 5 ps, reltol 1e-5 reference. The runs
+       are ``python -m yanbal.budget tones`` (commit ``a4a8f05``),
+       ``python -m yanbal.budget stages`` (commit ``6697934``) and a
+       clean-clone ``.ci/run`` (commit ``928724b``), written into Yanbal
+       LNA simulation budget: a code table of 34.5 s against 92.8 s for
+       the three-run search with the default solver, one window 79 s
+       against 1666 s, the fault entry 13 s, and the whole ``.ci/run``
+       projected at 49.0 min on 2 cores for the layout (52.0 min with the
+       wiring doubled). The search agrees with the 128-code grid at tt and
+       at an ss_hot sample on the extracted parts. The code table's 15 s
+       and the LNA sign-off's 30 min are missed and set again to 40 s and
+       40 min there
    * - R19
      - medium
      - Every run took its corner's supply from the locked file, where VDD

@@ -209,13 +209,15 @@ def test_document_names_its_runs_and_the_chosen_setting():
          "points": 20, "searched_j": 0.12, "best_j": 0.12}]}
     for row in list(found["stages"]["extracted"]):
         found["stages"]["extracted"].append(row | {"solver": "default", "cpu_s": 2 * row["cpu_s"]})
+    found["stages"]["extracted"].append({"name": "model load with mismatch", "solver": "klu",
+                                         "cpu_s": 3.0, "points": 0, "note": ""})
     runs = [tone("reference", 5.0, 1000.0), tone("cheap", 5.2, 20.0),
             budget.ToneRun("broken", TONES, True, float("nan"), float("nan"), float("nan"), (),
                            "ngspice failed")]
     tones = run_record() | {"codes": [7, 5], "runs": [
         {**run.__dict__, "tones": run.tones.__dict__, "cpu_s": list(run.cpu_s)} for run in runs]}
     ci = budget.ci_stages((CASES / "ci_run.txt").read_text())
-    text = budget.document(tones, found, ci, "ci_run.txt")
+    text = budget.document(tones, found, ci, ("2026-12-23", "abc1234"))
     assert "``python -m yanbal.budget stages``" in text
     assert "The cheapest met setting is ``cheap``" in text
     assert "failed: ngspice failed" in text

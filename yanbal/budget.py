@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import concurrent.futures
 import json
 import math
 import os
@@ -11,10 +10,11 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from yanbal import build, calibrate, lna, measure, spice
+from yanbal import build, calibrate, lna, measure, sizing, spice
 
 # ----------------------------------------------------------------------
 # Runs
@@ -252,14 +252,7 @@ def tone_study(netlist: str, folder: Path, workers: int) -> tuple[tuple[int, int
     found = calibrate.search(setting(netlist, folder / "search", corner=TONE_CORNER, seed=None))
     codes = (found.dac, found.trim)
     tasks = [(*entry, netlist, folder, codes, calibrate.WINDOWS) for entry in TONE_SETTINGS]
-    return codes, pooled(tone_run, tasks, workers)
-
-
-def pooled(function, tasks: list, workers: int) -> list:
-    if workers <= 1:
-        return [function(task) for task in tasks]
-    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-        return list(pool.map(function, tasks))
+    return codes, sizing.pooled(tone_run, tasks, workers)
 
 
 def window_stages(netlist: str, folder: Path, codes: tuple[int, int]) -> list[Stage]:
@@ -413,26 +406,27 @@ class Item:
         return self.runs * self.each_s
 
 
+def cal_samples() -> int:
+    """Mismatch samples of the cal bench, those of its gain yield row."""
+    rows = [row for row in tomllib.loads(spice.SHORT_FORM.read_text()).get("spec", [])
+            if row.get("figure") == "cal.gain_imb_ok"]
+    if len(rows) != 1:
+        raise BudgetError(f"the locked file holds {len(rows)} rows of cal.gain_imb_ok")
+    return rows[0]["samples"] * len(rows[0]["corners"])
+
+
 def short_form_items(cost: dict[str, float]) -> list[Item]:
     """The short form's ngspice and Python runs, counted from the locked file."""
     corners = len(spice.corners(spice.SHORT_FORM))
-    samples = sum(row["samples"] * len(row["corners"]) for row in locked_rows()
-                  if row.get("statistic") == "mean" and row["figure"].startswith("cal.")
-                  and row["figure"] == "cal.gain_imb_ok")
     search = cost["search"] + cost["python"]
     return [
         Item("ac, s11 and noise at each corner", 3 * corners,
              search + (cost["ac"] + cost["s11"] + cost["noise"]) / 3),
         Item("reach at each corner", corners, search),
         Item("iip3 at each corner, two windows", corners, search + 2 * cost["window"]),
-        Item("cal, each mismatch sample", samples, search),
+        Item("cal, each mismatch sample", cal_samples(), search),
         Item("cs_width_halved fault entry", 1, cost["fault"]),
     ]
-
-
-def locked_rows() -> list[dict]:
-    import tomllib
-    return tomllib.loads(spice.SHORT_FORM.read_text()).get("spec", [])
 
 
 # ----------------------------------------------------------------------
@@ -480,7 +474,8 @@ def projection(found: dict, ci: dict[str, dict[str, float]], pins: int) -> dict:
             "views": views, "pins": pins}
 
 
-def document(tones: dict, found: dict, ci: dict, ci_run: str) -> str:
+def document(tones: dict, found: dict, ci: dict, ci_run: tuple[str, str]) -> str:
+    """The datasheet; ci_run is the date and commit of the CI run that ci holds."""
     runs = [ToneRun(**(run | {"tones": calibrate.Tones(**run["tones"]),
                               "cpu_s": tuple(run["cpu_s"])})) for run in tones["runs"]]
     chosen = chosen_tones(runs)
@@ -533,6 +528,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--folder", type=Path, default=build.ROOT / "build" / "budget")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--ci", type=Path, help="output of a .ci/run, for the doc")
+    parser.add_argument("--ci-commit", default="not named", help="commit of that run")
+    parser.add_argument("--ci-date", default="not named", help="date of that run")
     parser.add_argument("--doc", type=Path, default=build.ROOT / "doc" / "budget.rst")
     options = parser.parse_args(argv)
     folder = options.folder.resolve()
@@ -545,7 +542,8 @@ def main(argv: list[str] | None = None) -> int:
             tones = json.loads((folder / "tones.json").read_text())
             found = json.loads((folder / "stages.json").read_text())
             text = options.ci.read_text()
-            options.doc.write_text(document(tones, found, ci_stages(text), options.ci.name))
+            options.doc.write_text(document(tones, found, ci_stages(text),
+                                             (options.ci_date, options.ci_commit)))
             print(options.doc)
             return 0
         result = provenance(command)

@@ -209,7 +209,8 @@ def choose(table: Table, gimb_max_db: float, pimb_max_deg: float,
 # ----------------------------------------------------------------------
 # A table of given code points, one batch run on the same header, so
 # the same seed and draw. The search below does not use it; it serves
-# the full 128-code grid that the search is held against.
+# the full 128-code grid that the search is held against, and the
+# earlier three-run search that the budget study times.
 
 @dataclass(frozen=True)
 class Entry:
@@ -266,8 +267,9 @@ def neighbourhood(dac: int, trim: int) -> list[tuple[int, int]]:
 # signed gain imbalance over the DAC codes at the default trim, one on
 # the signed phase imbalance over the trim codes at the DAC code found,
 # the DAC bisection again at that trim code, since the trim moves the
-# gain, then the 3 x 3 neighbourhood of that point at 27 C and at the corner's
-# temperature, and the default code at the corner for the raw flags.
+# gain, then the 3 x 3 neighbourhood of that point at 27 C and at the
+# corner's temperature, and the default code at the corner for the raw
+# flags.
 # The control loop takes each step; Python replays every step from the
 # printed outputs and fails on any that it would have taken otherwise.
 # choose() then ranks the neighbourhood at 27 C.
@@ -295,7 +297,7 @@ class Calibration:
     default_far: tuple[float, float]    # default code at the corner
     points: int
     seconds: float
-    centre: tuple[int, int] = (lna.DEFAULT_DAC_CODE, lna.DEFAULT_TRIM_CODE)
+    centre: tuple[int, int]             # of the neighbourhood
 
 
 POINT_FIGURES = ("dac", "trim", "temp", "outp_re", "outp_im", "outn_re", "outn_im")
