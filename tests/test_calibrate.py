@@ -286,24 +286,26 @@ def test_neighbourhood_stays_inside_the_codes():
 # Coordinate search against the full grid
 # ----------------------------------------------------------------------
 
-def full_grid(chosen: calibrate.Setting) -> dict:
-    entries = [calibrate.Entry(dac, trim, calibrate.ROOM_C) for dac in range(16)
-               for trim in range(8)]
-    return calibrate.at(calibrate.code_runs(chosen, entries, "codes_grid"), calibrate.ROOM_C)
-
-
 @pytest.mark.parametrize("corner, seed", [("tt", None), ("ss_hot", 7)])
 def test_search_against_the_full_grid(tmp_path, corner, seed):
     chosen = calibrate.standalone(corner, NETLIST.read_text(), tmp_path, seed=seed)
     found = calibrate.search(chosen)
-    grid = full_grid(chosen)
-    best = calibrate.choose(grid, GIMB, PIMB)
+    grid = calibrate.full_grid(chosen)
     searched = (found.dac, found.trim)
-    assert searched == best or (
-        calibrate.met(grid[searched], GIMB, PIMB) == calibrate.met(grid[best], GIMB, PIMB)
-        and calibrate.figure_j(grid[searched], GIMB, PIMB)
-        <= calibrate.figure_j(grid[best], GIMB, PIMB) + calibrate.TIE)
+    assert calibrate.agrees(grid, searched, GIMB, PIMB)
     assert found.room == pytest.approx(grid[searched], abs=1e-6)
+
+
+# J 0.20 the grid's choice, 0.2008 a tie, 0.2012 past it, 0.1 failing one threshold
+AGREEMENT = {(1, 4): (0.1, 0.8), (2, 4): (0.1004, 0.8), (3, 4): (0.1006, 0.8),
+             (4, 4): (0.05, 4.4)}
+
+
+@pytest.mark.parametrize("code, agreed", [((1, 4), True), ((2, 4), True), ((3, 4), False),
+                                          ((4, 4), False)])
+def test_agrees_with_the_grid_within_a_tie(code, agreed):
+    for ordered in both_orders(AGREEMENT):
+        assert calibrate.agrees(ordered, code, GIMB, PIMB) == agreed
 
 
 def test_search_holds_the_draw_for_the_next_run(tmp_path):

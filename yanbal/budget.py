@@ -31,6 +31,12 @@ TONE_CORNER = "tt"
 CODE_COUNT = 17                     # points of the longer code table
 EQUATIONS = re.compile(r"^Circuit Equations\s*=\s*(\d+)\s*$", re.MULTILINE)
 
+# stages that the projection reads
+CODE_STAGE = "one code (alter, op, one-point ac)"
+SEARCH_STAGE = "code table, one bisection run"
+WINDOW_STAGE = "one two-tone window"
+FAULT_STAGE = "cs_width_halved fault entry"
+
 
 class BudgetError(RuntimeError):
     pass
@@ -110,7 +116,7 @@ def code_stages(netlist: str, folder: Path) -> list[Stage]:
                        for code in range(count)]
             deck = solver(calibrate.cal_deck(chosen, entries, "codes"), klu)
             cost[count], _ = timed(deck, chosen.folder, "codes")
-        found.append(Stage("one code (alter, op, one-point ac)", label,
+        found.append(Stage(CODE_STAGE, label,
                            (cost[CODE_COUNT] - cost[1]) / (CODE_COUNT - 1), 1,
                            f"tables of {CODE_COUNT} and 1 points"))
     return found
@@ -154,7 +160,7 @@ def search_stages(netlist: str, folder: Path) -> list[Stage]:
         cpu, output = timed(solver(calibrate.search_deck(chosen, "codes"), klu), chosen.folder,
                             "codes")
         calibration = calibrate.searched(calibrate.search_points(output), chosen)
-        found.append(Stage("code table, one bisection run", label, cpu, calibration.points,
+        found.append(Stage(SEARCH_STAGE, label, cpu, calibration.points,
                            f"DAC {calibration.dac}, trim {calibration.trim}"))
     return found
 
@@ -166,17 +172,11 @@ def agreement(netlist: str, folder: Path) -> list[dict]:
         chosen = setting(netlist, folder / f"grid_{corner}", corner=corner, seed=seed)
         limits = chosen.param("gimb_max_db"), chosen.param("pimb_max_deg")
         searched = calibrate.search(chosen)
-        entries = [calibrate.Entry(dac, trim, calibrate.ROOM_C) for dac in range(16)
-                   for trim in range(8)]
-        grid = calibrate.at(calibrate.code_runs(chosen, entries, "codes_grid"), calibrate.ROOM_C)
+        grid = calibrate.full_grid(chosen)
         best = calibrate.choose(grid, *limits)
         code = (searched.dac, searched.trim)
-        agrees = code == best or (
-            calibrate.met(grid[code], *limits) == calibrate.met(grid[best], *limits)
-            and calibrate.figure_j(grid[code], *limits)
-            <= calibrate.figure_j(grid[best], *limits) + calibrate.TIE)
         found.append({"corner": corner, "seed": seed, "searched": code, "best": best,
-                      "agrees": agrees, "points": searched.points,
+                      "agrees": calibrate.agrees(grid, code, *limits), "points": searched.points,
                       "searched_j": calibrate.figure_j(grid[code], *limits),
                       "best_j": calibrate.figure_j(grid[best], *limits)})
     return found
@@ -264,7 +264,7 @@ def window_stages(netlist: str, folder: Path, codes: tuple[int, int]) -> list[St
                         folder / "windows", codes, calibrate.WINDOWS[:1]))
         if run.error:
             raise BudgetError(f"the {name} window failed: {run.error}")
-        found.append(Stage("one two-tone window", "klu" if klu else "default", run.cpu_s[0],
+        found.append(Stage(WINDOW_STAGE, "klu" if klu else "default", run.cpu_s[0],
                            note=f"{tones.step_s * 1e12:g} ps, reltol {tones.reltol:g}"))
     return found
 
@@ -503,10 +503,6 @@ def document(tones: dict, found: dict, ci: dict, ci_run: tuple[str, str]) -> str
 # Command
 # ----------------------------------------------------------------------
 
-CODE_STAGE = "one code (alter, op, one-point ac)"
-SEARCH_STAGE = "code table, one bisection run"
-WINDOW_STAGE = "one two-tone window"
-FAULT_STAGE = "cs_width_halved fault entry"
 
 
 def provenance(command: str) -> dict:
@@ -520,6 +516,25 @@ def python_start_s() -> float:
     """CPU of one bench command's Python start, the imports of yanbal.calibrate."""
     command = [sys.executable, "-c", "import yanbal.calibrate"]
     return cpu_of(lambda: subprocess.run(command, cwd=build.ROOT, check=True))[0]
+
+
+def stages(netlist: str, block: lna.Lna, folder: Path) -> dict:
+    """Every stage alone, one after the other, on both views where the projection needs it."""
+    found, counts = {}, {}
+    views = {"schematic": lna.netlist(block), "extracted": netlist}
+    for view, text in views.items():
+        loads, counts[view] = load_stages(text, folder / view)
+        found[view] = loads + code_stages(text, folder / view)
+    found["extracted"] += search_stages(netlist, folder / "extracted")
+    found["extracted"] += bench_stages(netlist, folder / "extracted")
+    search = calibrate.search(setting(netlist, folder / "tone_code", corner=TONE_CORNER,
+                                      seed=None))
+    found["extracted"] += window_stages(netlist, folder / "extracted", (search.dac, search.trim))
+    fault, caught = fault_stage(folder / "fault")
+    found["extracted"].append(fault)
+    return {"equations": counts, "caught": caught, "python_s": python_start_s(),
+            "agreement": agreement(netlist, folder / "extracted"),
+            "stages": {view: [asdict(stage) for stage in rows] for view, rows in found.items()}}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -565,25 +580,6 @@ def main(argv: list[str] | None = None) -> int:
     path.write_text(json.dumps(result, indent=1))
     print(path)
     return 0
-
-
-def stages(netlist: str, block: lna.Lna, folder: Path) -> dict:
-    """Every stage alone, one after the other, on both views where the projection needs it."""
-    found, counts = {}, {}
-    views = {"schematic": lna.netlist(block), "extracted": netlist}
-    for view, text in views.items():
-        loads, counts[view] = load_stages(text, folder / view)
-        found[view] = loads + code_stages(text, folder / view)
-    found["extracted"] += search_stages(netlist, folder / "extracted")
-    found["extracted"] += bench_stages(netlist, folder / "extracted")
-    search = calibrate.search(setting(netlist, folder / "tone_code", corner=TONE_CORNER,
-                                      seed=None))
-    found["extracted"] += window_stages(netlist, folder / "extracted", (search.dac, search.trim))
-    fault, caught = fault_stage(folder / "fault")
-    found["extracted"].append(fault)
-    return {"equations": counts, "caught": caught, "python_s": python_start_s(),
-            "agreement": agreement(netlist, folder / "extracted"),
-            "stages": {view: [asdict(stage) for stage in rows] for view, rows in found.items()}}
 
 
 if __name__ == "__main__":

@@ -255,6 +255,22 @@ def at(found: dict[Entry, tuple[float, float]], temp_c: float) -> Table:
             if entry.temp_c == temp_c}
 
 
+def full_grid(chosen: Setting) -> Table:
+    """Imbalances at all 128 codes at 27 C, one run."""
+    entries = [Entry(dac, trim, ROOM_C) for dac in range(1 << lna.DAC_BITS)
+               for trim in range(1 << lna.TRIM_BITS)]
+    return at(code_runs(chosen, entries, "codes_grid"), ROOM_C)
+
+
+def agrees(grid: Table, code: tuple[int, int], gimb_max_db: float, pimb_max_deg: float) -> bool:
+    """A code as good as the grid's choice: it, or as many thresholds met within TIE of its J."""
+    best = choose(grid, gimb_max_db, pimb_max_deg)
+    limits = gimb_max_db, pimb_max_deg
+    return code == best or (met(grid[code], *limits) == met(grid[best], *limits)
+                            and figure_j(grid[code], *limits)
+                            <= figure_j(grid[best], *limits) + TIE)
+
+
 def neighbourhood(dac: int, trim: int) -> list[tuple[int, int]]:
     return [(d, t) for d in (dac - 1, dac, dac + 1) for t in (trim - 1, trim, trim + 1)
             if 0 <= d < 1 << lna.DAC_BITS and 0 <= t < 1 << lna.TRIM_BITS]
