@@ -265,9 +265,11 @@ yet and stay in ``signoff/pending`` through the LNA's rows.
      - The feasibility table on extracted parts, and one run of S11 at
        ss_hot against a schematic view with the drawn parasitics. The
        layout's capacitance on IN as a figure.
-     - built: the sizing extracts every part with ``signoff extract`` and
-       ``tests/test_parasitics.py`` runs the core both ways at ss_hot,
-       where the worst S11 differs by 0.011 dB. On extracted parts the
+     - built: the sizing extracts every part with ``signoff extract``.
+       A schematic view with parasitics computed from the drawing was
+       run against it once at ss_hot, where the worst S11 differed by
+       0.011 dB, and was then removed, since the project keeps no second
+       extractor. On extracted parts the
        core of the schematic sizing falls to −9.32 dB at ss_hot. The
        chosen core reaches −10.46 dB and 5.26 dB of NF there, short of
        both aims, and neither aim is reached by any candidate (Yanbal LNA

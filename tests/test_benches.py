@@ -7,13 +7,13 @@ from pathlib import Path
 import numpy
 import pytest
 
-from yanbal import build, spice
+from yanbal import build, inventory, spice
 from yanbal.primitives import module_of
 
 CASES = Path(__file__).parent / "cases" / "benches"
-RF = build.NFETS["nfet_rf"]
-SHORT = build.NFETS["nfet_rf_short"]
-TRIM = build.SWITCHES["switch_trim"]
+RF = inventory.NFETS["nfet_rf"]
+SHORT = inventory.NFETS["nfet_rf_short"]
+TRIM = inventory.SWITCHES["switch_trim"]
 
 
 def deck_with_cell(deck: str, cell_netlist: str, corner: str = "tt") -> str:
@@ -28,7 +28,7 @@ def deck_with_stand_in(deck: str, stand_in: Path) -> str:
 
 
 def bench(name: str, folder) -> dict[str, float]:
-    item = build.primitives()[name]
+    item = inventory.primitives()[name]
     deck = (folder / "benches" / f"{name}.sp")
     build.benches(folder / "benches")
     text = spice.run(deck_with_cell(deck.read_text(), module_of(item).netlist(item)),

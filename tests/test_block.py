@@ -7,7 +7,7 @@ from dataclasses import replace
 
 import pytest
 
-from yanbal import build, calibrate, lna, sizing, spice
+from yanbal import build, calibrate, inventory, lna, sizing, spice
 
 FOLDER = build.ROOT / "build" / "test_block"
 BLOCK = lna.Lna()
@@ -46,8 +46,8 @@ def test_every_part_of_the_block_is_signed_off():
 
 
 def test_default_block_uses_the_signed_off_dac():
-    assert BLOCK.dac == build.DAC
-    assert BLOCK.parts()["dac"] == build.MIRRORS["mirror_dac"]
+    assert BLOCK.dac == inventory.DAC
+    assert BLOCK.parts()["dac"] == inventory.MIRRORS["mirror_dac"]
     assert dict(BLOCK.dac.groups)["CG"] == BLOCK.core.cg_bias_units
 
 
@@ -90,7 +90,7 @@ def test_dac_current_from_unit_ratios():
     ("dac_fixed_units", 0), ("dac_lsb_units", 0), ("dac_lsb_units", 2.5), ("dac_fixed_units", True),
     ("trim_side_um", 1.9), ("trim_side_um", 30.1), ("trim_side_um", float("nan")),
     ("trim_side_um", "3"), ("dac_switch", "gate_switch"),
-    ("dac_switch", build.SWITCHES["switch_trim"]), ("core", None)])
+    ("dac_switch", inventory.SWITCHES["switch_trim"]), ("core", None)])
 def test_block_refuses_an_illegal_size_before_writing(tmp_path, name, value):
     with pytest.raises(ValueError, match=name):
         (tmp_path / "lna.spice").write_text(lna.netlist(lna.Lna(**{name: value})))

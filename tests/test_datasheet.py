@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from yanbal import build, datasheet
+from yanbal import build, datasheet, inventory
 from yanbal.primitives import mirror
 
 CASE = Path(__file__).parent / "cases" / "datasheet" / "run"
@@ -74,7 +74,7 @@ SPECIFICATION = tomllib.loads((build.ROOT / "signoff" / "primitives.toml").read_
 
 def full_run() -> datasheet.Run:
     figures, values, units = {}, {}, {}
-    for item in build.primitives().values():
+    for item in inventory.primitives().values():
         figures[f"{item.cell}.area_um2"] = 20.0
         figures[f"{item.cell}.wiring_fF"] = 3.0
     for row in SPECIFICATION:
@@ -91,7 +91,7 @@ def full_run() -> datasheet.Run:
 def test_primitives_sheet_lists_every_cell_corner_and_spread():
     text = datasheet.primitives(full_run())
     assert text.startswith("..  ----")
-    for item in build.primitives().values():
+    for item in inventory.primitives().values():
         assert f"``{item.cell}``" in text
     corner_rows = [row for row in SPECIFICATION if "samples" not in row]
     spread_rows = [row for row in SPECIFICATION if "samples" in row]
@@ -189,9 +189,9 @@ def hand_dac(fixed: int, least: int) -> mirror.Mirror:
 
 
 def test_dac_codes_of_the_signed_off_dac():
-    units = dict(build.DAC.groups)
-    unit_ua = datasheet.REFERENCE_UA / build.DAC.reference_units
-    codes = datasheet.dac_sizing(build.DAC, SPAN_LIMITS, 0.02)
+    units = dict(inventory.DAC.groups)
+    unit_ua = datasheet.REFERENCE_UA / inventory.DAC.reference_units
+    codes = datasheet.dac_sizing(inventory.DAC, SPAN_LIMITS, 0.02)
     nominal_units = units["FIXED"] + units["BIT3"]
     highest_units = units["FIXED"] + sum(units[f"BIT{bit}"] for bit in range(4))
     assert codes["least_units"] == units["BIT0"]
@@ -253,18 +253,18 @@ def test_dac_sizing_fails_without_a_span_limit(name, side):
     limits = {key: dict(value) for key, value in SPAN_LIMITS.items()}
     del limits[name][side]
     with pytest.raises(datasheet.DatasheetError, match=name):
-        datasheet.dac_sizing(build.DAC, limits, 0.02)
+        datasheet.dac_sizing(inventory.DAC, limits, 0.02)
 
 
 def test_dac_sizing_fails_without_bit_groups():
     with pytest.raises(datasheet.DatasheetError, match="bit groups"):
-        datasheet.dac_sizing(build.MIRRORS["mirror_turn"], SPAN_LIMITS, 0.02)
+        datasheet.dac_sizing(inventory.MIRRORS["mirror_turn"], SPAN_LIMITS, 0.02)
 
 
 def test_primitives_sheet_takes_the_dac_from_build_and_the_limits_from_the_rows():
     text = datasheet.primitives(full_run())
-    units = dict(build.DAC.groups)
-    unit_ua = datasheet.REFERENCE_UA / build.DAC.reference_units
+    units = dict(inventory.DAC.groups)
+    unit_ua = datasheet.REFERENCE_UA / inventory.DAC.reference_units
     highest = units["FIXED"] + sum(units[f"BIT{bit}"] for bit in range(4))
     for count in (units["FIXED"], units["FIXED"] + units["BIT3"], highest):
         assert f"     - {count}\n     - {count * unit_ua:g}\n" in text

@@ -9,7 +9,7 @@ from collections import Counter
 import pytest
 
 from layout_tcl import encloses, labels, painted
-from yanbal import build, magic
+from yanbal import inventory, magic
 from yanbal.primitives import mim, mirror, ring
 
 INSTANCE = re.compile(r"^X([A-Z][A-Z0-9]*)_(\d+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$", re.MULTILINE)
@@ -35,8 +35,8 @@ GRIDS = {
 }
 SPARES = mim.MimArray(width_um=3.0, length_um=5.0, rows=2, columns=4, groups=(("A", 2), ("B", 4)))
 DRAWN = {
-    "mim_trim":       build.MIMS["mim_trim"].inner,
-    "mim_coupling":   build.MIMS["mim_coupling"].inner,
+    "mim_trim":       inventory.MIMS["mim_trim"].inner,
+    "mim_coupling":   inventory.MIMS["mim_coupling"].inner,
     "spares":         SPARES,
 }
 SMALL = mim.MimArray(width_um=2.0, length_um=2.0, rows=1, columns=3, groups=(("A", 1), ("B", 2)))
@@ -252,9 +252,9 @@ def test_tcl_bottom_exits_land_within_their_buses(name):
         assert any(encloses(box, via) for box in metal1), f"via1 at {via} overhangs metal1"
 
 
-@pytest.mark.parametrize("bench", sorted(build.MIMS))
+@pytest.mark.parametrize("bench", sorted(inventory.MIMS))
 def test_ringed_array_keeps_port_order(bench):
-    item = build.MIMS[bench]
+    item = inventory.MIMS[bench]
     assert item.ports == item.inner.ports
     assert re.findall(r"label (\S+) FreeSans", ring.layout_tcl(item)) == item.ports
 

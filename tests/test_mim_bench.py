@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from test_benches import deck_with_cell, deck_with_stand_in
-from yanbal import build, pdk, spice
+from yanbal import build, inventory, pdk, spice
 from yanbal.primitives import ring
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -66,14 +66,14 @@ def signoff_row(name: str) -> dict:
 def decks(tmp_path_factory) -> dict[str, str]:
     folder = tmp_path_factory.mktemp("benches")
     build.benches(folder)
-    return {name: (folder / f"{name}.sp").read_text() for name in build.MIMS}
+    return {name: (folder / f"{name}.sp").read_text() for name in inventory.MIMS}
 
 
 def stand_in(decks: dict[str, str], case: str, folder: Path,
              expected: list[str] | None = None) -> dict[str, float]:
     bench = STAND_INS[case]
     text = spice.run(deck_with_stand_in(decks[bench], CASES / case), folder, case.removesuffix(".sp"))
-    return spice.parse(text, figures_of(build.MIMS[bench]) + (expected or []))
+    return spice.parse(text, figures_of(inventory.MIMS[bench]) + (expected or []))
 
 
 # ----------------------------------------------------------------------
@@ -83,7 +83,7 @@ def stand_in(decks: dict[str, str], case: str, folder: Path,
 @pytest.mark.parametrize("case, bench", STAND_INS.items())
 def test_stand_in_matches_its_cell(case, bench):
     lines = (CASES / case).read_text().splitlines()
-    item = build.MIMS[bench]
+    item = inventory.MIMS[bench]
     assert lines[0].startswith("* Test stand-in")
     subckt = next(line.split() for line in lines if line.startswith(".subckt"))
     assert subckt[1:] == [item.cell, *item.ports]
@@ -129,7 +129,7 @@ def test_coupling_figures_of_known_parts(tmp_path, decks):
 
 def test_ideal_plates_print_no_q(tmp_path, decks):
     bench = spice.run(deck_with_stand_in(decks["mim_trim"], CASES / "trim_ideal.sp"), tmp_path, "ideal")
-    figures = spice.parse(bench, figures_of(build.MIMS["mim_trim"]))
+    figures = spice.parse(bench, figures_of(inventory.MIMS["mim_trim"]))
     assert not [name for name in figures if name.startswith("q_")]
     assert figures["esr_bit0_ohm"]    == pytest.approx(0, abs=1e-9)
     assert figures["c_bit0_ff"]       == pytest.approx(10.0, rel=1e-6)
@@ -163,7 +163,7 @@ def test_ratio_error_takes_the_worst_group(tmp_path, decks, case, bit0, bit1, bi
 def test_ratio_error_past_the_signoff_limit(tmp_path, decks):
     row = signoff_row("mim_trim_ratio")
     assert row["figure"] == "mim_trim.ratio_error_pct"
-    assert row["cell"] == build.MIMS["mim_trim"].cell
+    assert row["cell"] == inventory.MIMS["mim_trim"].cell
 
     figures = stand_in(decks, "trim_past_limit.sp", tmp_path)
     assert figures["c_bit0_ff"]       == pytest.approx(10.52, rel=1e-6)
@@ -174,7 +174,7 @@ def test_ratio_error_past_the_signoff_limit(tmp_path, decks):
 def test_esr_past_the_signoff_limit(tmp_path, decks):
     row = signoff_row("mim_coupling_esr")
     assert row["figure"] == "mim_coupling.esr_c_ohm"
-    assert row["cell"] == build.MIMS["mim_coupling"].cell
+    assert row["cell"] == inventory.MIMS["mim_coupling"].cell
 
     figures = stand_in(decks, "coupling_high_esr.sp", tmp_path)
     admittance = top_admittance(4000.0, 2.6, 40.0)
@@ -185,7 +185,7 @@ def test_esr_past_the_signoff_limit(tmp_path, decks):
 def test_q_under_the_signoff_limit(tmp_path, decks):
     row = signoff_row("mim_trim_q")
     assert row["figure"] == "mim_trim.q_bit0"
-    assert row["cell"] == build.MIMS["mim_trim"].cell
+    assert row["cell"] == inventory.MIMS["mim_trim"].cell
 
     figures = stand_in(decks, "trim_low_q.sp", tmp_path, ["q_bit0"])
     admittance = top_admittance(10.0, 150.0, 1.0)
@@ -197,7 +197,7 @@ def test_q_under_the_signoff_limit(tmp_path, decks):
 # Missing and garbled cells
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", sorted(build.MIMS))
+@pytest.mark.parametrize("bench", sorted(inventory.MIMS))
 def test_bench_without_its_cell_fails(tmp_path, decks, bench):
     with pytest.raises(spice.SpiceError, match="unknown subckt"):
         spice.run(decks[bench], tmp_path, bench)
@@ -224,13 +224,13 @@ def kit_parameter(name: str) -> float:
 @pytest.fixture(scope="module")
 def trim_schematic(tmp_path_factory, decks) -> dict[str, float]:
     folder = tmp_path_factory.mktemp("trim_schematic")
-    netlist = ring.netlist(build.MIMS["mim_trim"])
+    netlist = ring.netlist(inventory.MIMS["mim_trim"])
     text = spice.run(deck_with_cell(decks["mim_trim"], netlist), folder, "mim_trim")
-    return spice.parse(text, figures_of(build.MIMS["mim_trim"]))
+    return spice.parse(text, figures_of(inventory.MIMS["mim_trim"]))
 
 
 def test_unit_capacitance_of_the_kit_model(trim_schematic):
-    array = build.MIMS["mim_trim"].inner
+    array = inventory.MIMS["mim_trim"].inner
     area_ff_per_um2 = kit_parameter("sw_cap_mim_ca") * 1e15
     growth_um = kit_parameter("sw_cap_mim_dw") * 1e6
     unit_ff = area_ff_per_um2 * (array.width_um + growth_um) * (array.length_um + growth_um)

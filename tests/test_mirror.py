@@ -9,7 +9,7 @@ from dataclasses import replace
 import pytest
 
 from layout_tcl import encloses, labelled, labels, painted
-from yanbal import build, magic, pdk
+from yanbal import inventory, magic, pdk
 from yanbal.primitives import mirror, mos
 
 INSTANCE = re.compile(r"^X([A-Z][A-Z0-9]*)_(\d+)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) ",
@@ -22,12 +22,12 @@ SMALL = dict(finger_width_um=1.0, length_um=0.5, unit_fingers=2, reference_units
 WIDE_UNIT = mirror.Mirror(finger_width_um=1.0, length_um=0.5, unit_fingers=4, reference_units=2,
                           groups=(("A", 1), ("B", 2)))
 BITS = ("BIT0", "BIT1", "BIT2", "BIT3")
-UNGATED_DAC = replace(build.DAC, gated=())
-DRAWN = {"mirror_turn": build.MIRRORS["mirror_turn"], "dac": UNGATED_DAC, "wide_unit": WIDE_UNIT}
+UNGATED_DAC = replace(inventory.DAC, gated=())
+DRAWN = {"mirror_turn": inventory.MIRRORS["mirror_turn"], "dac": UNGATED_DAC, "wide_unit": WIDE_UNIT}
 
 # gated mirrors: the DAC with switched bits, and a minimum-length row of
 # four-finger units with an ungated group between gated ones
-GATED_DAC = build.DAC
+GATED_DAC = inventory.DAC
 GATED_SMALL = mirror.Mirror(finger_width_um=1.0, length_um=0.15, unit_fingers=4, reference_units=2,
                             groups=(("A", 1), ("B", 2), ("C", 2)), gated=("A", "C"))
 GATED = {"dac": GATED_DAC, "small": GATED_SMALL}
@@ -153,7 +153,7 @@ def test_netlist_gated_groups_on_own_gates():
     assert device.cell == UNGATED_DAC.cell + "_g2_3_4_5"
 
     # gated names in any order
-    shuffled = replace(build.DAC, gated=("BIT3", "BIT1", "BIT0", "BIT2"))
+    shuffled = replace(inventory.DAC, gated=("BIT3", "BIT1", "BIT0", "BIT2"))
     assert shuffled.ports == device.ports and shuffled.cell == device.cell
 
 

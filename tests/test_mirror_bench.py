@@ -10,7 +10,7 @@ import numpy
 import pytest
 
 from test_benches import deck_with_cell, deck_with_stand_in
-from yanbal import build, spice
+from yanbal import build, inventory, spice
 from yanbal.primitives import ring
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -37,8 +37,8 @@ FIGURES = {
 }
 
 # the DAC with its bits switched on their gates, and as it was before
-GATED_DAC = build.MIRRORS["mirror_dac"]
-UNGATED_DAC = ring.Ring(kind="ntap", inner=replace(build.DAC, gated=()), tie="VDD", port="VDD")
+GATED_DAC = inventory.MIRRORS["mirror_dac"]
+UNGATED_DAC = ring.Ring(kind="ntap", inner=replace(inventory.DAC, gated=()), tie="VDD", port="VDD")
 
 STAND_INS = {
     "turn_ratio.sp":          "mirror_turn",
@@ -55,7 +55,7 @@ STAND_INS = {
 def decks(tmp_path_factory) -> dict[str, str]:
     folder = tmp_path_factory.mktemp("benches")
     build.benches(folder)
-    return {name: (folder / f"{name}.sp").read_text() for name in build.MIRRORS}
+    return {name: (folder / f"{name}.sp").read_text() for name in inventory.MIRRORS}
 
 
 def ungated_deck() -> str:
@@ -77,7 +77,7 @@ def stand_in(decks: dict[str, str], case: str, folder: Path) -> dict[str, float]
 @pytest.mark.parametrize("case, bench", STAND_INS.items())
 def test_stand_in_matches_its_cell(case, bench):
     lines = (CASES / case).read_text().splitlines()
-    item = build.MIRRORS[bench]
+    item = inventory.MIRRORS[bench]
     assert lines[0].startswith("* Test stand-in")
     subckt = next(line.split() for line in lines if line.startswith(".subckt"))
     assert subckt[1:] == [item.cell, *item.ports]
@@ -88,7 +88,7 @@ def test_stand_in_matches_its_cell(case, bench):
 
 
 def test_dac_cell_has_the_hand_sizes():
-    item = build.MIRRORS["mirror_dac"]
+    item = inventory.MIRRORS["mirror_dac"]
     assert item.ports == DAC_PORTS
     assert item.device.reference_units == DAC_REFERENCE_UNITS
     assert {name.lower(): units for name, units in item.device.groups} == DAC_UNITS
@@ -138,7 +138,7 @@ def test_ratio_error_past_the_signoff_limit(tmp_path, decks):
         rows = tomllib.load(file)["spec"]
     row = next(row for row in rows if row["name"] == "mirror_turn_ratio")
     assert row["figure"] == "mirror_turn.ratio_error_pct"
-    assert row["cell"] == build.MIRRORS["mirror_turn"].cell
+    assert row["cell"] == inventory.MIRRORS["mirror_turn"].cell
 
     figures = stand_in(decks, "turn_past_limit.sp", tmp_path)
     assert figures["ratio_out"]       == pytest.approx(48.45 / 50, rel=1e-6)
@@ -198,7 +198,7 @@ def test_rout_of_known_resistors(tmp_path, decks):
 # Missing and garbled output
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", sorted(build.MIRRORS))
+@pytest.mark.parametrize("bench", sorted(inventory.MIRRORS))
 def test_bench_without_its_cell_fails(tmp_path, decks, bench):
     title, body = decks[bench].split("\n", 1)
     with pytest.raises(spice.SpiceError):
@@ -217,7 +217,7 @@ def test_open_reference_fails(tmp_path, decks):
 @pytest.fixture(scope="module")
 def dac_schematic(tmp_path_factory, decks) -> tuple[dict[str, float], dict[str, float]]:
     folder = tmp_path_factory.mktemp("dac_schematic")
-    item = build.MIRRORS["mirror_dac"]
+    item = inventory.MIRRORS["mirror_dac"]
     netlist = ring.netlist(item)
 
     # bench

@@ -8,7 +8,7 @@ import tomllib
 import pytest
 
 from layout_tcl import painted
-from yanbal import build, lna, magic, pdk
+from yanbal import build, inventory, lna, magic, pdk
 from yanbal.primitives import module_of, nfet, switch
 
 
@@ -68,7 +68,7 @@ def test_switch_takes_sizes_at_the_limit(parameter, value):
 # Netlists
 # ----------------------------------------------------------------------
 
-ROWS = {**build.NFETS, **build.SWITCHES}
+ROWS = {**inventory.NFETS, **inventory.SWITCHES}
 
 
 @pytest.mark.parametrize("name", sorted(ROWS))
@@ -84,7 +84,7 @@ def test_netlist_counts_fingers_and_dummies(name):
 
 
 def test_switch_gate_on_control_port():
-    text = switch.netlist(build.SWITCHES["switch_trim"])
+    text = switch.netlist(inventory.SWITCHES["switch_trim"])
     assert re.search(r"^XM1 D CTRL S VSS sky130_fd_pr__nfet_01v8 ", text, re.MULTILINE)
     assert re.search(r"^XD1 S S S VSS ", text, re.MULTILINE)
 

@@ -10,7 +10,7 @@ import pytest
 
 from layout_tcl import encloses, labelled, painted
 from test_benches import deck_with_cell
-from yanbal import build, magic, pdk, spice
+from yanbal import inventory, magic, pdk, spice
 from yanbal.primitives import resistor, ring
 
 CASES = Path(__file__).parent / "cases" / "resistor"
@@ -20,7 +20,7 @@ DUMMY     = re.compile(r"^XD\d+ (\S+) (\S+) (\S+) (\S+) l=(\S+)$", re.MULTILINE)
 EXTRACTED = re.compile(r"^X\d+ (\S+) (\S+) (\S+) (\S+) l=(\S+)", re.MULTILINE)
 
 # signed-off sizes, an LNA load and a bias resistor
-RINGS = build.RESISTORS
+RINGS = inventory.RESISTORS
 SIZES = {bench: item.inner for bench, item in RINGS.items()}
 FIGURES = ["r_ohm", "r_cold_ohm", "r_hot_ohm", "tempco_ppm_per_k", "noise_ratio"]
 

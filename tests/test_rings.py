@@ -7,7 +7,7 @@ import re
 import pytest
 
 from layout_tcl import bounds, encloses, painted
-from yanbal import build, magic, pdk
+from yanbal import inventory, magic, pdk
 from yanbal.primitives import mirror, module_of, nfet, ring
 
 
@@ -15,9 +15,9 @@ INSIDE = (0.0, 0.0, 10.0, 6.0)
 WIDTH = 0.41
 SMALL_NFET = nfet.Nfet(finger_width_um=1.0, length_um=0.15, fingers=2, dummies=1)
 RINGS = {
-    "ptap": build.RINGS["ring_nfet_rf"],
-    "ntap": build.MIRRORS["mirror_dac"],
-    "dnw":  build.RINGS["ring_switch_trim"],
+    "ptap": inventory.RINGS["ring_nfet_rf"],
+    "ntap": inventory.MIRRORS["mirror_dac"],
+    "dnw":  inventory.RINGS["ring_switch_trim"],
 }
 WELL_MIRROR = mirror.Mirror(groups=(("WELL", 4),))
 TAPS = {"ptap": ["psd"], "ntap": ["nsd"], "dnw": ["psd", "nsd"]}
@@ -213,7 +213,7 @@ def test_bridge_refuses_crossing_metal1():
 # and the ring taps meet in one cell and share net names.
 
 def test_magic_dnw_ring_isolates_switch_body(tmp_path):
-    item = build.RINGS["ring_switch_trim"]
+    item = inventory.RINGS["ring_switch_trim"]
     inner = ring.inner_layout(item)
     magic.draw(inner, tmp_path)
     magic.draw(ring.draw(item, inner), tmp_path)

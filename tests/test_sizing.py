@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from yanbal import build, lna, measure, sizing, spice
+from yanbal import build, inventory, lna, measure, sizing, spice
 
 SPEC = sizing.specification()
 FOLDER = build.ROOT / "build" / "test_sizing"
@@ -259,7 +259,7 @@ def test_chain_gain_at_the_default_code():
     deck = (FOLDER / "chain" / "chain_tt_seed1" / "chain.sp").read_text()
     drives = dict(re.findall(r"^Vctrl_(bit\d)\s+\S+\s+0\s+dc (\S+)$", deck, re.MULTILINE))
     assert drives == {"bit0": "0", "bit1": "0", "bit2": "0", "bit3": "1.8"}
-    assert deck.count(build.GATE_SWITCHES["gate_switch"].cell) >= 4
+    assert deck.count(inventory.GATE_SWITCHES["gate_switch"].cell) >= 4
 
 
 def test_chain_gain_fails_on_a_missing_current(monkeypatch):

@@ -10,7 +10,7 @@ from dataclasses import fields, replace
 import numpy
 import pytest
 
-from yanbal import build, lna, sizing
+from yanbal import build, inventory, lna, sizing
 
 UNIT_A = sizing.UNIT_A
 NAN    = float("nan")
@@ -568,7 +568,7 @@ def test_core_refuses_an_odd_replica(name, values):
 # Extraction
 # ----------------------------------------------------------------------
 
-ITEM = build.RESISTORS["resistor_load"]
+ITEM = inventory.RESISTORS["resistor_load"]
 
 
 def test_extract_refuses_a_folder_outside_the_repository(tmp_path):

@@ -8,86 +8,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-from yanbal import magic, spice
-from yanbal.primitives import gate_switch, mim, mirror, module_of, nfet, resistor, ring, switch
+from yanbal import inventory, lna, magic, spice
+from yanbal.primitives import module_of, ring
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 # ----------------------------------------------------------------------
-# Signed-off primitive sizes
+# Cells of the library
 # ----------------------------------------------------------------------
-# The mirror unit, the 5 um body of the first RF devices and its
-# successor of short fingers, then the switch of the phase-trim bank and
-# the gate switch of a DAC bit, the NMOS turnaround mirror, the PMOS DAC
-# with its bits switched at their gates and the group that feeds the CG
-# replica, the MIM arrays and the poly resistor arrays.
-
-NFETS = {
-    "nfet_unit":     nfet.Nfet(finger_width_um=1.0, length_um=0.5,  fingers=2,  dummies=1, bus_width_um=0.4),
-    "nfet_rf":       nfet.Nfet(finger_width_um=5.0, length_um=0.15, fingers=24, dummies=2, bus_width_um=0.8),
-    "nfet_rf_short": nfet.Nfet(finger_width_um=1.5, length_um=0.15, fingers=80, dummies=2, bus_width_um=0.8,
-                               gate_row_um=0.8),
-}
-SWITCHES = {
-    "switch_trim":   switch.Switch(finger_width_um=2.0, length_um=0.15, fingers=4, dummies=1),
-}
-GATE_SWITCHES = {
-    "gate_switch":   gate_switch.GateSwitch(finger_width_um=0.5, length_um=0.15, fingers=2, dummies=1),
-}
-DAC = mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
-                    reference_units=8,
-                    groups=(("FIXED", 9), ("BIT0", 4), ("BIT1", 8), ("BIT2", 16), ("BIT3", 32),
-                            ("CG", 35)),
-                    gated=("BIT0", "BIT1", "BIT2", "BIT3"))
-MIRRORS = {
-    "mirror_turn":   mirror.Mirror(polarity="n", finger_width_um=2.0, length_um=1.0, unit_fingers=2,
-                                   reference_units=4, groups=(("OUT", 4),)),
-    "mirror_dac":    ring.Ring(kind="ntap", inner=DAC, tie="VDD", port="VDD"),
-}
-
-# MIM arrays: the phase-trim bank of binary groups and a coupling array
-# of the size class of the CS input capacitor
-MIMS = {
-    "mim_trim":      ring.Ring(kind="ptap", tie="VSS", port="VSS",
-                               inner=mim.MimArray(width_um=3.0, length_um=3.0, rows=1, columns=7,
-                                                  groups=(("BIT0", 1), ("BIT1", 2), ("BIT2", 4)))),
-    "mim_coupling":  ring.Ring(kind="ptap", tie="VSS", port="VSS",
-                               inner=mim.MimArray(width_um=10.0, length_um=10.0, rows=4, columns=5,
-                                                  groups=(("C", 20),))),
-}
-
-# Poly resistor arrays: a high_po load and an xhigh_po bias resistor
-RESISTORS = {
-    "resistor_load": ring.Ring(kind="ptap", tie="VSS", port="VSS",
-                               inner=resistor.ResistorArray(kind="high", length_um=1.0, series=1,
-                                                            parallel=4)),
-    "resistor_bias": ring.Ring(kind="ptap", tie="VSS", port="VSS",
-                               inner=resistor.ResistorArray(kind="xhigh", length_um=2.0, series=4,
-                                                            parallel=1)),
-}
-
-# Rings judged by DRC and LVS alone
-RINGS = {
-    "ring_nfet_rf":       ring.Ring(kind="ptap", inner=NFETS["nfet_rf"], tie="B", port="VSS"),
-    "ring_nfet_rf_short": ring.Ring(kind="ptap", inner=NFETS["nfet_rf_short"], tie="B", port="VSS"),
-    "ring_switch_trim":   ring.Ring(kind="dnw", inner=SWITCHES["switch_trim"], tie="VSS", port="BODY"),
-}
-
-
-def benched() -> dict[str, object]:
-    return {**NFETS, **SWITCHES, **GATE_SWITCHES, **MIRRORS, **MIMS, **RESISTORS}
-
-
-def primitives() -> dict[str, object]:
-    return {**benched(), **RINGS}
-
 
 def block_parts() -> dict[str, object]:
     """Parts of the LNA at sizes that no bench above holds, signed off by DRC and LVS."""
-    from yanbal import lna
-
-    known = {item.cell for item in primitives().values()}
+    known = {item.cell for item in inventory.primitives().values()}
     found = {}
     for name, part in lna.Lna().parts().items():
         if part.cell not in known:
@@ -97,7 +30,7 @@ def block_parts() -> dict[str, object]:
 
 
 def cells() -> dict[str, object]:
-    return {**primitives(), **block_parts()}
+    return {**inventory.primitives(), **block_parts()}
 
 
 def bench_template(item) -> str:
@@ -118,8 +51,6 @@ def netlists(folder: Path) -> list[Path]:
         written.append(path)
 
     # the LNA block with its parts
-    from yanbal import lna
-
     path = folder / f"{lna.BLOCK_CELL}.spice"
     path.write_text(lna.netlist(lna.Lna()))
     written.append(path)
@@ -133,7 +64,7 @@ def layouts(folder: Path) -> list[Path]:
 def benches(folder: Path) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for bench, item in benched().items():
+    for bench, item in inventory.benched().items():
         path = folder / f"{bench}.sp"
         path.write_text(spice.render(bench_template(item), bench=bench, cell=item.cell,
                                      ports=item.ports, device=item.device))

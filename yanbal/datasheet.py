@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from yanbal import build, spice
+from yanbal import build, inventory, spice
 from yanbal.primitives import gate_switch, mim, mirror, resistor, ring
 
 
@@ -165,7 +165,7 @@ def worst_sample(row: dict, found: dict[str, float]) -> float:
 
 
 def gate_resistance(bench: str, measured: float) -> dict:
-    device = build.NFETS[bench]
+    device = inventory.NFETS[bench]
     finger_ohm = POLY_SHEET_OHM * device.finger_width_um / device.length_um
     return {"bench": bench, "cell": device.cell, "fingers": device.fingers,
             "width_um": device.finger_width_um, "finger_ohm": finger_ohm,
@@ -234,7 +234,7 @@ def dac_sizing(dac: mirror.Mirror, limits: dict[str, dict], lsb_spread: float) -
 def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.toml") -> str:
     specification = tomllib.loads(config.read_text())["spec"]
     cells = []
-    for bench, item in build.primitives().items():
+    for bench, item in inventory.primitives().items():
         cells.append({
             "bench": bench, "cell": item.cell, "use": USES[bench], "about": describe(item),
             "area_um2": figure(run, f"{item.cell}.area_um2"),
@@ -251,11 +251,11 @@ def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.tom
     gates = [gate_resistance(bench, tt[f"{bench}_rg"]) for bench in RF_BENCHES]
     limits = {row["name"]: {side: row[side] for side in ("min", "max") if side in row}
               for row in specification}
-    codes = dac_sizing(build.DAC, limits, tt["mirror_dac_lsb_spread"])
+    codes = dac_sizing(inventory.DAC, limits, tt["mirror_dac_lsb_spread"])
     return spice.render("primitives.rst.j2", run=run, cells=cells, rows=rows, spread=spread,
-                        corners=CORNERS, tt=tt, gates=gates, dac=build.DAC, codes=codes,
-                        limits=limits, plates=plate_choice(tt), trim=build.MIMS["mim_trim"].inner,
-                        turn=build.MIRRORS["mirror_turn"], rings=build.RINGS,
+                        corners=CORNERS, tt=tt, gates=gates, dac=inventory.DAC, codes=codes,
+                        limits=limits, plates=plate_choice(tt), trim=inventory.MIMS["mim_trim"].inner,
+                        turn=inventory.MIRRORS["mirror_turn"], rings=inventory.RINGS,
                         poly_sheet_ohm=POLY_SHEET_OHM, reference_ua=REFERENCE_UA)
 
 

@@ -4,7 +4,7 @@
 
 from dataclasses import asdict, dataclass, replace
 
-from yanbal import build, spice
+from yanbal import inventory, spice
 from yanbal.primitives import gate_switch, mim, mirror, module_of, nfet, resistor, ring
 
 PORTS = ["VDD", "VSS", "IN", "OUTP", "OUTN", "IBCG", "IBCS"]
@@ -120,7 +120,7 @@ class Core:
                                                           parallel=1)),
             "bias_cs":      tapped(resistor.ResistorArray(kind="high", length_um=1.0,
                                                           series=self.bias_units, parallel=1)),
-            "bias_cg":      build.RESISTORS["resistor_bias"],
+            "bias_cg":      inventory.RESISTORS["resistor_bias"],
             "coupling":     tapped(capacitor(self.coupling_units, 10.0)),
             "decoupling":   tapped(capacitor(self.decoupling_units, 10.0)),
             "compensation": tapped(capacitor(self.compensation_units, 2.0, row=True)),
@@ -132,14 +132,14 @@ class Core:
 
 def body(fingers: int, name: str = "fingers") -> nfet.Nfet:
     """An RF body of the short-finger device at a finger count."""
-    short = build.NFETS["nfet_rf_short"]
+    short = inventory.NFETS["nfet_rf_short"]
     if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
         raise ValueError(f"{name} is {fingers}, an even whole number of at least 2 is needed")
     return replace(short, fingers=fingers)
 
 
 def replica(fingers: int) -> nfet.Nfet:
-    short = build.NFETS["nfet_rf_short"]
+    short = inventory.NFETS["nfet_rf_short"]
     return nfet.Nfet(finger_width_um=short.finger_width_um, length_um=short.length_um,
                      fingers=fingers, dummies=1, bus_width_um=0.4)
 
@@ -184,7 +184,7 @@ class Lna:
     dac_fixed_units: int = 9
     dac_lsb_units: int = 4
     trim_side_um: float = 3.0
-    dac_switch: gate_switch.GateSwitch = build.GATE_SWITCHES["gate_switch"]
+    dac_switch: gate_switch.GateSwitch = inventory.GATE_SWITCHES["gate_switch"]
 
     def __post_init__(self):
         if not isinstance(self.core, Core):
@@ -238,11 +238,11 @@ class Lna:
     def parts(self) -> dict[str, object]:
         return {
             **self.core.parts(),
-            "turnaround":  build.MIRRORS["mirror_turn"],
+            "turnaround":  inventory.MIRRORS["mirror_turn"],
             "dac":         ring.Ring(kind="ntap", inner=self.dac, tie="VDD", port="VDD"),
             "dac_switch":  self.dac_switch,
             "trim":        tapped(self.trim_bank),
-            "trim_switch": tapped(build.SWITCHES["switch_trim"]),
+            "trim_switch": tapped(inventory.SWITCHES["switch_trim"]),
         }
 
     def settings(self) -> dict:

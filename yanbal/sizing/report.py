@@ -1,0 +1,429 @@
+# ----------------------------------------------------------------------
+# report.py                 DAC, trim, whole run and its report
+# ----------------------------------------------------------------------
+
+import argparse
+import copy
+import math
+import os
+import pickle
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy
+import sympy
+
+from yanbal import build, lna, spice
+from yanbal.sizing.model import (Model, SizingError, Specification, balance_figures,
+                                 capacitance_limit_f, closed_forms, figures, specification)
+from yanbal.sizing.runs import (BALANCE_HIGH_A, BALANCE_LOW_A, BIAS_CHAIN_A, SINK_LENGTH_UM,
+                                SINK_WIDTH_UM, SPREAD_CORNERS, UNIT_A, Balance, Candidate, Held,
+                                Sample, chain_cells, crossing, full_form, hold_all, model_at,
+                                primitive_figures, settled, sink_budget, spread)
+from yanbal.sizing.search import (AIMS, GAIN_MARGIN_DB, NF_MARGIN_DB, ROWS, S11_MARGIN_DB,
+                                  SCREEN_CORNER, SHORT_FORM, SUPPLY_MARGIN_MA, Judged,
+                                  analyse_all, attempts, front, judge_all, least_margin, line,
+                                  margins, ranked, search)
+
+
+# ----------------------------------------------------------------------
+# DAC and trim
+# ----------------------------------------------------------------------
+
+CODES = 16
+SPARE_CODES = 2
+TRIM_CODES = 8
+TRIM_STEP_MAX_DEG = 1.0
+
+
+@dataclass(frozen=True)
+class Dac:
+    fixed_units: int
+    lsb_units: int
+
+    def current_a(self, code: int) -> float:
+        if not 0 <= code < CODES:
+            raise SizingError(f"DAC code {code} lies outside 0 to {CODES - 1}")
+        return UNIT_A * (self.fixed_units + self.lsb_units * code)
+
+    def code_for(self, current_a: float) -> int:
+        """The code nearest a current, clamped to the DAC's codes."""
+        if not math.isfinite(current_a):
+            raise SizingError(f"no DAC code for a current of {current_a}")
+        code = round((current_a / UNIT_A - self.fixed_units) / self.lsb_units)
+        return min(CODES - 1, max(0, code))
+
+    def reach(self, current_a: float) -> float:
+        """Position of a current in codes, unclamped."""
+        return (current_a / UNIT_A - self.fixed_units) / self.lsb_units
+
+
+def choose_dac(needed_a: list[float]) -> Dac:
+    """The least LSB whose codes 2 to 13 hold every need, 1000b nearest the middle."""
+    if not needed_a or any(not math.isfinite(value) or value <= 0 for value in needed_a):
+        raise SizingError("no usable DAC current to cover")
+    low, high = min(needed_a) / UNIT_A, max(needed_a) / UNIT_A
+    middle = (low + high) / 2
+    top = CODES - 1 - SPARE_CODES
+    for lsb in range(1, 64):
+        most = math.floor(low - SPARE_CODES * lsb + 1e-9)
+        least = max(0, math.ceil(high - top * lsb - 1e-9))
+        if least > most:
+            continue
+        return Dac(min(max(round(middle - 8 * lsb), least), most), lsb)
+    raise SizingError(f"no DAC of up to 63-unit steps covers {low:.1f} to {high:.1f} units")
+
+
+@dataclass(frozen=True)
+class Trim:
+    step_deg: float
+    step_ff: float
+    unit_ff: float
+    side_um: float
+    fixed_ff: float                 # beside the bank, negative on the other output
+    at_default_ff: float            # fixed and the bank at 100b, as plain capacitance
+    output: str
+
+
+MIM_FF_PER_UM2 = 2.0                # kit model, sw_cap_mim_ca
+MIM_DELTA_UM = 0.15                 # kit model, sw_cap_mim_dw on each side
+MIM_SIDE_MIN_UM = 2.0
+
+
+def trim_unit_ff(step_ff: float, coff_ff: float, plate_ff: float) -> float:
+    """Unit capacitance whose on-off step is step_ff behind a switch."""
+    values = {"step_ff": step_ff, "coff_ff": coff_ff, "plate_ff": plate_ff}
+    for name, value in values.items():
+        if not math.isfinite(value) or value < 0:
+            raise SizingError(f"{name} {value} is not a capacitance")
+    shunt = coff_ff + plate_ff
+    # step = Cu - Cu*shunt/(Cu+shunt) = Cu^2/(Cu+shunt)
+    return (step_ff + math.sqrt(step_ff ** 2 + 4 * step_ff * shunt)) / 2
+
+
+def unit_side_um(unit_ff: float) -> float:
+    if not math.isfinite(unit_ff) or unit_ff <= 0:
+        raise SizingError(f"a unit of {unit_ff} fF has no side")
+    side = math.sqrt(unit_ff / MIM_FF_PER_UM2) - 2 * MIM_DELTA_UM
+    return max(MIM_SIDE_MIN_UM, round(side * 20) / 20)
+
+
+def choose_trim(phases_deg: list[float], deg_per_ff: float, present_ff: float, coff_ff: float,
+                plate_ff: float, output: str) -> Trim:
+    """Unit and fixed compensation so that the bank spans the phases, 100b in the middle.
+
+    deg_per_ff is the change of the signed phase imbalance for capacitance
+    added on output, and present_ff the compensation on it while the
+    phases were taken.
+    """
+    if not phases_deg or any(not math.isfinite(value) for value in phases_deg):
+        raise SizingError("no usable phase imbalance to cover")
+    if not math.isfinite(deg_per_ff) or deg_per_ff == 0:
+        raise SizingError(f"the phase does not move with capacitance on {output}")
+    for name, value in (("coff_ff", coff_ff), ("plate_ff", plate_ff), ("present_ff", present_ff)):
+        if not math.isfinite(value) or value < 0:
+            raise SizingError(f"{name} {value} is not a capacitance")
+    span = max(phases_deg) - min(phases_deg)
+    step_deg = max(span / (TRIM_CODES - 2), 0.1)
+    if step_deg >= TRIM_STEP_MAX_DEG:
+        raise SizingError(f"a phase spread of {span:.2f} deg needs a step of {step_deg:.2f} deg, "
+                          f"not under {TRIM_STEP_MAX_DEG:g}")
+    step_ff = step_deg / abs(deg_per_ff)
+    middle = (max(phases_deg) + min(phases_deg)) / 2
+
+    # capacitance on the output that brings the middle to zero at 100b
+    # A negative fixed part sits on the other output.
+    centre_ff = present_ff - middle / deg_per_ff
+    fixed_ff = centre_ff - (TRIM_CODES - 1) / 2 * step_ff
+    unit_ff = trim_unit_ff(step_ff, coff_ff, plate_ff)
+    default_ff = centre_ff + 0.5 * step_ff
+    return Trim(step_deg, step_ff, unit_ff, unit_side_um(unit_ff), fixed_ff, default_ff, output)
+
+
+def phase_per_farad(model: Model, output: str) -> float:
+    """Change of the signed phase imbalance for capacitance added on an output, deg/F."""
+    step = 1e-15
+    base = balance_figures(model, model.spec.fop)["phase_imb_signed_deg"]
+    index = model.node(output)
+    original = model.matrix
+
+    def loaded(s):
+        found = numpy.array(original(s), dtype=complex)
+        found[index, index] += s * step
+        return found
+
+    shifted = copy.copy(model)
+    shifted.matrix = loaded
+    return (balance_figures(shifted, model.spec.fop)["phase_imb_signed_deg"] - base) / step
+
+
+# ----------------------------------------------------------------------
+# Phase compensation
+# ----------------------------------------------------------------------
+
+COMPENSATION_UNIT_SIDE_UM = 2.0
+
+
+def compensation_unit_ff() -> float:
+    """One 2 um compensation unit at nominal capacitance."""
+    side = COMPENSATION_UNIT_SIDE_UM + 2 * MIM_DELTA_UM
+    return MIM_FF_PER_UM2 * side * side
+
+
+def place_trim(item: Candidate, model: Model, phases_deg: list[float],
+               found: dict[str, float]) -> tuple[Trim, Candidate]:
+    """The bank on the output that leads without compensation, and the core at 100b."""
+    core = item.core
+    present_ff = core.compensation_units * compensation_unit_ff()
+    slopes = {output: phase_per_farad(model, output) * 1e-15 for output in lna.OUTPUTS}
+    bare = [phase - slopes[core.compensation_on] * present_ff for phase in phases_deg]
+    middle = (max(bare) + min(bare)) / 2
+    output = "OUTP" if middle > 0 else "OUTN"
+    trim = choose_trim(bare, slopes[output], 0.0, found["coff_ff"], found["plate_ff"], output)
+
+    # the compensation at 100b as one array
+    units = round(trim.at_default_ff / compensation_unit_ff())
+    if units < 1:
+        raise SizingError(f"the bank at 100b on {output} needs {trim.at_default_ff:.1f} fF, "
+                          "under one compensation unit")
+    settled = replace(core, compensation_on=output, compensation_units=units)
+    return trim, Candidate(item.name + "_trimmed", settled)
+
+
+# ----------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------
+
+@dataclass
+class Report:
+    spec: Specification
+    forms: dict[str, str]
+    screened: list[Judged]
+    finals: list[Judged]
+    edge: list[Judged]                  # the trade at ss_hot, judged at the short form
+    attempts: dict[str, list[Judged]]
+    choices: list["Choice"]
+    choice: "Choice"
+    held: dict[str, Held]
+    models: dict[str, dict[str, float]]
+    shares: dict[str, dict[str, float]]
+    primitives: dict[str, float]
+    workers: int
+    analysis: dict[str, dict[str, float]]
+    budget: dict[str, dict[str, float]]
+    chain: list[str]
+
+    @property
+    def short_table(self) -> dict[str, dict[str, float]]:
+        return self.choice.table
+
+    @property
+    def held_table(self) -> dict[str, dict[str, float]]:
+        return {corner: margins(entry.far.ngspice, self.spec) for corner, entry in self.held.items()}
+
+    def least(self, table: dict[str, dict[str, float]]) -> list[tuple[str, str, float]]:
+        return [(row, *least_margin(table, row)) for row in ROWS]
+
+    @property
+    def needed(self) -> tuple[float, float]:
+        values = [entry.needed_a for entry in self.choice.samples]
+        return min(values), max(values)
+
+
+# ----------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------
+
+def run(folder: Path, samples: int, workers: int, log=print) -> Report:
+    spec = specification()
+    found = primitive_figures()
+    forms = {name: sympy.sstr(expression) for name, expression in closed_forms().items()}
+
+    # candidates
+    log("candidates at ss_hot, least margin of each row")
+    screened, finals = search(spec, folder, workers, log)
+    edge = judge_all([item.candidate for item in front(screened)], spec, SHORT_FORM, folder,
+                     workers, settling=False)
+
+    # recorded attempts
+    tried = attempts()
+    judged = judge_all([item for group in tried.values() for item in group], spec, SHORT_FORM,
+                       folder, workers)
+    by_name = {item.candidate.name: item for item in judged}
+    recorded = {aim: [by_name[item.name] for item in group] for aim, group in tried.items()}
+    log("\nrecorded attempts")
+    for aim, group in recorded.items():
+        for item in group:
+            log(f"{aim:<9} {line(item)}")
+
+    # choice, the finalists in turn until one keeps the gain and supply aims
+    choices = []
+    for chosen in [item for item in ranked(finals) if item.within][:CHOICE_TRIES]:
+        log(f"\nfinalist {chosen.candidate.name}: spread of {samples} samples at "
+            f"{', '.join(SPREAD_CORNERS)}")
+        choice = settle_choice(chosen, spec, folder, samples, workers, found)
+        choices.append(choice)
+        log(f"DAC {choice.dac}, trim {choice.trim}, {choice.verdict}")
+        if choice.kept:
+            break
+    if not choices:
+        raise SizingError("no finalist keeps the gain and supply aims at ss_hot")
+    choice = next((entry for entry in choices if entry.kept), choices[0])
+
+    # analysis of the trade
+    log("\nanalysis of the finalists, the trade and the attempts at ss_hot")
+    analysis = analyse_all(finals + edge + judged, spec, folder, workers)
+    for name, values in analysis.items():
+        log(f"{name:<42} " + "  ".join(f"{key} {value:.3g}" for key, value in values.items()))
+
+    # the final core with the code held from 27 C, and its model
+    held = hold_all(choice.final, spec, choice.dac, full_form(), True, folder, workers)
+    models, shares = {}, {}
+    for corner, entry in choice.short.items():
+        where = folder / "final" / "models" / corner
+        model = model_at(choice.final, entry.far, spec, folder, where)
+        models[corner] = figures(model)
+        shares[corner] = model.noise(spec.fop).shares
+        if corner == SCREEN_CORNER:
+            budget = sink_budget(model, entry.far, where)
+    chain = [item.cell for item in chain_cells()]
+    return Report(spec, forms, screened, finals, edge, recorded, choices, choice, held, models,
+                  shares, found, workers, analysis, budget, chain)
+
+
+CHOICE_TRIES = 3
+
+
+@dataclass
+class Choice:
+    chosen: Judged
+    samples: list[Sample]
+    dac: Dac
+    trim: Trim
+    final: Candidate
+    short: dict[str, Held]
+
+    @property
+    def table(self) -> dict[str, dict[str, float]]:
+        return {corner: margins(entry.far.ngspice, self.chosen.spec)
+                for corner, entry in self.short.items()}
+
+    @property
+    def kept(self) -> bool:
+        return (least_margin(self.table, "gain_diff")[1] >= GAIN_MARGIN_DB
+                and least_margin(self.table, "supply")[1] >= SUPPLY_MARGIN_MA)
+
+    @property
+    def verdict(self) -> str:
+        cells = ", ".join(f"{row} {least_margin(self.table, row)[1]:+.2f}" for row in ROWS)
+        return f"{'keeps' if self.kept else 'misses'} the gain and supply aims: {cells}"
+
+
+def settle_choice(chosen: Judged, spec: Specification, folder: Path, samples: int, workers: int,
+                  found: dict[str, float]) -> Choice:
+    """DAC and trim from the spread, then the core at 100b at the short form."""
+    spread_found = spread(chosen.candidate, spec, folder, samples, workers)
+    dac = choose_dac([entry.needed_a for entry in spread_found])
+    tt = model_at(chosen.candidate, chosen.points["tt"], spec, folder,
+                  folder / "chosen" / chosen.candidate.name)
+    trim, final = place_trim(chosen.candidate, tt, [entry.phase_deg for entry in spread_found],
+                             found)
+    short = hold_all(final, spec, dac, list(SHORT_FORM), False, folder, workers)
+    return Choice(chosen, spread_found, dac, trim, final, short)
+
+
+def gain_per_lsb_db(found: Balance, dac: Dac) -> float:
+    """Change of the gain imbalance for one LSB, from the balance table at its zero."""
+    index, current, _ = crossing(list(found.currents_a), list(found.gain_imb_db),
+                                 [0.0] * len(found.currents_a))
+    index = min(index, len(found.currents_a) - 2)
+    low, high = found.currents_a[index], found.currents_a[index + 1]
+    slope = (found.gain_imb_db[index + 1] - found.gain_imb_db[index]) / (high - low)
+    return slope * dac.lsb_units * UNIT_A
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def document(report: Report) -> str:
+    spec = report.spec
+    usable = [item for item in report.finals + report.edge
+              + [entry for group in report.attempts.values() for entry in group]
+              if not item.error and item.points]
+    best = {"s11": max(usable, key=lambda item: item.least("s11")),
+            "nf": max(usable, key=lambda item: item.least("nf"))}
+    analysis = sorted(report.analysis.items(), key=lambda pair: pair[1]["cs_path_ff"])
+    rests = [values["rest_ff"] for _, values in analysis]
+    rows = {}
+    for corner in SPREAD_CORNERS:
+        chosen = [entry for entry in report.choice.samples if entry.corner == corner]
+        rows[corner] = {"need_low": min(entry.needed_a for entry in chosen),
+                        "need_high": max(entry.needed_a for entry in chosen),
+                        "phase_low": min(entry.phase_deg for entry in chosen),
+                        "phase_high": max(entry.phase_deg for entry in chosen),
+                        "chain_low": min(entry.chain for entry in chosen),
+                        "chain_high": max(entry.chain for entry in chosen)}
+    phases = [entry.phase_deg for entry in report.choice.samples]
+    other = [output for output in lna.OUTPUTS if output != report.choice.trim.output][0]
+    return spice.render(
+        "sizing.rst.j2", report=report, rows=ROWS, aims=AIMS,
+        front=sorted(report.edge, key=lambda item: -item.least("s11") if not item.error else 0),
+        cs_share_low=min(values["cs_share"] for _, values in analysis),
+        product_low=min(values["cs_share"] * values["cs_path_ff"] for _, values in analysis),
+        lsb_db=gain_per_lsb_db(report.choice.short["tt"].balance, report.choice.dac),
+        finals=ranked(report.finals), best=best, analysis=analysis,
+        report_limit_ff=capacitance_limit_f(spec, spec.s11_max_db - S11_MARGIN_DB) * 1e15,
+        rest_low=min(rests), rest_high=max(rests),
+        nf_budget=10 ** ((spec.nf_max_db - NF_MARGIN_DB) / 10) - 1,
+        rest_share_low=min(values["rest_share"] for _, values in analysis),
+        spread_rows=list(rows.items()), unit_ua=UNIT_A * 1e6, phase_span=max(phases) - min(phases),
+        other_output=other, bias_chain_ua=BIAS_CHAIN_A * 1e6,
+        balance_low_ua=BALANCE_LOW_A * 1e6, balance_high_ua=BALANCE_HIGH_A * 1e6,
+        sink_width_um=SINK_WIDTH_UM, sink_length_um=SINK_LENGTH_UM)
+
+
+def load(path: Path) -> Report:
+    try:
+        report = pickle.loads(path.read_bytes())
+    except (OSError, pickle.UnpicklingError, EOFError, AttributeError, ValueError,
+            ImportError) as error:
+        raise SizingError(f"no sizing run in {path}: {error}") from error
+    if not isinstance(report, Report):
+        raise SizingError(f"{path} holds no sizing report")
+    return report
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m yanbal.sizing")
+    parser.add_argument("--folder", type=Path, default=build.ROOT / "build" / "sizing")
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--doc", type=Path)
+    parser.add_argument("--from-run", action="store_true",
+                        help="write the report of the last run in the folder without running")
+    options = parser.parse_args(argv)
+    saved = options.folder / "report.pickle"
+    try:
+        if options.from_run:
+            report = load(saved)
+        else:
+            report = run(options.folder, options.samples, options.workers)
+            saved.write_bytes(pickle.dumps(report))
+    except (SizingError, spice.SpiceError, build.ExtractError) as error:
+        print(f"sizing failed: {error}", file=sys.stderr)
+        return 1
+
+    print("\nshort form at the balancing code, least margin of each row")
+    for row, corner, margin in report.least(report.short_table):
+        verdict = "reaches" if margin >= AIMS[row] else "falls short of"
+        print(f"{row:<10} {margin:+.2f} at {corner}, {verdict} the aim of {AIMS[row]:g}")
+    print("\nfull form with the code set at 27 C")
+    for row, corner, margin in report.least(report.held_table):
+        print(f"{row:<10} {margin:+.2f} at {corner}")
+    if options.doc:
+        options.doc.write_text(document(report))
+        print(options.doc)
+    return 0
+
