@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from yanbal import inventory, lna, magic, spice
-from yanbal.primitives import module_of, ring
+from yanbal.primitives import mimstack, module_of, ring
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,6 +38,21 @@ def bench_template(item) -> str:
     return module_of(inner).BENCH
 
 
+COUPLING_TEMPLATE = "coupling_array.sp.j2"
+
+
+def decks() -> dict[str, str]:
+    """Each bench deck, written from its template."""
+    found = {}
+    for bench, item in inventory.benched().items():
+        found[bench] = spice.render(bench_template(item), bench=bench, cell=item.cell,
+                                    ports=item.ports, device=item.device)
+    for bench, item in inventory.COUPLING_BENCHES.items():
+        found[bench] = spice.render(COUPLING_TEMPLATE, bench=bench, cell=item.cell, ports=item.ports,
+                                    devices=mimstack.kit_devices(item.device))
+    return found
+
+
 # ----------------------------------------------------------------------
 # Targets
 # ----------------------------------------------------------------------
@@ -64,10 +79,9 @@ def layouts(folder: Path) -> list[Path]:
 def benches(folder: Path) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for bench, item in inventory.benched().items():
+    for bench, deck in decks().items():
         path = folder / f"{bench}.sp"
-        path.write_text(spice.render(bench_template(item), bench=bench, cell=item.cell,
-                                     ports=item.ports, device=item.device))
+        path.write_text(deck)
         written.append(path)
     return written
 

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yanbal import build, inventory, spice
-from yanbal.primitives import gate_switch, mim, mirror, resistor, ring
+from yanbal.primitives import gate_switch, mim, mimstack, mirror, resistor, ring
 
 
 class DatasheetError(RuntimeError):
@@ -94,6 +94,8 @@ USES = {
     "ring_switch_trim":   "trim switch in a deep n-well ring",
     "mim_trim":           "phase-trim bank",
     "mim_coupling":       "size class of the CS input coupling capacitor",
+    "mim_stack":          "CS input coupling capacitor, stacked sites",
+    "mim2_coupling":      "CS input coupling capacitor, cap_mim_m3_2 units",
     "resistor_load":      "size class of an LNA load",
     "resistor_bias":      "size class of a bias resistor out of the noise path",
 }
@@ -116,6 +118,10 @@ def describe(item) -> str:
     if isinstance(item, resistor.ResistorArray):
         return (f"{item.model}, units of {item.length_um:g} µm, {item.series} in series, "
                 f"{item.parallel} in parallel, dummies at both ends")
+    if isinstance(item, mimstack.StackArray):
+        units = "cap_mim_m3_1 under cap_mim_m3_2" if item.kind == "stack" else "cap_mim_m3_2"
+        return (f"{item.rows} × {item.columns} sites of {units}, {item.width_um:g} × "
+                f"{item.length_um:g} µm, in a dummy ring")
     if isinstance(item, mim.MimArray):
         groups = ", ".join(f"{name} {units}" for name, units in item.groups)
         return (f"{item.rows} × {item.columns} sites of {item.width_um:g} × {item.length_um:g} µm "

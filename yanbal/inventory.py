@@ -2,7 +2,7 @@
 # inventory.py              signed-off primitive sizes of the library
 # ----------------------------------------------------------------------
 
-from yanbal.primitives import gate_switch, mim, mirror, nfet, resistor, ring, switch
+from yanbal.primitives import gate_switch, mim, mimstack, mirror, nfet, resistor, ring, switch
 
 
 # ----------------------------------------------------------------------
@@ -48,6 +48,24 @@ MIMS = {
                                                   groups=(("C", 20),))),
 }
 
+# Coupling arrays of the same 4.3 pF with less plate to VSS: stacked
+# cap_mim_m3_1 and cap_mim_m3_2 sites, and cap_mim_m3_2 units alone
+COUPLINGS = {
+    "mim_stack":     ring.Ring(kind="ptap", tie="VSS", port="VSS",
+                               inner=mimstack.StackArray(kind="stack", width_um=10.0, length_um=10.0,
+                                                         rows=2, columns=5)),
+    "mim2_coupling": ring.Ring(kind="ptap", tie="VSS", port="VSS",
+                               inner=mimstack.StackArray(kind="mim2", width_um=10.0, length_um=10.0,
+                                                         rows=4, columns=5)),
+}
+
+# Benches of the three coupling arrays, all on one deck template
+COUPLING_BENCHES = {
+    "coupling_mim1":  MIMS["mim_coupling"],
+    "coupling_mim2":  COUPLINGS["mim2_coupling"],
+    "coupling_stack": COUPLINGS["mim_stack"],
+}
+
 # Poly resistor arrays: a high_po load and an xhigh_po bias resistor
 RESISTORS = {
     "resistor_load": ring.Ring(kind="ptap", tie="VSS", port="VSS",
@@ -71,4 +89,4 @@ def benched() -> dict[str, object]:
 
 
 def primitives() -> dict[str, object]:
-    return {**benched(), **RINGS}
+    return {**benched(), **COUPLINGS, **RINGS}

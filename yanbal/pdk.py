@@ -115,6 +115,15 @@ VIA3_SIDE = 0.32                    # via3.1
 VIA4_SIDE = 1.18                    # via4.1
 M5_WIDTH = 1.6                      # met5.1
 M5_OVER_VIA4 = 0.12                 # met5.3
+M5_SPACE = 1.6                      # met5.2
+CAP2_OVER_CONTACT = 0.2             # cap2m.4 0.01 with via4.4
+CAP2_OVER_TOP = 0.08                # met5.3 0.12 over the cap2m contact
+VIA3_OFF_CAP2 = 0.2                 # cap2m.8 0.08 for via3
+M3_TO_OTHER_CAP = 1.34              # capm.11
+M4_TO_OTHER_CAP2 = 1.34             # cap2m.11
+MIMCC_WIDTH = 0.32                  # via3.1 with via3.4, the MiM contact
+MIM2CC_WIDTH = 1.18                 # via4.1 with via4.4, the MiM2 contact
+CONTACTS_APART = 0.1                # cap2m.8, MiM2 contact off the MiM contact
 
 # ----------------------------------------------------------------------
 # Precision poly resistors, um
