@@ -248,12 +248,13 @@ yet and stay in ``signoff/pending`` through the LNA's rows.
      - built: ``yanbal.spice.model_header`` and ``tests/test_corners.py``.
        The hand values match to 1e-3, and ``.lib ss`` at 125 °C misses
        ss_hot by 12 % in both values. The sizing names its corners as the
-       locked files do and runs all 11 of the full form. Its spread at
-       27 °C needs 147 to 370 µA of IBCS, which the new DAC of a fixed
-       group of 9 units and an LSB of 4 units holds between codes 3.6 and
-       12.5, and the trim bank of 3 µm units spans 5.15° of phase
-       imbalance in steps of 0.86° (Yanbal LNA sizing, section 11). Both
-       cells are signed off again in ``signoff/primitives.toml``
+       locked files do and runs all 11 of the full form. The sizing of
+       the input network (R16, R17) needs 143 to 376 µA of IBCS at 27 °C,
+       which a DAC of a fixed group of 10 units and an LSB of 4 units
+       holds between codes 3.2 and 12.5, and its trim bank of 2.75 µm
+       units spans 4.98° of phase imbalance in steps of 0.83° (Yanbal LNA
+       sizing, section 12). Both cells are signed off in
+       ``signoff/primitives.toml``
    * - R11
      - high
      - On the schematic core, adding only the capacitance that the
@@ -362,10 +363,11 @@ not built yet, and stay in ``signoff/pending`` through the LNA's rows and
        at ss_hot_lv@27, and a test holds its miss at ss_cold. The gate
        switch cell ``yanbal_gateswitch_w0p5_l0p15_f2_d1`` and the DAC with
        its gates apart are signed off in ``signoff/primitives.toml``. The
-       sizing's spread at 27 °C, run again with the new chain, needs 146.5
-       to 369.4 µA of IBCS, which the DAC of 9 fixed units and an LSB of
-       4 units holds between codes 3.6 and 12.5, two LSBs inside each end
-       (Yanbal LNA sizing, section 11)
+       sizing's spread at 27 °C, run again with the new chain at the time,
+       needed 146.5 to 369.4 µA of IBCS, which the DAC of 9 fixed units
+       and an LSB of 4 units held between codes 3.6 and 12.5, two LSBs
+       inside each end. The sizing of the input network chose the DAC of
+       10 fixed units named in R10
    * - R16
      - high
      - Two crossings missed binding rows on the extracted parts at their

@@ -23,7 +23,7 @@ REFERENCE_A = 50e-6
 DAC_PORTS           = ["VDD", "REF", "FIXED", "BIT0", "BIT1", "BIT2", "BIT3", "CG",
                        "GBIT0", "GBIT1", "GBIT2", "GBIT3"]
 DAC_REFERENCE_UNITS = 8
-DAC_UNITS           = {"fixed": 9, "bit0": 4, "bit1": 8, "bit2": 16, "bit3": 32, "cg": 35}
+DAC_UNITS           = {"fixed": 10, "bit0": 4, "bit1": 8, "bit2": 16, "bit3": 32, "cg": 26}
 UNIT_UA             = REFERENCE_A * 1e6 / DAC_REFERENCE_UNITS
 LSB_UA              = UNIT_UA * DAC_UNITS["bit0"]
 NOMINAL_UA          = UNIT_UA * (DAC_UNITS["fixed"] + DAC_UNITS["bit3"])
@@ -107,7 +107,7 @@ def test_turnaround_ratio_of_a_known_current(tmp_path, decks):
 
 
 # group currents of dac_codes.sp, uA
-DAC_CODES_UA = {"fixed": 55.125, "bit0": 26, "bit1": 50, "bit2": 97, "bit3": 204, "cg": 223.125}
+DAC_CODES_UA = {"fixed": 61.25, "bit0": 26, "bit1": 50, "bit2": 97, "bit3": 204, "cg": 165.75}
 
 
 def test_dac_ratios_of_known_currents(tmp_path, decks):
@@ -174,7 +174,7 @@ def test_dac_non_monotonic(tmp_path, decks):
     assert figures["dac_step_min_lsb"]      == pytest.approx((160 - 175) / LSB_UA, rel=1e-6)
     assert figures["dac_step_min_lsb"]      < 0
     assert figures["dac_monotonic"]         == 0
-    assert figures["dac_nominal_error_pct"] == pytest.approx(((56.25 + 160) / NOMINAL_UA - 1) * 100,
+    assert figures["dac_nominal_error_pct"] == pytest.approx(((62.5 + 160) / NOMINAL_UA - 1) * 100,
                                                              rel=1e-5)
 
 
@@ -186,12 +186,12 @@ def test_rout_of_known_resistors(tmp_path, decks):
     turn = stand_in(decks, "turn_ratio.sp", tmp_path / "turn")
     dac = stand_in(decks, "dac_codes.sp", tmp_path / "dac")
     assert turn["rout_out_kohm"]   == pytest.approx(700, rel=1e-6)
-    assert dac["rout_fixed_kohm"]  == pytest.approx(550, rel=1e-6)
+    assert dac["rout_fixed_kohm"]  == pytest.approx(495, rel=1e-6)
     assert dac["rout_bit0_kohm"]   == pytest.approx(2200, rel=1e-6)
     assert dac["rout_bit1_kohm"]   == pytest.approx(1100, rel=1e-6)
     assert dac["rout_bit2_kohm"]   == pytest.approx(440, rel=1e-6)
     assert dac["rout_bit3_kohm"]   == pytest.approx(220, rel=1e-6)
-    assert dac["rout_cg_kohm"]     == pytest.approx(110, rel=1e-6)
+    assert dac["rout_cg_kohm"]     == pytest.approx(148.076923, rel=1e-6)
 
 
 # ----------------------------------------------------------------------

@@ -94,6 +94,35 @@ def test_input_match_and_noise_agree_with_the_core(static):
     assert found["nf_db"] == pytest.approx(ngspice["nf_fop_db"], abs=0.3)
 
 
+@pytest.mark.parametrize("flipped", [
+    pytest.param(False, id="top_on_in", marks=pytest.mark.xfail(strict=True, reason=(
+        "miss: the stack's two senses differ by about 0.2 % of the capacitance on IN at fmax, "
+        "less than the model's own error against ngspice, so the capacitance cannot tell "
+        "the sense here"))),
+    pytest.param(True, id="bottom_on_in")])
+def test_stacked_coupling_in_either_sense_agrees_with_the_core(flipped):
+    core = lna.Core(coupling_kind="stack", coupling_units=10, coupling_flipped=flipped)
+    parts = sizing.views(core, FOLDER)
+    where = FOLDER / f"stack_{'bottom' if flipped else 'top'}"
+    ngspice = sizing.core_run(core, sizing.Bias(core.ibcg_a, IBCS_A), SPEC, "tt", where, parts)
+    values = sizing.characterise(core, ngspice, SPEC, "tt", where, parts)
+    model = sizing.Model(values, SPEC, compensation_on=core.compensation_on,
+                         coupling_flipped=flipped)
+    found = sizing.figures(model)
+    assert found["s11_worst_db"] == pytest.approx(ngspice["s11_worst_db"], abs=0.5)
+    assert found["nf_db"] == pytest.approx(ngspice["nf_fop_db"], abs=0.3)
+    zin = complex(ngspice["zin_fmax_re_ohm"], ngspice["zin_fmax_im_ohm"])
+    measured_f = (1 / zin).imag / (2 * math.pi * SPEC.fmax)
+    assert sizing.input_capacitance_f(model, SPEC.fmax) == pytest.approx(measured_f, rel=0.03)
+
+    # the model of the other sense lies farther from ngspice
+    other = sizing.Model(values, SPEC, compensation_on=core.compensation_on,
+                         coupling_flipped=not flipped)
+    right = abs(sizing.input_capacitance_f(model, SPEC.fmax) - measured_f)
+    wrong = abs(sizing.input_capacitance_f(other, SPEC.fmax) - measured_f)
+    assert right < wrong
+
+
 def test_input_capacitance_against_ngspice(static):
     ngspice, model = static
     zin = complex(ngspice["zin_fmax_re_ohm"], ngspice["zin_fmax_im_ohm"])
@@ -332,3 +361,31 @@ def test_sizing_report_records_the_core_in_use():
     assert text.startswith("..  ----")
     for name, value in lna.Core().settings().items():
         assert f"   * - {name}\n     - {value}\n" in text
+
+
+# ----------------------------------------------------------------------
+# Trim bank and the block's fixed compensation
+# ----------------------------------------------------------------------
+
+def test_bank_steps_against_the_signed_off_unit(tmp_path):
+    # Seven units between all off and all on, each stepping by Cu^2/(Cu + Coff + plate)
+    # with the primitives' tt figures: 20.95 fF, 7.49 fF and 11.08 fF.
+    folder = FOLDER / "bank"
+    low = sizing.bank_ff(3.0, 0, SPEC, folder)
+    high = sizing.bank_ff(3.0, 7, SPEC, folder)
+    unit, shunt = 20.95, 7.49 + 11.08
+    assert high - low == pytest.approx(7 * unit * unit / (unit + shunt), rel=0.25)
+    middle = sizing.bank_ff(3.0, 4, SPEC, folder)
+    assert low < middle < high
+
+
+def test_block_fixed_units_by_hand():
+    # twelve 2 um units of 2 * 2.3^2 fF less a bank of 116.0 fF leave one unit and a half
+    final = sizing.Candidate("twelve", lna.Core(compensation_units=12))
+    unit = sizing.compensation_unit_ff()
+    assert unit == pytest.approx(10.58)
+    assert sizing.block_fixed_units(final, 12 * unit - 1.4 * unit) == 1
+    assert sizing.block_fixed_units(final, 12 * unit - 1.6 * unit) == 2
+
+    # a bank of more than the core's compensation still leaves the one unit drawn
+    assert sizing.block_fixed_units(final, 13 * unit) == 1

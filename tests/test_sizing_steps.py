@@ -2,6 +2,7 @@
 # test_sizing_steps.py      sizing steps without ngspice
 # ----------------------------------------------------------------------
 
+import importlib
 import math
 import pickle
 import shutil
@@ -13,6 +14,7 @@ import pytest
 from yanbal import build, inventory, lna, sizing
 
 UNIT_A = sizing.UNIT_A
+SEARCH = importlib.import_module("yanbal.sizing.search")
 NAN    = float("nan")
 
 SPEC = sizing.Specification(rsrc=50.0, cload=100e-15, fop=2.4e9, fmin=0.5e9, fmax=2.5e9,
@@ -400,7 +402,7 @@ def test_lesser_of_a_failed_candidate():
 
 
 @pytest.mark.parametrize("gain_diff, supply, within", [
-    (2.0, 1.5, True), (1.99, 1.5, False), (2.0, 1.49, False)])
+    (1.0, 1.0, True), (0.99, 1.0, False), (1.0, 0.99, False)])
 def test_within_at_the_aims(gain_diff, supply, within):
     item = judged("a", {"tt": (5.0, 1.0, 1.0, 5.0), "ss_hot": (gain_diff, 1.0, 1.0, supply)})
     assert item.within is within
@@ -410,7 +412,7 @@ def test_within_at_the_aims(gain_diff, supply, within):
 def test_ranked_in_either_order(order):
     items = [judged("within_low", {"ss_hot": (3.0, 1.0, 2.0, 2.0)}),
              judged("within_high", {"ss_hot": (3.0, 3.0, 4.0, 2.0)}),
-             judged("outside_best", {"ss_hot": (1.0, 5.0, 5.0, 2.0)}),
+             judged("outside_best", {"ss_hot": (0.5, 5.0, 5.0, 2.0)}),
              judged("failed", {"ss_hot": (3.0, 9.0, 9.0, 2.0)}, "ngspice failed"),
              judged("within_tie", {"ss_hot": (3.0, 1.0, 2.0, 2.0)})]
     assert names(sizing.ranked(items[::order])) == ["within_high", "within_low", "within_tie",
@@ -443,10 +445,30 @@ def test_front_uses_the_worst_corner():
 # ----------------------------------------------------------------------
 
 def test_label_by_hand():
-    assert sizing.label(sizing.START) == "cs2x80_cg80s5_i1.09_lcg7_lcs15_cc20_n13"
+    assert sizing.label(sizing.START) == "cs2x50_cg80s5_i1.09_lcg6_lcs11_mim120_n12"
     core = replace(sizing.START, cascode_bodies=2, cs_bodies=1, cs_fingers=60, load_cs_units=9,
                    compensation_on="OUTP", compensation_units=4)
-    assert sizing.label(core) == "cs1x60_cas2_cg80s5_i1.09_lcg7_lcs9_cc20_p4"
+    assert sizing.label(core) == "cs1x60_cas2_cg80s5_i1.09_lcg6_lcs9_mim120_p4"
+    core = replace(sizing.START, coupling_kind="stack", coupling_units=10, coupling_flipped=True)
+    assert sizing.label(core) == "cs2x50_cg80s5_i1.09_lcg6_lcs11_stack10f_n12"
+
+
+def test_attempts_move_one_aim_each():
+    best = sizing.candidate(replace(sizing.START, coupling_kind="stack", coupling_units=10),
+                            1.1e-3)
+    found = sizing.attempts(best)
+    assert list(found) == ["reference", "s11", "nf"]
+    assert [len(group) for group in found.values()] == [1, 3, 3]
+    assert found["reference"][0].core == replace(sizing.START, cg_bias_units=35)
+    names = [item.name for group in found.values() for item in group]
+    assert len(set(names)) == len(names)
+    moved = {item.name: item.core for group in found.values() for item in group}
+    assert moved["s11_fewer_coupling"].coupling_units == 8
+    assert moved["s11_coupling_turned"].coupling_flipped is True
+    assert moved["s11_smaller_cs"].cs_fingers == best.core.cs_fingers - 10
+    assert moved["nf_larger_cs"].cs_fingers == best.core.cs_fingers + 10
+    assert moved["nf_more_cg_current"].cg_bias_units > best.core.cg_bias_units
+    assert moved["nf_higher_cg_load"].load_cg_units == best.core.load_cg_units - 1
 
 
 def test_compensation_by_sign():
@@ -465,7 +487,7 @@ def test_compensation_by_sign():
 
 
 def test_candidate_by_hand():
-    item = sizing.candidate(lna.Core(), 1.3e-3)
+    item = sizing.candidate(sizing.START, 1.3e-3)
     assert item.core.cg_bias_units == round(1.3e-3 / 5 / UNIT_A) == 42
     assert item.cg_current_a == pytest.approx(42 * 5 * UNIT_A)
     assert item.name == sizing.label(item.core)
@@ -535,6 +557,7 @@ def test_neighbours_at_the_lower_limits():
     ("cs_fingers", 79), ("cs_fingers", 0), ("cs_fingers", 1),
     ("cascode_bodies", -1), ("compensation_on", "OUT"), ("compensation_on", "outp"),
     ("cg_bodies", True), ("cascode_bodies", False), ("coupling_units", 20.0),
+    ("coupling_kind", "mim3"), ("coupling_kind", "nokit"), ("coupling_flipped", 1),
     ("cg_replica_fingers", 15), ("cg_replica_fingers", 20), ("sink_units", 0)], ids=str)
 def test_core_refuses_each_field(name, value):
     with pytest.raises(ValueError, match=name):
@@ -542,12 +565,12 @@ def test_core_refuses_each_field(name, value):
 
 
 @pytest.mark.parametrize("values", [
-    dict(cg_fingers=2, sink_units=1, cg_replica_fingers=2),
+    dict(cg_fingers=2, sink_units=1, sink_replica_series=1, cg_replica_fingers=2),
     dict(cs_fingers=2),
     dict(cascode_bodies=0),
     dict(cascode_bodies=1),
     dict(compensation_on="OUTP"),
-    dict(cg_bodies=2, cg_replica_fingers=32),
+    dict(cg_bodies=2, cg_replica_fingers=20),
     dict(cg_fingers=96, sink_units=4, sink_replica_series=2, cg_replica_fingers=12),
 ], ids=str)
 def test_core_just_inside_each_limit(values):
@@ -626,3 +649,109 @@ def test_load_refuses_a_pickle_it_cannot_read(tmp_path, name):
     path.write_bytes(UNCAUGHT_PICKLES[name])
     with pytest.raises(sizing.SizingError):
         sizing.load(path)
+
+
+# ----------------------------------------------------------------------
+# Supply of the samples and the coupling table
+# ----------------------------------------------------------------------
+
+def choice_with(supplies: list[float]) -> sizing.Choice:
+    entries = [sizing.SampleSupply("ss_hot", seed, 8, value)
+               for seed, value in enumerate(supplies, start=1)]
+    return sizing.Choice(judged("a", {"tt": (3.0, 1.0, 1.0, 2.0)}), [], sizing.Dac(9, 4), None,
+                         None, {}, entries)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_sample_margin_takes_the_most_supply_in_either_order(order):
+    found = choice_with([6.2, 7.4, 6.9][::order])
+    assert found.sample_margin_ma == pytest.approx(SPEC.supply_max_ma - 7.4)
+
+
+def test_sample_margin_just_past_the_limit():
+    assert choice_with([SPEC.supply_max_ma]).sample_margin_ma == pytest.approx(0.0)
+    assert choice_with([SPEC.supply_max_ma + 0.01]).sample_margin_ma < 0
+
+
+@pytest.mark.parametrize("supplies", [[], [6.0, NAN]], ids=["none", "nan"])
+def test_sample_margin_refuses_garbled_supplies(supplies):
+    with pytest.raises(sizing.SizingError):
+        choice_with(supplies).sample_margin_ma
+
+
+def coupled(name: str, kind: str, flipped: bool, nf: float, s11: float) -> sizing.Judged:
+    core = replace(lna.Core(), coupling_kind=kind, coupling_flipped=flipped,
+                   coupling_units=10 if kind == "stack" else 20)
+    points = {"ss_hot_rcl": point("ss_hot_rcl", 3.0, nf, s11, 2.0)}
+    return sizing.Judged(sizing.Candidate(name, core), SPEC, points)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_couplings_keep_the_best_of_each_kind_and_sense(order):
+    items = [coupled("stack_low", "stack", False, 0.2, 1.0),
+             coupled("stack_high", "stack", False, 0.4, 1.2),
+             coupled("stack_turned", "stack", True, 0.3, 1.1),
+             coupled("mim1", "mim1", False, 0.1, 0.5),
+             sizing.Judged(sizing.Candidate("failed", lna.Core()), SPEC, {}, "ngspice failed")]
+    found = {row["coupling"]: row["item"].candidate.name for row in sizing.couplings(items[::order])}
+    assert found == {"stack, C_TOP on IN": "stack_high", "stack, C_BOTTOM on IN": "stack_turned",
+                     "mim1, C_TOP on IN": "mim1"}
+
+
+# ----------------------------------------------------------------------
+# Coupling kinds of the core
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, units, cell", [
+    ("mim1",  20, "yanbal_mim_w10_l10_g4x5_u20_ptap"),
+    ("mim2",  20, "yanbal_mim2_w10_l10_g4x5_ptap"),
+    ("stack", 10, "yanbal_mimstack_w10_l10_g2x5_ptap"),
+    ("stack", 12, "yanbal_mimstack_w10_l10_g3x4_ptap")], ids=str)
+def test_coupling_kind_draws_its_array(kind, units, cell):
+    part = lna.Core(coupling_kind=kind, coupling_units=units).parts()["coupling"]
+    assert part.cell == cell
+    assert part.ports == ["C_TOP", "C_BOTTOM", "VSS"]
+
+
+@pytest.mark.parametrize("flipped, line", [(False, "XCC IN GCS VSS "), (True, "XCC GCS IN VSS ")])
+def test_coupling_sense_in_the_netlist(flipped, line):
+    core = lna.Core(coupling_kind="stack", coupling_units=10, coupling_flipped=flipped)
+    text = lna.netlist(core)
+    assert text.count("\nXCC ") == 1
+    assert f"\n{line}" in text
+
+
+def test_coupling_sense_in_the_model():
+    assert sizing.ends("OUTN")["coupling"] == ("IN", "GCS")
+    assert sizing.ends("OUTN", coupling_flipped=True)["coupling"] == ("GCS", "IN")
+
+
+# ----------------------------------------------------------------------
+# Settling past the CS gain's reach
+# ----------------------------------------------------------------------
+
+def test_settle_halves_a_step_that_finds_no_balance(monkeypatch, tmp_path):
+    # phase rises 0.6 deg a unit to zero at 20 units on OUTN, but no IBCS
+    # balances the gain beyond 16 units
+    def stand_in(core, ibcg_a, spec, corner, folder, parts, seed=None):
+        units = sizing.signed_compensation(core)
+        if units > 16:
+            raise sizing.SizingError("the gain imbalance keeps its sign")
+        return sizing.Balance(100e-6, 0.6 * (units - 20), (100e-6,), (0.0,))
+
+    monkeypatch.setattr(SEARCH, "balance", stand_in)
+    monkeypatch.setattr(SEARCH, "views", lambda core, folder: {})
+    item = sizing.Candidate("start", lna.Core(compensation_units=12))
+    found = sizing.settle(item, SPEC, tmp_path)
+    assert found.core.compensation_units == 16
+    assert found.core.compensation_on == "OUTN"
+
+
+def test_settle_fails_when_its_start_finds_no_balance(monkeypatch, tmp_path):
+    def stand_in(core, ibcg_a, spec, corner, folder, parts, seed=None):
+        raise sizing.SizingError("the gain imbalance keeps its sign")
+
+    monkeypatch.setattr(SEARCH, "balance", stand_in)
+    monkeypatch.setattr(SEARCH, "views", lambda core, folder: {})
+    with pytest.raises(sizing.SizingError):
+        sizing.settle(sizing.Candidate("start", lna.Core(compensation_units=12)), SPEC, tmp_path)

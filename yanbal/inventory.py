@@ -28,8 +28,8 @@ GATE_SWITCHES = {
 }
 DAC = mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
                     reference_units=8,
-                    groups=(("FIXED", 9), ("BIT0", 4), ("BIT1", 8), ("BIT2", 16), ("BIT3", 32),
-                            ("CG", 35)),
+                    groups=(("FIXED", 10), ("BIT0", 4), ("BIT1", 8), ("BIT2", 16), ("BIT3", 32),
+                            ("CG", 26)),
                     gated=("BIT0", "BIT1", "BIT2", "BIT3"))
 MIRRORS = {
     "mirror_turn":   mirror.Mirror(polarity="n", finger_width_um=2.0, length_um=1.0, unit_fingers=2,

@@ -5,7 +5,7 @@
 from dataclasses import asdict, dataclass, replace
 
 from yanbal import inventory, spice
-from yanbal.primitives import gate_switch, mim, mirror, module_of, nfet, resistor, ring
+from yanbal.primitives import gate_switch, mim, mimstack, mirror, module_of, nfet, resistor, ring
 
 PORTS = ["VDD", "VSS", "IN", "OUTP", "OUTN", "IBCG", "IBCS"]
 CELL = "yanbal_lna_core"
@@ -19,12 +19,14 @@ BLOCK_CELL = "lna"
 # ----------------------------------------------------------------------
 # Sizes count units of the primitives: bodies of short-finger RF nfets
 # (1.5 um fingers), 1 um high_po units, 10 um MIM units for the coupling
-# and decoupling, 2 um MIM units for the phase compensation. The
+# (cap_mim_m3_1, cap_mim_m3_2 or the two stacked) and the decoupling,
+# 2 um MIM units for the phase compensation. The
 # compensation units stand in one row, so that each adds the same
 # plate and wiring. The defaults are the choices of python -m
 # yanbal.sizing.
 
 OUTPUTS = ("OUTP", "OUTN")
+COUPLING_KINDS = ("mim1", "mim2", "stack")      # cap_mim_m3_1, cap_mim_m3_2, both stacked
 IBIAS_A = 50e-6                     # reference into the block
 REFERENCE_UNITS = 8                 # PMOS diode of the bias chain
 BIAS_UNIT_A = IBIAS_A / REFERENCE_UNITS
@@ -48,26 +50,33 @@ class Core:
     cs_fingers: int = 50
     cs_bodies: int = 2
     cascode_bodies: int = 0
-    cg_replica_fingers: int = 16
+    cg_replica_fingers: int = 10
     cs_replica_fingers: int = 6
     load_cg_units: int = 6
     load_cs_units: int = 11
-    sink_units: int = 5
-    sink_replica_series: int = 1
-    cg_bias_units: int = 35
+    sink_units: int = 4
+    sink_replica_series: int = 2
+    cg_bias_units: int = 26
     bias_units: int = 4
     coupling_units: int = 20
+    coupling_kind: str = "mim2"
+    coupling_flipped: bool = False              # C_BOTTOM on IN
     decoupling_units: int = 20
-    compensation_units: int = 12
+    compensation_units: int = 10
     compensation_on: str = "OUTN"
 
     def __post_init__(self):
         for name, value in asdict(self).items():
-            if name == "compensation_on":
+            if name in ("compensation_on", "coupling_kind", "coupling_flipped"):
                 continue
             least = 0 if name == "cascode_bodies" else 1
             if not isinstance(value, int) or isinstance(value, bool) or value < least:
                 raise ValueError(f"{name} is {value}, a whole number of at least {least} is needed")
+        if self.coupling_kind not in COUPLING_KINDS:
+            raise ValueError(f"coupling_kind is '{self.coupling_kind}', not one of "
+                             f"{', '.join(COUPLING_KINDS)}")
+        if not isinstance(self.coupling_flipped, bool):
+            raise ValueError(f"coupling_flipped is {self.coupling_flipped!r}, not True or False")
         if self.compensation_on not in OUTPUTS:
             raise ValueError(f"compensation_on is '{self.compensation_on}', not one of "
                              f"{', '.join(OUTPUTS)}")
@@ -121,7 +130,7 @@ class Core:
             "bias_cs":      tapped(resistor.ResistorArray(kind="high", length_um=1.0,
                                                           series=self.bias_units, parallel=1)),
             "bias_cg":      inventory.RESISTORS["resistor_bias"],
-            "coupling":     tapped(capacitor(self.coupling_units, 10.0)),
+            "coupling":     tapped(coupling(self.coupling_kind, self.coupling_units)),
             "decoupling":   tapped(capacitor(self.decoupling_units, 10.0)),
             "compensation": tapped(capacitor(self.compensation_units, 2.0, row=True)),
         }
@@ -144,12 +153,26 @@ def replica(fingers: int) -> nfet.Nfet:
                      fingers=fingers, dummies=1, bus_width_um=0.4)
 
 
+def squarest_rows(units: int) -> int:
+    """Rows of the squarest grid of whole rows that holds units."""
+    return max(count for count in range(1, units + 1)
+               if units % count == 0 and count * count <= units)
+
+
 def capacitor(units: int, side_um: float, row: bool = False) -> mim.MimArray:
     """One group of units in the squarest grid of whole rows, or in one row."""
-    rows = 1 if row else max(count for count in range(1, units + 1)
-                             if units % count == 0 and count * count <= units)
+    rows = 1 if row else squarest_rows(units)
     return mim.MimArray(width_um=side_um, length_um=side_um, rows=rows, columns=units // rows,
                         groups=(("C", units),))
+
+
+def coupling(kind: str, units: int) -> mim.MimArray | mimstack.StackArray:
+    """The coupling array of 10 um units of one kind, in the squarest grid of whole rows."""
+    if kind == "mim1":
+        return capacitor(units, 10.0)
+    rows = squarest_rows(units)
+    return mimstack.StackArray(kind=kind, width_um=10.0, length_um=10.0, rows=rows,
+                               columns=units // rows)
 
 
 def tapped(inner, tie: str = "VSS") -> ring.Ring:
@@ -170,10 +193,10 @@ def tapped(inner, tie: str = "VSS") -> ring.Ring:
 # the steps stay equal. The trim bank hangs on the output of the core's
 # compensation, beside its fixed part.
 #
-# The sizing's 82 fF of fixed compensation counts the bank's off units
-# and plates as nothing. Keep one 2 um unit instead: the bank at 100b
-# gives 126 fF at tt, and with the unit it matches the twelve units of
-# the sized core within 2 fF.
+# The sizing draws the bank's units so that the drawn bank steps as its
+# trim needs, and the drawn bank at 100b gives 110 fF at tt against the
+# ten units (106 fF) of the sized core. The core draws at least one
+# unit, so the block keeps one 2 um unit beside the bank.
 
 FIXED_COMPENSATION_UNITS = 1
 
@@ -181,9 +204,9 @@ FIXED_COMPENSATION_UNITS = 1
 @dataclass(frozen=True)
 class Lna:
     core: Core = Core(compensation_units=FIXED_COMPENSATION_UNITS)
-    dac_fixed_units: int = 9
+    dac_fixed_units: int = 10
     dac_lsb_units: int = 4
-    trim_side_um: float = 3.0
+    trim_side_um: float = 2.75
     dac_switch: gate_switch.GateSwitch = inventory.GATE_SWITCHES["gate_switch"]
 
     def __post_init__(self):

@@ -135,10 +135,12 @@ def nodes(cascode: bool) -> tuple[str, ...]:
     return ("IN", "OUTP", "OUTN", "GCS", "GCG") + (("CSD",) if cascode else ())
 
 
-def ends(compensation_on: str) -> dict[str, tuple[str | None, str | None]]:
+def ends(compensation_on: str,
+         coupling_flipped: bool = False) -> dict[str, tuple[str | None, str | None]]:
     """The nodes at ends A and B of every passive part, None for ac ground."""
     return {"load_cg": (None, "OUTP"), "load_cs": (None, "OUTN"), "sink": ("IN", None),
-            "bias_cs": (None, "GCS"), "bias_cg": (None, "GCG"), "coupling": ("IN", "GCS"),
+            "bias_cs": (None, "GCS"), "bias_cg": (None, "GCG"),
+            "coupling": ("GCS", "IN") if coupling_flipped else ("IN", "GCS"),
             "decoupling": ("GCG", None), "compensation": (compensation_on, None)}
 
 
@@ -171,7 +173,8 @@ def stamp(matrix: sympy.Matrix, a: int | None, b: int | None, admittance) -> Non
         matrix[b, a] -= admittance
 
 
-def nodal_matrix(sym: dict, cascode: bool = False, compensation_on: str = "OUTN") -> sympy.Matrix:
+def nodal_matrix(sym: dict, cascode: bool = False, compensation_on: str = "OUTN",
+                 coupling_flipped: bool = False) -> sympy.Matrix:
     names = nodes(cascode)
     index = {name: position for position, name in enumerate(names)}
     index[None] = None
@@ -185,7 +188,7 @@ def nodal_matrix(sym: dict, cascode: bool = False, compensation_on: str = "OUTN"
     stamp(matrix, index["IN"], None, s * sym["Cwire"])
 
     # passive parts, series element and shunt at each end
-    for part, (a, b) in ends(compensation_on).items():
+    for part, (a, b) in ends(compensation_on, coupling_flipped).items():
         stamp(matrix, index[a], index[b], sym[f"G_{part}"] + s * sym[f"C_{part}"])
         stamp(matrix, index[a], None, s * sym[f"Ca_{part}"])
         stamp(matrix, index[b], None, s * sym[f"Cb_{part}"])
@@ -256,14 +259,15 @@ class Model:
     """The nodal equations with the values of one corner."""
 
     def __init__(self, parts: Parts, spec: Specification, scale: dict[str, float] | None = None,
-                 compensation_on: str = "OUTN"):
+                 compensation_on: str = "OUTN", coupling_flipped: bool = False):
         self.parts, self.spec = parts, spec
         self.cascode = "cascode" in parts.devices
         self.compensation_on = compensation_on
+        self.coupling_flipped = coupling_flipped
         self.names = nodes(self.cascode)
         sym = symbols(self.cascode)
         self.values = self.numbers(scale or {})
-        matrix = nodal_matrix(sym, self.cascode, compensation_on)
+        matrix = nodal_matrix(sym, self.cascode, compensation_on, coupling_flipped)
         matrix = matrix.subs({sym[name]: value for name, value in self.values.items()})
         self.matrix = sympy.lambdify(sym["s"], matrix, "numpy")
 
@@ -316,7 +320,7 @@ class Model:
             pins = terminals(self.cascode)[name]
             found[name] = (pins["d"], pins["s"], device.noise_a2)
         omega = 2 * math.pi * frequency
-        for name, (a, b) in ends(self.compensation_on).items():
+        for name, (a, b) in ends(self.compensation_on, self.coupling_flipped).items():
             part = parts.passives[name]
             if name in RESISTORS:
                 found[name] = (a, b, four_kt * part.series_s)
@@ -401,7 +405,8 @@ def split(model: Model) -> dict[str, float]:
     spec = model.spec
     total = input_capacitance_f(model, spec.fmax)
     scale = {"G_coupling": 0.0, "C_coupling": 0.0}
-    bare = Model(model.parts, spec, scale=scale, compensation_on=model.compensation_on)
+    bare = Model(model.parts, spec, scale=scale, compensation_on=model.compensation_on,
+                 coupling_flipped=model.coupling_flipped)
     rest = input_capacitance_f(bare, spec.fmax)
     shares = model.noise(spec.fop).shares
     cs = shares["m_cs"] + shares.get("cascode", 0.0)

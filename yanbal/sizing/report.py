@@ -15,14 +15,17 @@ import numpy
 import sympy
 
 from yanbal import build, lna, spice
-from yanbal.sizing.model import (Model, SizingError, Specification, balance_figures,
-                                 capacitance_limit_f, closed_forms, figures, specification)
+from yanbal.sizing.model import (WIRING_IN_F, Model, SizingError, Specification,
+                                 balance_figures, capacitance_limit_f, closed_forms, figures,
+                                 specification)
 from yanbal.sizing.runs import (BALANCE_HIGH_A, BALANCE_LOW_A, BIAS_CHAIN_A, SINK_LENGTH_UM,
                                 SINK_WIDTH_UM, SPREAD_CORNERS, UNIT_A, Balance, Candidate, Held,
-                                Sample, chain_cells, crossing, full_form, hold_all, model_at,
-                                primitive_figures, settled, sink_budget, spread)
-from yanbal.sizing.search import (AIMS, GAIN_MARGIN_DB, NF_MARGIN_DB, ROWS, S11_MARGIN_DB,
-                                  SCREEN_CORNER, SHORT_FORM, SUPPLY_MARGIN_MA, Judged,
+                                Sample, SampleSupply, bank_ff, chain_cells, crossing, drawn_side,
+                                full_form, hold_all, model_at, primitive_figures,
+                                sample_supplies, settled, sink_budget, spread)
+from yanbal.sizing.search import (AIM_CORNERS, AIMS, GAIN_MARGIN_DB, NF_MARGIN_DB, ROWS,
+                                  S11_MARGIN_DB, SAMPLE_SUPPLY_MARGIN_MA, SCREEN_CORNER,
+                                  SCREEN_CORNERS, SHORT_FORM, SUPPLY_MARGIN_MA, Judged,
                                   analyse_all, attempts, front, judge_all, least_margin, line,
                                   margins, ranked, search)
 
@@ -171,6 +174,13 @@ def compensation_unit_ff() -> float:
     return MIM_FF_PER_UM2 * side * side
 
 
+def block_fixed_units(final: Candidate, bank_at_default_ff: float) -> int:
+    """Fixed 2 um units beside the drawn bank at 100b that make up the sized core's compensation."""
+    # The block needs at least one unit, since its core draws the array.
+    core_ff = final.core.compensation_units * compensation_unit_ff()
+    return max(1, round((core_ff - bank_at_default_ff) / compensation_unit_ff()))
+
+
 def place_trim(item: Candidate, model: Model, phases_deg: list[float],
                found: dict[str, float]) -> tuple[Trim, Candidate]:
     """The bank on the output that leads without compensation, and the core at 100b."""
@@ -213,6 +223,8 @@ class Report:
     analysis: dict[str, dict[str, float]]
     budget: dict[str, dict[str, float]]
     chain: list[str]
+    bank_side_um: float                 # drawn unit of the trim's step
+    bank_ff: float                      # drawn bank at 100b, tt
 
     @property
     def short_table(self) -> dict[str, dict[str, float]]:
@@ -241,14 +253,14 @@ def run(folder: Path, samples: int, workers: int, log=print) -> Report:
     forms = {name: sympy.sstr(expression) for name, expression in closed_forms().items()}
 
     # candidates
-    log("candidates at ss_hot, least margin of each row")
+    log(f"candidates at {' and '.join(SCREEN_CORNERS)}, least margin of each row")
     screened, finals = search(spec, folder, workers, log)
-    edge = judge_all([item.candidate for item in front(screened)], spec, SHORT_FORM, folder,
+    edge = judge_all([item.candidate for item in front(screened)], spec, AIM_CORNERS, folder,
                      workers, settling=False)
 
     # recorded attempts
-    tried = attempts()
-    judged = judge_all([item for group in tried.values() for item in group], spec, SHORT_FORM,
+    tried = attempts(ranked(finals)[0].candidate)
+    judged = judge_all([item for group in tried.values() for item in group], spec, AIM_CORNERS,
                        folder, workers)
     by_name = {item.candidate.name: item for item in judged}
     recorded = {aim: [by_name[item.name] for item in group] for aim, group in tried.items()}
@@ -268,11 +280,11 @@ def run(folder: Path, samples: int, workers: int, log=print) -> Report:
         if choice.kept:
             break
     if not choices:
-        raise SizingError("no finalist keeps the gain and supply aims at ss_hot")
+        raise SizingError("no finalist keeps the gain and supply aims at the aim corners")
     choice = next((entry for entry in choices if entry.kept), choices[0])
 
     # analysis of the trade
-    log("\nanalysis of the finalists, the trade and the attempts at ss_hot")
+    log(f"\nanalysis of the finalists, the trade and the attempts at {SCREEN_CORNER}")
     analysis = analyse_all(finals + edge + judged, spec, folder, workers)
     for name, values in analysis.items():
         log(f"{name:<42} " + "  ".join(f"{key} {value:.3g}" for key, value in values.items()))
@@ -288,8 +300,10 @@ def run(folder: Path, samples: int, workers: int, log=print) -> Report:
         if corner == SCREEN_CORNER:
             budget = sink_budget(model, entry.far, where)
     chain = [item.cell for item in chain_cells()]
+    side = drawn_side(choice.trim.step_ff, spec, folder)
+    bank = bank_ff(side, lna.DEFAULT_TRIM_CODE, spec, folder)
     return Report(spec, forms, screened, finals, edge, recorded, choices, choice, held, models,
-                  shares, found, workers, analysis, budget, chain)
+                  shares, found, workers, analysis, budget, chain, side, bank)
 
 
 CHOICE_TRIES = 3
@@ -303,6 +317,7 @@ class Choice:
     trim: Trim
     final: Candidate
     short: dict[str, Held]
+    supplies: list[SampleSupply]
 
     @property
     def table(self) -> dict[str, dict[str, float]]:
@@ -310,27 +325,40 @@ class Choice:
                 for corner, entry in self.short.items()}
 
     @property
+    def sample_margin_ma(self) -> float:
+        """The least supply margin of the mismatch samples at their codes."""
+        if not self.supplies:
+            raise SizingError("no sample supply to judge")
+        values = [entry.supply_ma for entry in self.supplies]
+        if any(not math.isfinite(value) for value in values):
+            raise SizingError("a sample supply is not a number")
+        return self.chosen.spec.supply_max_ma - max(values)
+
+    @property
     def kept(self) -> bool:
         return (least_margin(self.table, "gain_diff")[1] >= GAIN_MARGIN_DB
-                and least_margin(self.table, "supply")[1] >= SUPPLY_MARGIN_MA)
+                and least_margin(self.table, "supply")[1] >= SUPPLY_MARGIN_MA
+                and self.sample_margin_ma >= SAMPLE_SUPPLY_MARGIN_MA)
 
     @property
     def verdict(self) -> str:
         cells = ", ".join(f"{row} {least_margin(self.table, row)[1]:+.2f}" for row in ROWS)
-        return f"{'keeps' if self.kept else 'misses'} the gain and supply aims: {cells}"
+        return (f"{'keeps' if self.kept else 'misses'} the gain and supply aims: {cells}, "
+                f"samples' supply {self.sample_margin_ma:+.2f}")
 
 
 def settle_choice(chosen: Judged, spec: Specification, folder: Path, samples: int, workers: int,
                   found: dict[str, float]) -> Choice:
-    """DAC and trim from the spread, then the core at 100b at the short form."""
+    """DAC and trim from the spread, the core at 100b at the aim corners, the samples' supply."""
     spread_found = spread(chosen.candidate, spec, folder, samples, workers)
     dac = choose_dac([entry.needed_a for entry in spread_found])
     tt = model_at(chosen.candidate, chosen.points["tt"], spec, folder,
                   folder / "chosen" / chosen.candidate.name)
     trim, final = place_trim(chosen.candidate, tt, [entry.phase_deg for entry in spread_found],
                              found)
-    short = hold_all(final, spec, dac, list(SHORT_FORM), False, folder, workers)
-    return Choice(chosen, spread_found, dac, trim, final, short)
+    short = hold_all(final, spec, dac, list(AIM_CORNERS), False, folder, workers)
+    supplies = sample_supplies(final, spec, dac, spread_found, folder, workers)
+    return Choice(chosen, spread_found, dac, trim, final, short, supplies)
 
 
 def gain_per_lsb_db(found: Balance, dac: Dac) -> float:
@@ -346,6 +374,16 @@ def gain_per_lsb_db(found: Balance, dac: Dac) -> float:
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
+
+def couplings(screened: list[Judged]) -> list[dict]:
+    """The best screened candidate of each coupling kind and sense."""
+    found = {}
+    for item in ranked([entry for entry in screened if not entry.error and entry.points]):
+        core = item.candidate.core
+        key = f"{core.coupling_kind}, {'C_BOTTOM' if core.coupling_flipped else 'C_TOP'} on IN"
+        found.setdefault(key, {"coupling": key, "item": item})
+    return list(found.values())
+
 
 def document(report: Report) -> str:
     spec = report.spec
@@ -367,8 +405,26 @@ def document(report: Report) -> str:
                         "chain_high": max(entry.chain for entry in chosen)}
     phases = [entry.phase_deg for entry in report.choice.samples]
     other = [output for output in lna.OUTPUTS if output != report.choice.trim.output][0]
+    supplies = {}
+    for entry in report.choice.supplies:
+        supplies.setdefault(entry.corner, []).append(entry)
+    supply_rows = [(corner, {"low": min(entry.supply_ma for entry in group),
+                             "high": max(entry.supply_ma for entry in group),
+                             "codes": ", ".join(f"{code:04b}b" for code in
+                                                sorted({entry.code for entry in group}))})
+                   for corner, group in supplies.items()]
+    table = report.short_table
+    final = report.choice.final
     return spice.render(
         "sizing.rst.j2", report=report, rows=ROWS, aims=AIMS,
+        wiring_ff=WIRING_IN_F * 1e15, short_form=SHORT_FORM,
+        crossings=[corner for corner in AIM_CORNERS if corner not in SHORT_FORM],
+        screen=SCREEN_CORNERS, nf_corner=SCREEN_CORNER,
+        sample_supply_margin=SAMPLE_SUPPLY_MARGIN_MA, couplings=couplings(report.screened),
+        least_short={row: least_margin(table, row)[1] for row in ROWS},
+        core_compensation_ff=final.core.compensation_units * compensation_unit_ff(),
+        bank_ff=report.bank_ff, fixed_units=block_fixed_units(final, report.bank_ff),
+        unit_ff=compensation_unit_ff(), supply_rows=supply_rows,
         front=sorted(report.edge, key=lambda item: -item.least("s11") if not item.error else 0),
         cs_share_low=min(values["cs_share"] for _, values in analysis),
         product_low=min(values["cs_share"] * values["cs_path_ff"] for _, values in analysis),
@@ -415,7 +471,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
 
-    print("\nshort form at the balancing code, least margin of each row")
+    print("\naim corners at the calibrated code, least margin of each row")
     for row, corner, margin in report.least(report.short_table):
         verdict = "reaches" if margin >= AIMS[row] else "falls short of"
         print(f"{row:<10} {margin:+.2f} at {corner}, {verdict} the aim of {AIMS[row]:g}")

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy
 
 from yanbal import build, inventory, lna, measure, spice
-from yanbal.primitives import nfet
+from yanbal.primitives import mim, nfet
 from yanbal.sizing.model import (BOLTZMANN, CAPACITORS, LOW_HZ, RESISTORS, TERMINALS, Device,
                                  Model, Parts, Passive, SizingError, Specification,
                                  WIRING_IN_F)
@@ -425,6 +425,42 @@ def spread(item: Candidate, spec: Specification, folder: Path, samples: int,
 
 
 # ----------------------------------------------------------------------
+# Supply of each sample at its code
+# ----------------------------------------------------------------------
+# The code that balances a sample at 27 C is held at the corner's own
+# temperature, and the sample's chain scales the DAC's nominal current.
+# The CG current stays ideal.
+
+@dataclass(frozen=True)
+class SampleSupply:
+    corner: str
+    seed: int
+    code: int
+    supply_ma: float
+
+
+def sample_supply(task: tuple[Candidate, Specification, Dac, Sample, Path]) -> SampleSupply | str:
+    item, spec, dac, entry, folder = task
+    corner = entry.corner.split("@")[0]
+    code = dac.code_for(entry.needed_a)
+    parts = views(item.core, folder)
+    where = folder / "supply" / f"{corner}_seed{entry.seed}"
+    try:
+        found = core_run(item.core, Bias(item.ibcg_a, entry.chain * dac.current_a(code)), spec,
+                         corner, where, parts, entry.seed)
+    except (SizingError, spice.SpiceError) as error:
+        return f"{corner} seed {entry.seed}: {error}"
+    return SampleSupply(corner, entry.seed, code, found["supply_ma"])
+
+
+def sample_supplies(item: Candidate, spec: Specification, dac: Dac, samples: list[Sample],
+                    folder: Path, workers: int) -> list[SampleSupply]:
+    views(item.core, folder)
+    tasks = [(item, spec, dac, entry, folder) for entry in samples]
+    return settled(pooled(sample_supply, tasks, workers), "sample supplies")
+
+
+# ----------------------------------------------------------------------
 # Codes held from 27 C
 # ----------------------------------------------------------------------
 
@@ -485,6 +521,67 @@ def primitive_figures(path: Path = PRIMITIVES_RUN) -> dict[str, float]:
 
 
 # ----------------------------------------------------------------------
+# Trim bank of the block
+# ----------------------------------------------------------------------
+# The drawn bank with its switch cells, at one code, as the capacitance
+# that it puts on its output at fop.
+
+BANK_OUT_V = 1.2                    # output bias, about VDD less the load's drop
+
+
+def bank_ff(side_um: float, code: int, spec: Specification, folder: Path,
+            corner: str = "tt") -> float:
+    block = lna.Lna(trim_side_um=side_um)
+    parts = block.parts()
+    cells = [parts["trim"], parts["trim_switch"]]
+    views = build.extract(cells, folder / "cells")
+    text = deck("sizing_bank.sp.j2", corner, "\n".join(views[cell.cell] for cell in cells),
+                title="sizing bank", bits=lna.TRIM_BITS, bank=parts["trim"].cell,
+                on=[bit for bit in range(lna.TRIM_BITS) if code >> bit & 1],
+                switch=parts["trim_switch"].cell, out_v=BANK_OUT_V, frequency=spec.fop)
+    where = folder / "bank" / f"{run_name(corner, None)}_side{side_um:g}_code{code}"
+    return spice.parse(spice.run(text, where, "bank"), ["bank_ff"])["bank_ff"]
+
+
+SIDE_GRID_UM = 0.05
+SIDE_MOST_UM = 6.0
+
+
+def bank_step_ff(side_um: float, spec: Specification, folder: Path) -> float:
+    """The drawn bank's mean step a code from 000b to 111b."""
+    top = (1 << lna.TRIM_BITS) - 1
+    return (bank_ff(side_um, top, spec, folder) - bank_ff(side_um, 0, spec, folder)) / top
+
+
+def drawn_side(step_ff: float, spec: Specification, folder: Path) -> float:
+    """The unit side on the grid whose drawn bank steps nearest step_ff, by bisection."""
+    if not math.isfinite(step_ff) or step_ff <= 0:
+        raise SizingError(f"a trim step of {step_ff} fF has no unit")
+    low = round(mim.MIN_SIDE_UM / SIDE_GRID_UM)
+    high = round(SIDE_MOST_UM / SIDE_GRID_UM)
+    steps = {}
+
+    def step(index: int) -> float:
+        if index not in steps:
+            steps[index] = bank_step_ff(index * SIDE_GRID_UM, spec, folder)
+        return steps[index]
+
+    if step(low) >= step_ff:
+        return low * SIDE_GRID_UM
+    if step(high) <= step_ff:
+        raise SizingError(f"no unit of up to {SIDE_MOST_UM:g} um steps the bank by "
+                          f"{step_ff:.1f} fF")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if step(middle) < step_ff:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda index: abs(step(index) - step_ff))
+    return round(best * SIDE_GRID_UM, 2)
+
+
+# ----------------------------------------------------------------------
 # Sink budget
 # ----------------------------------------------------------------------
 # The sink's noise enters at IN like the source's, so noise cancelling
@@ -524,4 +621,5 @@ def model_at(item: Candidate, point: Point, spec: Specification, folder: Path,
     """The model at a point, its parts from the cells of folder, its run in where."""
     parts = views(item.core, folder)
     found = characterise(item.core, point.ngspice, spec, point.corner, where, parts)
-    return Model(found, spec, compensation_on=item.core.compensation_on)
+    return Model(found, spec, compensation_on=item.core.compensation_on,
+                 coupling_flipped=item.core.coupling_flipped)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# search.py                 candidate search at the screening corner
+# search.py                 candidate search at the screening corners
 # ----------------------------------------------------------------------
 
 import math
@@ -12,18 +12,21 @@ from yanbal.sizing.runs import (UNIT_A, Candidate, Point, balance, evaluate, mod
                                 settled, views)
 
 SHORT_FORM = ("tt", "ss_hot", "ff_cold")
+AIM_CORNERS = SHORT_FORM + ("ss_hot_rcl", "ff_hot_rch")
+SCREEN_CORNERS = ("ss_hot_rcl", "ff_hot_rch")          # worst NF, worst S11
 
 
 # ----------------------------------------------------------------------
 # Aims held for the layout
 # ----------------------------------------------------------------------
-# Margins to the specification's limits that the core keeps before its
-# top-level wiring exists.
+# Margins to the specification's limits that the core keeps at its
+# calibrated code, with the wiring budget on IN, at every aim corner.
 
-S11_MARGIN_DB = 2.0
-NF_MARGIN_DB = 1.0
-GAIN_MARGIN_DB = 2.0
-SUPPLY_MARGIN_MA = 1.5
+S11_MARGIN_DB           = 1.0       # S11 at most -11 dB
+NF_MARGIN_DB            = 0.5       # NF at most 5.0 dB
+GAIN_MARGIN_DB          = 1.0       # gain at least 15 dB
+SUPPLY_MARGIN_MA        = 1.0       # supply at most 7.0 mA
+SAMPLE_SUPPLY_MARGIN_MA = 0.0       # each mismatch sample at its code
 AIMS = {"s11": S11_MARGIN_DB, "nf": NF_MARGIN_DB, "gain_diff": GAIN_MARGIN_DB,
         "supply": SUPPLY_MARGIN_MA}
 ROWS = ("gain_diff", "nf", "s11", "supply")
@@ -101,24 +104,26 @@ def ranked(judged: list["Judged"]) -> list["Judged"]:
 # The levers on the capacitance at IN and on the noise: the size and
 # current density of m_cs, the CG current and how the input conductance
 # is shared between m_cg and the sink, the CG load, the CS load that sets
-# the balancing current, and the coupling array. Every candidate is first
-# judged at ss_hot, where both the NF and the S11 are worst, and the best
-# are then judged at every corner of the short form.
+# the balancing current, and the coupling array's kind, size and sense.
+# Every candidate is first judged at ss_hot_rcl, where the NF is worst,
+# and at ff_hot_rch, where the S11 is worst, and the best are then judged
+# at every aim corner with their phase compensation settled.
 
-# the core of the schematic sizing, where the grid's other levers start
-START = lna.Core(cg_fingers=80, cg_bodies=1, cs_fingers=80, cs_bodies=2, cascode_bodies=0,
-                 cg_replica_fingers=16, cs_replica_fingers=10, load_cg_units=7,
-                 load_cs_units=15, sink_units=5, sink_replica_series=1, cg_bias_units=35,
-                 bias_units=4, coupling_units=20, decoupling_units=20, compensation_units=13,
-                 compensation_on="OUTN")
-CS_SIZES = ((40, 2), (50, 2), (60, 2), (80, 2), (80, 1), (120, 1))      # fingers, bodies
-CG_SIZES = ((80, 5, 1), (80, 4, 2), (96, 4, 2))      # fingers, sink units, replica series
+# the core of the last sizing, where the grid's other levers start
+START = lna.Core(cg_fingers=80, cg_bodies=1, cs_fingers=50, cs_bodies=2, cascode_bodies=0,
+                 cg_replica_fingers=16, cs_replica_fingers=6, load_cg_units=6,
+                 load_cs_units=11, sink_units=5, sink_replica_series=1, cg_bias_units=35,
+                 bias_units=4, coupling_units=20, coupling_kind="mim1", decoupling_units=20,
+                 compensation_units=12, compensation_on="OUTN")
+CS_SIZES = ((40, 2), (50, 2), (60, 2))                  # fingers, bodies
+CG_SIZES = ((80, 5, 1), (80, 4, 2))                     # fingers, sink units, replica series
 CG_CURRENTS_A = (1.1e-3, 1.3e-3)
-CG_LOADS = (6, 7)
-CS_LOADS = (8, 11, 14)
-COUPLINGS = (20,)
+CG_LOADS = (5, 6)
+CS_LOADS = (11, 14, 17)
+COUPLINGS = (("mim1", 20, False), ("mim2", 20, False),  # kind, 10 um units, C_BOTTOM on IN
+             ("stack", 10, False), ("stack", 10, True))
 FINALISTS = 8
-SCREEN_CORNER = "ss_hot"
+SCREEN_CORNER = "ss_hot_rcl"                            # trade analysis and sink budget
 
 
 def replica_fingers(total: int, ratio: int = 16) -> int:
@@ -135,13 +140,14 @@ def candidate(core: lna.Core, cg_current_a: float, name: str = "") -> Candidate:
 
 
 def label(core: lna.Core) -> str:
-    """CS bodies and fingers, CG fingers and sink units, CG mA, loads and coupling units."""
+    """CS bodies and fingers, CG fingers and sink units, CG mA, loads and the coupling."""
     current_ma = core.ibcg_a * core.cg_ratio * 1e3
     cascode = f"_cas{core.cascode_bodies}" if core.cascode_bodies else ""
     side = "n" if core.compensation_on == "OUTN" else "p"
     return (f"cs{core.cs_bodies}x{core.cs_fingers}{cascode}_cg{core.cg_fingers}s{core.sink_units}"
             f"_i{current_ma:.2f}_lcg{core.load_cg_units}_lcs{core.load_cs_units}"
-            f"_cc{core.coupling_units}_{side}{core.compensation_units}")
+            f"_{core.coupling_kind}{core.coupling_units}{'f' if core.coupling_flipped else ''}"
+            f"_{side}{core.compensation_units}")
 
 
 def grid() -> list[Candidate]:
@@ -151,7 +157,7 @@ def grid() -> list[Candidate]:
             for current in CG_CURRENTS_A:
                 for load_cg in CG_LOADS:
                     for load_cs in CS_LOADS:
-                        for coupling in COUPLINGS:
+                        for kind, units, flipped in COUPLINGS:
                             core = replace(
                                 START, cs_fingers=cs_fingers, cs_bodies=cs_bodies,
                                 cs_replica_fingers=replica_fingers(cs_fingers * cs_bodies),
@@ -159,7 +165,8 @@ def grid() -> list[Candidate]:
                                 sink_replica_series=series,
                                 cg_replica_fingers=cg_fingers // (sink * series),
                                 load_cg_units=load_cg, load_cs_units=load_cs,
-                                coupling_units=coupling)
+                                coupling_units=units, coupling_kind=kind,
+                                coupling_flipped=flipped)
                             found.append(candidate(core, current))
     return found
 
@@ -201,6 +208,7 @@ def settle(item: Candidate, spec: Specification, folder: Path) -> Candidate:
     """The candidate with the compensation that brings its tt phase imbalance nearest zero."""
     where = folder / "settle" / item.name
     tried: dict[int, float] = {}
+    unbalanced: set[int] = set()
 
     def phase(value: int) -> float:
         if value not in tried:
@@ -209,6 +217,16 @@ def settle(item: Candidate, spec: Specification, folder: Path) -> Candidate:
                             views(core, folder))
             tried[value] = found.phase_deg
         return tried[value]
+
+    def balances(value: int) -> bool:
+        if value in unbalanced:
+            return False
+        try:
+            phase(value)
+        except SizingError:
+            unbalanced.add(value)
+            return False
+        return True
 
     def step(value: int, guess: float) -> int:
         moved = round(value - phase(value) / guess)
@@ -222,6 +240,12 @@ def settle(item: Candidate, spec: Specification, folder: Path) -> Candidate:
             break
         moved = step(value, guess)
         if moved in tried:
+            break
+
+        # A step that loads an output past the CS gain's reach is halved.
+        while moved != value and not balances(moved):
+            moved = value + int((moved - value) / 2)
+        if moved == value:
             break
         slope = (phase(moved) - phase(value)) / (moved - value)
         guess = slope if slope > 0 else PHASE_PER_UNIT_DEG
@@ -277,12 +301,14 @@ def neighbours(item: Candidate) -> list[Candidate]:
     return found
 
 
-def walk(start: Judged, spec: Specification, folder: Path, workers: int,
-         log=print) -> list[Judged]:
-    """Coordinate steps from a candidate while the lesser margin at ss_hot grows."""
+def walk(start: Judged, spec: Specification, folder: Path, workers: int, log=print,
+         known: frozenset[str] = frozenset()) -> list[Judged]:
+    """Coordinate steps from a candidate while the lesser margin at the screen grows."""
     here, seen = start, [start]
     for _ in range(WALK_ROUNDS):
-        judged = judge_all(neighbours(here.candidate), spec, (SCREEN_CORNER,), folder, workers)
+        names = {item.candidate.name for item in seen} | known
+        fresh = [item for item in neighbours(here.candidate) if item.name not in names]
+        judged = judge_all(fresh, spec, SCREEN_CORNERS, folder, workers, settling=False)
         seen += judged
         better = [item for item in ranked(judged) if item.within and item.lesser > here.lesser]
         if not better:
@@ -294,15 +320,17 @@ def walk(start: Judged, spec: Specification, folder: Path, workers: int,
 
 def search(spec: Specification, folder: Path, workers: int,
            log=print) -> tuple[list[Judged], list[Judged]]:
-    """Every candidate at ss_hot, a walk from the best, then the best at the short form."""
-    screened = judge_all(grid(), spec, (SCREEN_CORNER,), folder, workers)
+    """Every candidate at the screen, a walk from the best, then the best at the aim corners."""
+    screened = judge_all(grid(), spec, SCREEN_CORNERS, folder, workers, settling=False)
     for item in ranked(screened):
         log(line(item))
     log("\nwalk from the grid's best")
-    screened += walk(ranked(screened)[0], spec, folder, workers, log)[1:]
-    chosen = [item.candidate for item in ranked(screened)[:FINALISTS]]
-    finals = judge_all(chosen, spec, SHORT_FORM, folder, workers, settling=False)
-    log("\nfinalists at the short form")
+    known = frozenset(item.candidate.name for item in screened)
+    screened += walk(ranked(screened)[0], spec, folder, workers, log, known)[1:]
+    chosen = list({item.candidate.name: item.candidate for item in ranked(screened)
+                   if not item.error}.values())[:FINALISTS]
+    finals = judge_all(chosen, spec, AIM_CORNERS, folder, workers)
+    log("\nfinalists at the aim corners")
     for item in ranked(finals):
         log(line(item))
     return screened, finals
@@ -319,35 +347,37 @@ def line(item: Judged) -> str:
 # ----------------------------------------------------------------------
 # Recorded attempts on each aim
 # ----------------------------------------------------------------------
-# Three moves on each aim from the core of the schematic sizing, each
-# judged at the short form on the extracted parts.
+# Three moves on each aim from the search's best, each judged at the aim
+# corners with its compensation settled, beside the core of the last
+# sizing.
 
-def attempts() -> dict[str, list[Candidate]]:
-    current = START.ibcg_a * START.cg_ratio
+def attempts(best: Candidate) -> dict[str, list[Candidate]]:
+    core, current = best.core, best.cg_current_a
+
+    def cs_fingers(fingers: int) -> lna.Core:
+        return replace(core, cs_fingers=fingers,
+                       cs_replica_fingers=replica_fingers(fingers * core.cs_bodies))
+
     return {
-        "reference": [candidate(START, current, "schematic_sizing")],
+        "reference": [candidate(START, START.ibcg_a * START.cg_ratio, "last_sizing")],
         "s11": [
-            candidate(replace(START, cascode_bodies=2, compensation_units=2,
-                              compensation_on="OUTP"), current, "s11_cascode"),
-            candidate(replace(START, cs_bodies=1, cs_replica_fingers=6, load_cs_units=8),
-                      current, "s11_one_cs_body"),
-            candidate(replace(START, coupling_units=12, cg_fingers=64, cg_replica_fingers=8,
-                              sink_units=4, sink_replica_series=2), 1.1e-3,
-                      "s11_fewer_coupling_smaller_cg"),
+            candidate(replace(core, coupling_units=max(1, round(0.75 * core.coupling_units))),
+                      current, "s11_fewer_coupling"),
+            candidate(cs_fingers(core.cs_fingers - 10), current, "s11_smaller_cs"),
+            candidate(replace(core, coupling_flipped=not core.coupling_flipped), current,
+                      "s11_coupling_turned"),
         ],
         "nf": [
-            candidate(replace(START, sink_units=4, sink_replica_series=2, cg_replica_fingers=10),
-                      1.2 * current, "nf_more_cg_current"),
-            candidate(replace(START, load_cg_units=5, load_cs_units=11), current,
+            candidate(core, 1.2 * current, "nf_more_cg_current"),
+            candidate(replace(core, load_cg_units=max(1, core.load_cg_units - 1)), current,
                       "nf_higher_cg_load"),
-            candidate(replace(START, cs_fingers=100, cs_replica_fingers=12), current,
-                      "nf_larger_cs"),
+            candidate(cs_fingers(core.cs_fingers + 10), current, "nf_larger_cs"),
         ],
     }
 
 
 # ----------------------------------------------------------------------
-# Trade at ss_hot
+# Trade at the NF corner
 # ----------------------------------------------------------------------
 
 def analyse(task: tuple[Candidate, Point, Specification, Path]) -> dict[str, float] | str:
@@ -361,7 +391,7 @@ def analyse(task: tuple[Candidate, Point, Specification, Path]) -> dict[str, flo
 
 def analyse_all(judged: list[Judged], spec: Specification, folder: Path,
                 workers: int) -> dict[str, dict[str, float]]:
-    """The split of every judged candidate at ss_hot."""
+    """The split of every judged candidate at the NF corner."""
     chosen = [item for item in judged if not item.error and SCREEN_CORNER in item.points]
     tasks = [(item.candidate, item.points[SCREEN_CORNER], spec, folder) for item in chosen]
     found = settled(pooled(analyse, tasks, workers), "analyses")

@@ -5,17 +5,17 @@
 * Each group gives its source current and 1 uA through 1.1meg.
 *
 *   group   current
-*   FIXED   56.25 uA
+*   FIXED   62.5 uA
 *   BIT0    25 uA
 *   BIT1    50 uA
 *   BIT2    100 uA
 *   BIT3    160 uA, 15 uA below BIT0 + BIT1 + BIT2
-*   CG      218.75 uA
+*   CG      162.5 uA
 
-.subckt yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_g2_3_4_5_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3 CG GBIT0 GBIT1 GBIT2 GBIT3
+.subckt yanbal_pmirror_w4_l1_f2_r8_o10_4_8_16_32_26_d1_g2_3_4_5_ntap VDD REF FIXED BIT0 BIT1 BIT2 BIT3 CG GBIT0 GBIT1 GBIT2 GBIT3
 RREF    VDD  REF    10k
-IFIXED  VDD  FIXED  dc 55.25u
-RFIXED  VDD  FIXED  1.1meg
+IFIXED  VDD  FIXED  dc 61.3888889u
+RFIXED  VDD  FIXED  990k
 IBIT0   VDD  BIT0   dc 24u
 RBIT0   VDD  BIT0   1.1meg
 IBIT1   VDD  BIT1   dc 49u
@@ -24,6 +24,6 @@ IBIT2   VDD  BIT2   dc 99u
 RBIT2   VDD  BIT2   1.1meg
 IBIT3   VDD  BIT3   dc 159u
 RBIT3   VDD  BIT3   1.1meg
-ICG     VDD  CG     dc 217.75u
-RCG     VDD  CG     1.1meg
-.ends yanbal_pmirror_w4_l1_f2_r8_o9_4_8_16_32_35_d1_g2_3_4_5_ntap
+ICG     VDD  CG     dc 161.757143u
+RCG     VDD  CG     1.48076923meg
+.ends yanbal_pmirror_w4_l1_f2_r8_o10_4_8_16_32_26_d1_g2_3_4_5_ntap

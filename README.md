@@ -20,7 +20,7 @@ The commands below are run from the root of the repository.
 | `make crossings` | runs `signoff/lna_crossings.toml`, the short form and the six crossings of supply, process and passives, on the view that `signoff/lna.toml` names, outside CI |
 | `make dac` | writes `doc/dac.rst`, the CS bias DAC at all 16 codes at each process at 27 °C, at every −40 °C corner and at 1.71 V, with the least step of each, outside CI |
 | `make budget` | writes `doc/budget.rst`, the CPU time of every stage of the LNA's sign-off on the block of extracted parts with KLU and with the default solver, the two-tone settings against a 5 ps reference, and the whole `.ci/run` projected on 2 cores for the layout, outside CI (about 30 minutes for the two-tone study with eight workers and 45 minutes for the stages alone); `CI_RUN`, `CI_COMMIT` and `CI_DATE` name a saved `.ci/run` output and its run |
-| `make sizing` | runs the primitives' sign-off that it reads, then the LNA sizing on a core of extracted primitives, and writes its report, outside CI (26 minutes with eight workers for the run that wrote the report, from an empty build folder and beside other runs) |
+| `make sizing` | runs the primitives' sign-off that it reads, then the LNA sizing on a core of extracted primitives, and writes its report, outside CI (14 minutes with eight workers for the run that wrote the report, with the parts already extracted by earlier runs in its build folder) |
 
 Each installs the package first (`pip install -e '.[test]'`). `.ci/run` runs
 `make test` and `make signoff` in turn and prints `signoff/pending`.
