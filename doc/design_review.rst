@@ -326,8 +326,9 @@ yet and stay in ``signoff/pending`` through the LNA's rows.
 
 The findings below were shown on the block built from the primitives'
 extracted views, before any top-level wiring, with a separate bench. R15,
-R18 and R19 are built. R16 and R17 belong to the input network, which is
-not built yet, and stay in ``signoff/pending`` through the LNA's rows and
+R18 and R19 are built. R16 and R17 are built on the sizing's core of
+extracted parts. Their runs on the extracted layout belong to the layout
+and stay in ``signoff/pending`` through the LNA's rows and
 ``yanbal:crossings``.
 
 .. list-table::
@@ -357,9 +358,9 @@ not built yet, and stay in ``signoff/pending`` through the LNA's rows and
      - built: ``tests/test_dac.py`` runs the twelve conditions on the
        committed netlist, and ``python -m yanbal.dac`` prints them and
        writes Yanbal CS bias DAC at code. The least step is 0.961 LSB at
-       ss_cold on the schematic and 0.962 LSB on extracted parts (sections
-       2 and 3 there). The earlier NMOS switching, rebuilt by
-       ``dac.earlier_netlist``, gives 0.200 LSB at ss_cold and 0.175 LSB
+       ss_cold on the schematic and 0.942 LSB at ss_cold on extracted
+       parts (sections 2 and 3 there). The earlier NMOS switching, rebuilt by
+       ``dac.earlier_netlist``, gives 0.199 LSB at ss_cold and 0.174 LSB
        at ss_hot_lv@27, and a test holds its miss at ss_cold. The gate
        switch cell ``yanbal_gateswitch_w0p5_l0p15_f2_d1`` and the DAC with
        its gates apart are signed off in ``signoff/primitives.toml``. The
@@ -386,9 +387,16 @@ not built yet, and stay in ``signoff/pending`` through the LNA's rows and
        through ngspice's linearize (IM3 bins 6.2 dB above their
        neighbours); read through a cubic spline since R18, it gives
        8.19 dBm there, the bins 23.9 dB above their neighbours and the
-       slope 3.02 (``make crossings`` at commit ``928724b``). The sizing's table with
-       the crossings belongs to the input network of build step 6, and
-       the extracted crossings to the layout, pending
+       slope 3.02 (``make crossings`` at commit ``928724b``). Built on the
+       extracted-part core: the sizing screens at ss_hot_rcl and
+       ff_hot_rch and judges five aim corners with 12 fF on IN. At the
+       calibrated code the chosen core gives NF 5.31 dB at ss_hot_rcl and
+       S11 −10.35 dB at ff_hot_rch, both within the limits and short of
+       the aims (Yanbal LNA sizing, section 9). ``make crossings`` on the
+       new schematic block at commit ``bf985ec`` meets every row at the
+       six crossings and the short form, with the worst NF 4.97 dB at
+       ss_hot_rcl and the worst S11 −11.69 dB at ff_hot_rch. The
+       crossings on the extracted layout, pending
    * - R17
      - medium
      - With the half-plate coupling and 20 fF on IN, ss_hot gave S11
@@ -399,7 +407,18 @@ not built yet, and stay in ``signoff/pending`` through the LNA's rows and
        margin is maximised with three recorded attempts.
      - The sizing's trade table on the extracted-part core, and the
        layout's capacitance on IN.
-     - build step 6 (the input network), pending
+     - built: a cap_mim_m3_2 array and a stacked cap_mim_m3_1 under
+       cap_mim_m3_2 array are signed off beside the cap_mim_m3_1 array,
+       with 15.3 and 14.6 fF of plates to VSS per pF against 37.1 fF
+       (Yanbal primitives, section 9). The sizing takes the coupling kind,
+       size and sense, the sink, the loads, the device sizes and the CS
+       current as levers, lists the NF shares part by part, and shows the
+       trade, the best of each coupling kind and three recorded attempts
+       on each aim. No candidate meets both aims. The best S11 margin is
+       0.85 dB with an NF margin of −0.10 dB, the best NF margin 0.59 dB
+       with an S11 margin of −0.40 dB, and the chosen core keeps the lesser
+       margin at 0.19 dB, NF at ss_hot_rcl (Yanbal LNA sizing, sections 4
+       to 7 and 9). The layout's capacitance on IN, pending
    * - R18
      - high
      - On the extracted-part block one code costs 3.4 to 3.7 CPU-s and a
