@@ -755,3 +755,63 @@ def test_settle_fails_when_its_start_finds_no_balance(monkeypatch, tmp_path):
     monkeypatch.setattr(SEARCH, "views", lambda core, folder: {})
     with pytest.raises(sizing.SizingError):
         sizing.settle(sizing.Candidate("start", lna.Core(compensation_units=12)), SPEC, tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Drawn trim unit
+# ----------------------------------------------------------------------
+
+RUNS = importlib.import_module("yanbal.sizing.runs")
+
+
+def stepping(monkeypatch, slope_ff_per_um: float) -> list[float]:
+    """A bank whose step rises by slope_ff_per_um from 2 um, and the sides tried."""
+    tried = []
+
+    def stand_in(side_um, spec, folder):
+        tried.append(side_um)
+        return 5.0 + slope_ff_per_um * (side_um - 2.0)
+
+    monkeypatch.setattr(RUNS, "bank_step_ff", stand_in)
+    return tried
+
+
+@pytest.mark.parametrize("step_ff, side_um", [(10.0, 2.5), (10.2, 2.5), (10.3, 2.55),
+                                              (5.0, 2.0), (4.0, 2.0)])
+def test_drawn_side_takes_the_nearest_step_on_the_grid(monkeypatch, tmp_path, step_ff, side_um):
+    tried = stepping(monkeypatch, 10.0)
+    assert sizing.drawn_side(step_ff, SPEC, tmp_path) == pytest.approx(side_um)
+    assert len(set(tried)) < 12
+
+
+def test_drawn_side_past_the_largest_unit_fails(monkeypatch, tmp_path):
+    stepping(monkeypatch, 10.0)
+    assert sizing.drawn_side(44.9, SPEC, tmp_path) == pytest.approx(6.0)
+    with pytest.raises(sizing.SizingError, match="no unit"):
+        sizing.drawn_side(45.1, SPEC, tmp_path)
+
+
+@pytest.mark.parametrize("step_ff", [0.0, -1.0, NAN], ids=["zero", "negative", "nan"])
+def test_drawn_side_refuses_a_garbled_step(monkeypatch, tmp_path, step_ff):
+    stepping(monkeypatch, 10.0)
+    with pytest.raises(sizing.SizingError):
+        sizing.drawn_side(step_ff, SPEC, tmp_path)
+
+
+def test_sample_supply_holds_the_27_c_code_at_the_corner(monkeypatch, tmp_path):
+    seen = {}
+
+    def stand_in(core, bias, spec, corner, folder, parts, seed=None):
+        seen.update(ibcs_a=bias.ibcs_a, corner=corner, seed=seed)
+        return {"supply_ma": 6.5}
+
+    monkeypatch.setattr(RUNS, "core_run", stand_in)
+    monkeypatch.setattr(RUNS, "views", lambda core, folder: {})
+    dac = sizing.Dac(10, 4)
+    entry = sizing.Sample("ff_cold@27", 7, ibcs_a=200e-6, phase_deg=0.0, chain=1.05)
+    item = sizing.Candidate("core", lna.Core())
+    found = sizing.sample_supply((item, SPEC, dac, entry, tmp_path))
+
+    # 190.5 uA needed, 30.5 units: code 5 gives 10 + 4 x 5 units
+    assert found == sizing.SampleSupply("ff_cold", 7, 5, 6.5)
+    assert seen == {"ibcs_a": pytest.approx(1.05 * 6.25e-6 * 30), "corner": "ff_cold", "seed": 7}
