@@ -531,11 +531,11 @@ BANK_OUT_V = 1.2                    # output bias, about VDD less the load's dro
 
 def bank_ff(side_um: float, code: int, spec: Specification, folder: Path,
             corner: str = "tt") -> float:
-    block = lna.Lna(trim_side_um=side_um)
-    parts = block.parts()
+    """The drawn bank of units of side_um with its switch cells at a code, fF at fop."""
+    parts = lna.Lna(trim_side_um=side_um).parts()
     cells = [parts["trim"], parts["trim_switch"]]
-    views = build.extract(cells, folder / "cells")
-    text = deck("sizing_bank.sp.j2", corner, "\n".join(views[cell.cell] for cell in cells),
+    extracted = build.extract(cells, folder / "cells")
+    text = deck("sizing_bank.sp.j2", corner, "\n".join(extracted[cell.cell] for cell in cells),
                 title="sizing bank", bits=lna.TRIM_BITS, bank=parts["trim"].cell,
                 on=[bit for bit in range(lna.TRIM_BITS) if code >> bit & 1],
                 switch=parts["trim_switch"].cell, out_v=BANK_OUT_V, frequency=spec.fop)
