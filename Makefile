@@ -10,7 +10,7 @@ BUILD   := build
 CONFIGS := $(filter-out lna_full lna_crossings,$(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 .PHONY: install netlists layout benches views test signoff primitives datasheet sizing characterise \
-        crossings dac budget
+        crossings dac budget rules
 
 # ----------------------------------------------------------------------
 # Install
@@ -66,10 +66,19 @@ signoff: netlists layout benches
 # full form of the LNA, outside CI
 characterise: netlists layout benches
 	signoff run signoff/lna_full.toml | tee $(BUILD)/signoff-lna_full.txt
+	$(PYTHON) -m yanbal.rules $(BUILD)/signoff/lna_full --pending signoff/pending
 
 # short form and the six crossings, on the view of signoff/lna.toml, outside CI
 crossings: netlists layout benches
 	signoff run signoff/lna_crossings.toml | tee $(BUILD)/signoff-lna_crossings.txt
+	$(PYTHON) -m yanbal.rules $(BUILD)/signoff/lna-crossings --pending signoff/pending
+
+# ----------------------------------------------------------------------
+# Calibration range rules on the last sign-off run
+# ----------------------------------------------------------------------
+
+rules: install
+	$(PYTHON) -m yanbal.rules $(BUILD)/signoff/lna --pending signoff/pending
 
 # ----------------------------------------------------------------------
 # Primitives' sign-off for the sizing

@@ -25,6 +25,11 @@ Vsource emf    0      dc 0  ac 1
 {% endif %}
 Rsource emf    port   {rsrc} noisy=0
 Cblock  port   in     1u
+{% if wiring_f %}
+
+* wiring on IN, the project's studies only
+Cwire   in     0      {{ wiring_f }}
+{% endif %}
 
 Xdut    vdd 0 in outp outn ibias {% for bit in range(dac_bits) %}dac{{ bit }} {% endfor %}{% for bit in range(trim_bits) %}ptrim{{ bit }} {% endfor %}{{ cell }}
 Cloadp  outp   0      {cload}

@@ -77,8 +77,9 @@ def test_trim_bank_sits_on_the_compensated_output():
 
 
 def test_dac_current_from_unit_ratios():
-    assert BLOCK.cs_current_a(lna.DEFAULT_DAC_CODE) == pytest.approx(262.5e-6)
-    assert BLOCK.cs_current_a(0) == pytest.approx(62.5e-6)
+    # 20 fixed and 8 LSBs of 2 units, 6.25 uA each
+    assert BLOCK.cs_current_a(lna.DEFAULT_DAC_CODE) == pytest.approx(225e-6)
+    assert BLOCK.cs_current_a(0) == pytest.approx(125e-6)
     assert BLOCK.cg_current_a == pytest.approx(162.5e-6)
 
 
@@ -196,21 +197,26 @@ def effective_ff(views: dict[str, str], folder, rows: list[str], names: list[str
     return spice.parse(spice.run(deck, folder, "bank"), [f"{name}_ff" for name in names])
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "miss: the drawn bank at 100b alone puts more on OUTN than the ten units of the sized core, "
-    "and the core draws at least one fixed unit, so the block holds about 1.4 trim steps more "
-    "than the sized core at 100b (Yanbal LNA sizing, section 12)"))
-def test_fixed_compensation_and_bank_match_the_sized_core(views):
+def bank_rows() -> list[str]:
+    """The block's fixed unit and its bank at 100b on node bank, one unit on node unit."""
     parts = BLOCK.parts()
-    sized = replace(BLOCK.core, compensation_units=SIZED_COMPENSATION_UNITS).parts()
     trim, closed = parts["trim"].cell, parts["trim_switch"].cell
     rows = ["Vbank bank 0 dc 0 ac 1", f"Xfixed bank 0 0 {parts['compensation'].cell}",
             f"Xtrim bank t0 bank t1 bank t2 0 {trim}"]
     for bit in range(lna.TRIM_BITS):
         gate = "vdd" if (lna.DEFAULT_TRIM_CODE >> bit) & 1 else "0"
         rows += [f"Xs{bit}_{index} t{bit} 0 {gate} 0 {closed}" for index in range(2 ** bit)]
-    rows += ["Vsized sized 0 dc 0 ac 1", f"Xsized sized 0 0 {sized['compensation'].cell}",
-             "Vunit unit 0 dc 0 ac 1", f"Xunit unit 0 0 {parts['compensation'].cell}"]
+    return rows + ["Vunit unit 0 dc 0 ac 1", f"Xunit unit 0 0 {parts['compensation'].cell}"]
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "miss: the drawn bank at 100b alone puts more on OUTN than the ten units of the sized core, "
+    "and the core draws at least one fixed unit, so the block holds about 1.4 trim steps more "
+    "than the sized core at 100b (Yanbal LNA sizing, section 12)"))
+def test_fixed_compensation_and_bank_match_the_sized_core(views):
+    sized = replace(BLOCK.core, compensation_units=SIZED_COMPENSATION_UNITS).parts()
+    rows = bank_rows() + ["Vsized sized 0 dc 0 ac 1",
+                          f"Xsized sized 0 0 {sized['compensation'].cell}"]
     found = effective_ff(views, FOLDER / "bank", rows, ["bank", "sized", "unit"])
     assert abs(found["bank_ff"] - found["sized_ff"]) < 0.5 * found["unit_ff"]
 
@@ -257,10 +263,14 @@ def against_model(views):
     chosen = calibrate.standalone("tt", lna.netlist(BLOCK, views), FOLDER / "model")
     point, = calibrate.dac_table(chosen, codes=[lna.DEFAULT_DAC_CODE])
     block = calibrate.simulate("ac", chosen)
-    core = replace(BLOCK.core, compensation_units=SIZED_COMPENSATION_UNITS)
+
+    # the core's compensation in units as the drawn bank holds it at 100b
+    found = effective_ff(views, FOLDER / "model_bank", bank_rows(), ["bank", "unit"])
+    core = replace(BLOCK.core, compensation_units=round(found["bank_ff"] / found["unit_ff"]))
+    cells = {**views, **build.extract(list(core.parts().values()), FOLDER / "cells")}
     operating = sizing.core_run(core, sizing.Bias(point.cg_a, point.cs_a), SPEC, "tt",
-                                FOLDER / "model", views)
-    parts = sizing.characterise(core, operating, SPEC, "tt", FOLDER / "model", views)
+                                FOLDER / "model", cells)
+    parts = sizing.characterise(core, operating, SPEC, "tt", FOLDER / "model", cells)
     model = sizing.Model(parts, SPEC, compensation_on=core.compensation_on)
     return block, sizing.balance_figures(model, SPEC.fop), operating
 

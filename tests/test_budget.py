@@ -182,7 +182,8 @@ def test_projection_against_a_hand_calculation():
     lna_s = 96 * 0.5 + (209.2 - 96 * 0.5) * growth
     assert layout["lna_s"] == pytest.approx(lna_s)
     signoff_s = 450.0 + lna_s + 450.0
-    assert layout["wall_s"] == pytest.approx(5.0 + 310.0 + 0.0 + signoff_s / 2)
+    # install wall, test CPU, rules and pending wall, sign-off on two cores
+    assert layout["wall_s"] == pytest.approx(5.0 + 310.0 + 1.0 + 0.0 + signoff_s / 2)
     assert found["views"]["extracted parts"]["lna_s"] == pytest.approx(209.2)
 
 

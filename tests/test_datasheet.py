@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from yanbal import build, datasheet, inventory
+from yanbal import build, datasheet, inventory, lna
 from yanbal.primitives import mirror
 
 CASE = Path(__file__).parent / "cases" / "datasheet" / "run"
@@ -188,10 +188,11 @@ def hand_dac(fixed: int, least: int) -> mirror.Mirror:
                          reference_units=8, groups=(("FIXED", fixed), *bits))
 
 
-def test_dac_codes_of_the_signed_off_dac():
-    units = dict(inventory.DAC.groups)
-    unit_ua = datasheet.REFERENCE_UA / inventory.DAC.reference_units
-    codes = datasheet.dac_sizing(inventory.DAC, SPAN_LIMITS, 0.02)
+@pytest.mark.parametrize("dac", [inventory.DAC, inventory.DAC_WIDE], ids=["fitted", "wide"])
+def test_dac_codes_of_the_signed_off_dacs(dac):
+    units = dict(dac.groups)
+    unit_ua = datasheet.REFERENCE_UA / dac.reference_units
+    codes = datasheet.dac_sizing(dac, 0.02)
     nominal_units = units["FIXED"] + units["BIT3"]
     highest_units = units["FIXED"] + sum(units[f"BIT{bit}"] for bit in range(4))
     assert codes["least_units"] == units["BIT0"]
@@ -202,17 +203,38 @@ def test_dac_codes_of_the_signed_off_dac():
     assert codes["highest"]["code"] == "1111b" and codes["highest"]["units"] == highest_units
     assert codes["span_low"] == pytest.approx(units["FIXED"] / nominal_units)
     assert codes["span_high"] == pytest.approx(highest_units / nominal_units)
+    assert codes["cg_units"] == units["CG"]
+
+
+def test_fitted_dac_by_unit_count():
+    codes = datasheet.dac_sizing(inventory.DAC, 0.02)
+    assert [codes[name]["units"] for name in ("lowest", "nominal", "highest")] == [20, 36, 50]
+    assert codes["nominal"]["current_ua"] == pytest.approx(225.0)
+    assert codes["lsb_ua"] == pytest.approx(12.5)
+    assert (codes["top_units"], codes["lower_units"]) == (16, 14)
+
+
+def test_wide_dac_span_from_its_rows():
+    codes = datasheet.dac_sizing(inventory.DAC_WIDE, 0.02)
+    span = datasheet.span_margins(codes, SPAN_LIMITS, "mirror_dac_wide")
 
     # limits from the configuration, reached by unit count
-    assert codes["low_limit"] == SPAN_LIMITS["mirror_dac_span_low"]["max"]
-    assert codes["high_limit"] == SPAN_LIMITS["mirror_dac_span_high"]["min"]
-    assert codes["span_low"] < codes["low_limit"] and codes["low_margin_lsb"] > 0
-    assert codes["span_high"] > codes["high_limit"] and codes["high_margin_lsb"] > 0
+    assert span["low_row"] == "mirror_dac_wide_span_low"
+    assert span["low_limit"] == SPAN_LIMITS["mirror_dac_wide_span_low"]["max"] == 0.363
+    assert span["high_limit"] == SPAN_LIMITS["mirror_dac_wide_span_high"]["min"] == 1.637
+    assert codes["span_low"] < span["low_limit"] and span["low_margin_lsb"] > 0
+    assert codes["span_high"] > span["high_limit"] and span["high_margin_lsb"] > 0
+
+
+def test_fitted_dac_has_no_span_rows():
+    codes = datasheet.dac_sizing(inventory.DAC, 0.02)
+    with pytest.raises(datasheet.DatasheetError, match="mirror_dac_span_low"):
+        datasheet.span_margins(codes, SPAN_LIMITS, "mirror_dac")
 
 
 def test_dac_codes_by_hand():
     # fixed 9, bits of 4 to 32 units, 6.25 uA a unit
-    codes = datasheet.dac_sizing(hand_dac(9, 4), SPAN_LIMITS, 0.02)
+    codes = datasheet.dac_sizing(hand_dac(9, 4), 0.02)
     assert [codes[name]["units"] for name in ("lowest", "nominal", "highest")] == [9, 41, 69]
     assert codes["nominal"]["current_ua"] == pytest.approx(256.25)
     assert codes["highest"]["current_ua"] == pytest.approx(431.25)
@@ -220,16 +242,16 @@ def test_dac_codes_by_hand():
     assert (codes["carry_from"], codes["top_units"], codes["lower_units"]) == ("0111b", 32, 28)
 
     # 0.371 of 41 units is 15.211 units, 6.211 above code 0000b
-    limits = {"mirror_dac_span_low": {"max": 0.371}, "mirror_dac_span_high": {"min": 1.635}}
-    codes = datasheet.dac_sizing(hand_dac(9, 4), limits, 0.02)
-    assert codes["low_margin_lsb"] == pytest.approx(6.211 / 4)
-    assert codes["high_margin_lsb"] == pytest.approx((69 - 67.035) / 4)
+    limits = {"hand_span_low": {"max": 0.371}, "hand_span_high": {"min": 1.635}}
+    span = datasheet.span_margins(codes, limits, "hand")
+    assert span["low_margin_lsb"] == pytest.approx(6.211 / 4)
+    assert span["high_margin_lsb"] == pytest.approx((69 - 67.035) / 4)
 
 
 @pytest.mark.parametrize("least", [1, 2, 4])
 def test_dac_fold_of_any_least_bit(least):
     spread = 0.02
-    codes = datasheet.dac_sizing(hand_dac(9, least), SPAN_LIMITS, spread)
+    codes = datasheet.dac_sizing(hand_dac(9, least), spread)
 
     # one unit has sqrt(L) of the BIT0 spread, 15 L units meet at the carry
     unit_spread = spread * least ** 0.5
@@ -240,36 +262,156 @@ def test_dac_fold_of_any_least_bit(least):
 
 def test_dac_fold_of_single_unit_bits_is_the_old_estimate():
     spread = 0.025
-    codes = datasheet.dac_sizing(hand_dac(16, 1), SPAN_LIMITS, spread)
+    codes = datasheet.dac_sizing(hand_dac(16, 1), spread)
     assert codes["span_low"] == pytest.approx(16 / 24)
     assert codes["span_high"] == pytest.approx(31 / 24)
     assert (codes["top_units"], codes["lower_units"]) == (8, 7)
     assert codes["fold_sigmas"] == pytest.approx(1 / (spread * 15 ** 0.5))
 
 
-@pytest.mark.parametrize("name, side", [("mirror_dac_span_low", "max"),
-                                        ("mirror_dac_span_high", "min")])
-def test_dac_sizing_fails_without_a_span_limit(name, side):
+@pytest.mark.parametrize("name, side", [("mirror_dac_wide_span_low", "max"),
+                                        ("mirror_dac_wide_span_high", "min")])
+def test_span_margins_fail_without_a_span_limit(name, side):
     limits = {key: dict(value) for key, value in SPAN_LIMITS.items()}
     del limits[name][side]
+    codes = datasheet.dac_sizing(inventory.DAC_WIDE, 0.02)
     with pytest.raises(datasheet.DatasheetError, match=name):
-        datasheet.dac_sizing(inventory.DAC, limits, 0.02)
+        datasheet.span_margins(codes, limits, "mirror_dac_wide")
 
 
 def test_dac_sizing_fails_without_bit_groups():
     with pytest.raises(datasheet.DatasheetError, match="bit groups"):
-        datasheet.dac_sizing(inventory.MIRRORS["mirror_turn"], SPAN_LIMITS, 0.02)
+        datasheet.dac_sizing(inventory.MIRRORS["mirror_turn"], 0.02)
 
 
-def test_primitives_sheet_takes_the_dac_from_build_and_the_limits_from_the_rows():
+def test_dac_benches_are_the_block_dac_then_the_wide_dac():
+    assert list(datasheet.DAC_BENCHES) == ["mirror_dac", "mirror_dac_wide"]
+    for bench, dac in datasheet.DAC_BENCHES.items():
+        assert inventory.MIRRORS[bench].inner is dac
+    assert lna.Lna().dac == datasheet.DAC_BENCHES["mirror_dac"]
+
+
+# ----------------------------------------------------------------------
+# DAC measured figures
+# ----------------------------------------------------------------------
+
+def dac_entries(nominal, step, ratio, monotonic=0.95, samples=40) -> dict[str, dict]:
+    return {"b_nominal": {"figures": nominal}, "b_step": {"figures": step},
+            "b_ratio": {"figures": ratio},
+            "b_monotonic": {"figures": [monotonic], "samples": samples}}
+
+
+@pytest.mark.parametrize("nominal, step, ratio", [
+    ([0.1, -0.5, 0.3], [0.99, 0.97, 1.01], [0.4, 0.9, 0.2]),
+    ([0.3, 0.1, -0.5], [1.01, 0.99, 0.97], [0.9, 0.2, 0.4]),
+    ([-0.5, 0.3, 0.1], [0.97, 1.01, 0.99], [0.2, 0.4, 0.9]),
+])
+def test_dac_measured_takes_the_worst_corner_in_any_order(nominal, step, ratio):
+    measured = datasheet.dac_measured(dac_entries(nominal, step, ratio), "b")
+    assert measured["nominal_error_pct"] == -0.5
+    assert measured["step_least_lsb"] == 0.97
+    assert measured["ratio_error_pct"] == 0.9
+    assert (measured["monotonic_samples"], measured["samples"]) == (38, 40)
+
+
+def test_dac_measured_keeps_the_sign_of_a_positive_worst():
+    measured = datasheet.dac_measured(dac_entries([-0.2, 0.4, 0.1], [1], [1]), "b")
+    assert measured["nominal_error_pct"] == 0.4
+
+
+@pytest.mark.parametrize("entries, message", [
+    ({key: value for key, value in dac_entries([0], [1], [1]).items() if key != "b_step"}, "b_step"),
+    (dac_entries([0], [1], [1], samples=None), "count of samples"),
+    (dac_entries([0], [1], [1], samples=0), "count of samples"),
+    (dac_entries([0], [1], [1], monotonic=1.5), "yield"),
+    (dac_entries([0], [1], [1], monotonic=-0.1), "yield"),
+])
+def test_dac_measured_fails_on_a_missing_or_garbled_row(entries, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.dac_measured(entries, "b")
+
+
+# ----------------------------------------------------------------------
+# End codes of the LNA's calibration
+# ----------------------------------------------------------------------
+
+def test_chosen_codes_of_the_lna_rows():
+    chosen = datasheet.chosen_codes(inventory.DAC)
+    assert (chosen["row"], chosen["bench"]) == ("chosen_dac", "cal")
+    assert (chosen["lowest"], chosen["highest"]) == ("0001b", "1110b")
+    assert chosen["corners"] == ["ss_hot", "ff_cold"]
+
+
+CHOSEN_ROW = '[[spec]]\nname = "chosen_dac"\nfigure = "cal.dac_code"\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "other"\nfigure = "cal.dac_code"\nmin = 1\nmax = 14\n', "no row"),
+    (CHOSEN_ROW + "min = 1\n", "max None"),
+    (CHOSEN_ROW + "min = 1\nmax = 16\n", "max 16"),
+    (CHOSEN_ROW + "min = 1.0\nmax = 14\n", "min 1.0"),
+    (CHOSEN_ROW + "min = true\nmax = 14\n", "min True"),
+    (CHOSEN_ROW + "min = 14\nmax = 1\n", "min above max"),
+    ('[[spec]]\nname = "chosen_dac"\nmin = 1\nmax = 14\n', "no bench figure"),
+    (CHOSEN_ROW.replace("cal.dac_code", "dac_code") + "min = 1\nmax = 14\n", "no bench figure"),
+    ("[[spec]\nname = ", "cannot read"),
+    ('[[spec]]\nfigure = "cal.dac_code"\n', "cannot read"),
+])
+def test_chosen_codes_fail_on_a_missing_or_garbled_row(tmp_path, text, message):
+    config = tmp_path / "lna.toml"
+    config.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.chosen_codes(inventory.DAC, config)
+
+
+def test_chosen_codes_fail_on_a_missing_config(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.chosen_codes(inventory.DAC, tmp_path / "lna.toml")
+
+
+# ----------------------------------------------------------------------
+# DAC sections of the sheet
+# ----------------------------------------------------------------------
+
+def test_primitives_sheet_takes_both_dacs_from_build_and_the_limits_from_the_rows():
     text = datasheet.primitives(full_run())
-    units = dict(inventory.DAC.groups)
-    unit_ua = datasheet.REFERENCE_UA / inventory.DAC.reference_units
-    highest = units["FIXED"] + sum(units[f"BIT{bit}"] for bit in range(4))
-    for count in (units["FIXED"], units["FIXED"] + units["BIT3"], highest):
-        assert f"     - {count}\n     - {count * unit_ua:g}\n" in text
     words = " ".join(text.split())
-    assert f"a fixed group of {units['FIXED']} units" in words
-    assert f"one LSB is {units['BIT0']} units, {units['BIT0'] * unit_ua:g} µA" in words
-    assert f"at or below {SPAN_LIMITS['mirror_dac_span_low']['max']:g} of code 1000b" in words
-    assert f"must reach {SPAN_LIMITS['mirror_dac_span_high']['min']:g} of it" in words
+    for dac in (inventory.DAC, inventory.DAC_WIDE):
+        units = dict(dac.groups)
+        unit_ua = datasheet.REFERENCE_UA / dac.reference_units
+        highest = units["FIXED"] + sum(units[f"BIT{bit}"] for bit in range(4))
+        for count in (units["FIXED"], units["FIXED"] + units["BIT3"], highest):
+            assert f"     - {count}, {count * unit_ua:g}\n" in text
+        assert f"a fixed group of {units['FIXED']} units" in words
+        assert f"one LSB is {units['BIT0']} units, {units['BIT0'] * unit_ua:g} µA" in words
+    assert f"``{inventory.MIRRORS['mirror_dac'].cell}``" in words
+    assert f"``{inventory.MIRRORS['mirror_dac_wide'].cell}``" in words
+
+    # span rows of the wide DAC alone
+    assert f"at or below {SPAN_LIMITS['mirror_dac_wide_span_low']['max']:g} of code 1000b" in words
+    assert f"must reach {SPAN_LIMITS['mirror_dac_wide_span_high']['min']:g} of it" in words
+    assert "``mirror_dac_wide_span_low`` and ``mirror_dac_wide_span_high``" in words
+    assert "``mirror_dac_span_" not in text
+
+    # fitted DAC from its own rows, span from the LNA's calibration
+    assert "``mirror_dac_nominal`` holds this current within ±3 % of its unit count" in words
+    assert "requires a yield of at least 0.95" in words
+    assert "at ss_hot and ff_cold between 0001b and 1110b" in words
+
+
+def test_primitives_sheet_gives_the_worst_dac_corner():
+    run = full_run()
+    run.values["mirror_dac_nominal"] = {"tt": 0.1, "ss_hot": 0.3, "ff_cold": -2.5}
+    run.values["mirror_dac_step"] = {"tt": 0.9, "ss_hot": 0.75, "ff_cold": 0.8}
+    run.values["mirror_dac_monotonic"] = {"tt, mean of 40 samples": 0.975}
+    words = " ".join(datasheet.primitives(run).split())
+    assert "its worst corner reads -2.500 %" in words
+    assert "The least step over the corners is 0.750 LSB" in words
+    assert "rise in turn in 39 of the 40 mismatch samples" in words
+
+
+def test_primitives_sheet_fails_without_the_lna_end_code_row(tmp_path):
+    config = tmp_path / "lna.toml"
+    config.write_text('[[spec]]\nname = "other"\n')
+    with pytest.raises(datasheet.DatasheetError, match="chosen_dac"):
+        datasheet.primitives(full_run(), lna_config=config)

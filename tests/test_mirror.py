@@ -23,14 +23,17 @@ WIDE_UNIT = mirror.Mirror(finger_width_um=1.0, length_um=0.5, unit_fingers=4, re
                           groups=(("A", 1), ("B", 2)))
 BITS = ("BIT0", "BIT1", "BIT2", "BIT3")
 UNGATED_DAC = replace(inventory.DAC, gated=())
-DRAWN = {"mirror_turn": inventory.MIRRORS["mirror_turn"], "dac": UNGATED_DAC, "wide_unit": WIDE_UNIT}
+UNGATED_DAC_WIDE = replace(inventory.DAC_WIDE, gated=())
+DRAWN = {"mirror_turn": inventory.MIRRORS["mirror_turn"], "dac": UNGATED_DAC,
+         "dac_wide": UNGATED_DAC_WIDE, "wide_unit": WIDE_UNIT}
 
-# gated mirrors: the DAC with switched bits, and a minimum-length row of
+# gated mirrors: both DACs with switched bits, and a minimum-length row of
 # four-finger units with an ungated group between gated ones
 GATED_DAC = inventory.DAC
 GATED_SMALL = mirror.Mirror(finger_width_um=1.0, length_um=0.15, unit_fingers=4, reference_units=2,
                             groups=(("A", 1), ("B", 2), ("C", 2)), gated=("A", "C"))
-GATED = {"dac": GATED_DAC, "small": GATED_SMALL}
+GATED = {"dac": GATED_DAC, "dac_wide": inventory.DAC_WIDE, "small": GATED_SMALL}
+DACS = {"dac": (GATED_DAC, UNGATED_DAC), "dac_wide": (inventory.DAC_WIDE, UNGATED_DAC_WIDE)}
 
 
 
@@ -133,8 +136,9 @@ def test_netlist_instances_every_finger(polarity, model):
     assert device.cell.endswith("_d1")
 
 
-def test_netlist_gated_groups_on_own_gates():
-    device = GATED_DAC
+@pytest.mark.parametrize("name", sorted(DACS))
+def test_netlist_gated_groups_on_own_gates(name):
+    device, ungated = DACS[name]
     text = mirror.netlist(device)
     found = INSTANCE.findall(text)
 
@@ -150,18 +154,27 @@ def test_netlist_gated_groups_on_own_gates():
     assert device.ports == ["VDD", "REF", "FIXED", *BITS, "CG", *(f"G{bit}" for bit in BITS)]
     assert f".subckt {device.cell} {' '.join(device.ports)}\n" in text
     assert device.gated == BITS
-    assert device.cell == UNGATED_DAC.cell + "_g2_3_4_5"
+    assert device.cell == ungated.cell + "_g2_3_4_5"
 
     # gated names in any order
-    shuffled = replace(inventory.DAC, gated=("BIT3", "BIT1", "BIT0", "BIT2"))
+    shuffled = replace(device, gated=("BIT3", "BIT1", "BIT0", "BIT2"))
     assert shuffled.ports == device.ports and shuffled.cell == device.cell
 
 
-def test_netlist_ungated_unchanged_by_gates():
-    text = mirror.netlist(UNGATED_DAC)
+@pytest.mark.parametrize("name", sorted(DACS))
+def test_netlist_ungated_unchanged_by_gates(name):
+    device, ungated = DACS[name]
+    text = mirror.netlist(ungated)
     assert all(line[4] == "REF" for line in INSTANCE.findall(text))
     assert "GBIT" not in text and "gates on" not in text
-    assert mirror.netlist(replace(GATED_DAC, gated=())) == text
+    assert mirror.netlist(replace(device, gated=())) == text
+
+
+def test_dacs_differ_in_fixed_and_bit_groups_alone():
+    fitted, wide = inventory.DAC, inventory.DAC_WIDE
+    assert fitted.cell != wide.cell
+    assert replace(wide, groups=fitted.groups) == fitted
+    assert dict(fitted.groups)["CG"] == dict(wide.groups)["CG"]
 
 
 # ----------------------------------------------------------------------

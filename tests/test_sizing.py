@@ -186,6 +186,18 @@ def test_balance_against_the_core(parts):
     assert phase == pytest.approx(found.phase_deg, abs=0.2)
 
 
+def test_band_against_the_core(parts):
+    # The gain imbalance falls as IBCS rises, so the band's ends read
+    # +0.1 and -0.1 dB in a second run.
+    core = lna.Core()
+    found = sizing.balance(core, core.ibcg_a, SPEC, "tt", FOLDER / "band", parts)
+    ends = sizing.band(list(found.currents_a), list(found.gain_imb_db))
+    for name, current, expected in zip(("low", "high"), ends, (0.1, -0.1)):
+        check = sizing.core_run(core, sizing.Bias(core.ibcg_a, current), SPEC, "tt",
+                                FOLDER / "band" / name, parts)
+        assert check["gain_p_fop_db"] - check["gain_n_fop_db"] == pytest.approx(expected, abs=0.02)
+
+
 def test_phase_slope_against_the_core(static, parts):
     # five more compensation units, in ngspice and in the model
     ngspice, model = static

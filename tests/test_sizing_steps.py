@@ -15,16 +15,19 @@ from yanbal import build, inventory, lna, sizing
 
 UNIT_A = sizing.UNIT_A
 SEARCH = importlib.import_module("yanbal.sizing.search")
+RUNS   = importlib.import_module("yanbal.sizing.runs")
+REPORT = importlib.import_module("yanbal.sizing.report")
 NAN    = float("nan")
 
 SPEC = sizing.Specification(rsrc=50.0, cload=100e-15, fop=2.4e9, fmin=0.5e9, fmax=2.5e9,
                             gain_diff_min_db=14.0, nf_max_db=5.5, s11_max_db=-10.0,
                             supply_max_ma=8.0)
 
-# DAC needs in mirror units
+# DAC balances in mirror units, each need BAND_UNITS either side
 NEEDS_UNITS = [[10, 12], [20, 31], [20, 32], [40.3, 55.1, 47.9], [12.5], [60, 95, 61],
                [200, 893]]
 LOW_NEEDS_UNITS = [[5, 6], [3]]
+BAND_UNITS = 1.5
 
 # pickles without a report
 GARBLED_PICKLES = {
@@ -66,16 +69,46 @@ def best_reflection_db(capacitance_f: float) -> float:
     return 20 * math.log10(gamma.min())
 
 
-def dac_by_search(needs_units: list[float]) -> tuple[int, float]:
-    """Least LSB holding every need at codes 2 to 13, and its 1000b distance to the middle."""
-    low, high = min(needs_units), max(needs_units)
-    middle = (low + high) / 2
+def need(low_units: float, high_units: float, balance_units: float | None = None,
+         db_per_unit: float | None = None, peak_units: float | None = None) -> sizing.Need:
+    """A need in mirror units, balanced at its middle unless told."""
+    if balance_units is None:
+        balance_units = (low_units + high_units) / 2
+    return sizing.Need(low_units * UNIT_A, balance_units * UNIT_A, high_units * UNIT_A,
+                       None if db_per_unit is None else db_per_unit / UNIT_A,
+                       None if peak_units is None else peak_units * UNIT_A)
+
+
+def banded(balances_units: list[float], db_per_unit: float | None = None) -> list[sizing.Need]:
+    return [need(units - BAND_UNITS, units + BAND_UNITS, units, db_per_unit)
+            for units in balances_units]
+
+
+def dac_by_search(needs: list[sizing.Need]) -> sizing.Dac | None:
+    """Every DAC tried code by code: codes 1 to 14 hold each need, 1111b under each peak."""
+    units = [(item.low_a / UNIT_A, item.high_a / UNIT_A) for item in needs]
+    median = sorted(item.balance_a for item in needs)
+    median = (median[(len(median) - 1) // 2] + median[len(median) // 2]) / 2 / UNIT_A
+    covering = None
     for lsb in range(1, 64):
-        fixed = [units for units in range(0, math.floor(low) + 1)
-                 if all(2 - 1e-9 <= (need - units) / lsb <= 13 + 1e-9 for need in needs_units)]
-        if fixed:
-            return lsb, min(abs(units + 8 * lsb - middle) for units in fixed)
-    raise AssertionError(f"no DAC holds {needs_units}")
+        fitting = []
+        for fixed in range(0, 1000):
+            held = all(any(low - 1e-9 <= fixed + lsb * code <= high + 1e-9 for code in range(1, 15))
+                       for low, high in units)
+            under = all(item.peak_a is None or (fixed + 15 * lsb) * UNIT_A < item.peak_a
+                        for item in needs)
+            if held and under:
+                fitting.append(fixed)
+        if not fitting:
+            continue
+        fixed = sorted(fitting, key=lambda value: (round(abs(value + 8 * lsb - median), 6),
+                                                   value))[0]
+        found = sizing.Dac(fixed, lsb)
+        if all(item.db_per_a is None or abs(item.db_per_a) * lsb * UNIT_A >= 0.1 - 1e-12
+               for item in needs):
+            return found
+        covering = covering or found
+    return covering
 
 
 @pytest.fixture
@@ -159,45 +192,246 @@ def test_crossing_refuses_a_current_that_is_not_positive(currents):
 
 
 # ----------------------------------------------------------------------
+# Band, slope and gain peak of a balance table
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["falling", "rising"])
+def test_band_by_hand(sign):
+    # zero at 200 uA, 0.1 dB a third of the way to each end in log current
+    low, high = sizing.band([1e-4, 4e-4], [sign * 0.3, -sign * 0.3])
+    assert low == pytest.approx(2e-4 * 2 ** (-1 / 3))
+    assert high == pytest.approx(2e-4 * 2 ** (1 / 3))
+
+
+def test_band_just_inside_and_just_outside():
+    # steps at 200 and 300 uA just inside, on and just outside 0.1 dB
+    currents = [1e-4, 2e-4, 3e-4, 4e-4]
+    low, high = sizing.band(currents, [0.5, 0.0999, -0.0999, -0.5])
+    assert low < 2e-4 and high > 3e-4
+    low, high = sizing.band(currents, [0.5, 0.1, -0.1, -0.5])
+    assert (low, high) == pytest.approx((2e-4, 3e-4), rel=1e-12)
+    low, high = sizing.band(currents, [0.5, 0.1001, -0.1001, -0.5])
+    assert 2e-4 < low < high < 3e-4
+
+
+def test_band_runs_to_the_ends_of_the_table():
+    assert sizing.band([1e-4, 2e-4, 3e-4], [0.05, 0.0, -0.08]) == (1e-4, 3e-4)
+
+
+def test_band_stops_at_the_first_step_past_the_band():
+    # the imbalance comes back within 0.1 dB above, but the band ends before
+    low, high = sizing.band([1e-4, 2e-4, 3e-4, 4e-4], [0.05, -0.05, -0.3, -0.05])
+    assert low == 1e-4
+    assert 2e-4 < high < 3e-4
+
+
+@pytest.mark.parametrize("currents, gains, within_db", [
+    ([], [], 0.1),
+    ([1e-4, 2e-4], [1.0, NAN], 0.1),
+    ([1e-4, 2e-4], [1.0, 0.5], 0.1),
+    ([1e-4, 2e-4], [1.0, -1.0], 0.0),
+    ([1e-4, 2e-4], [1.0, -1.0], NAN),
+], ids=["empty", "nan_gain", "no_zero", "no_band", "nan_band"])
+def test_band_refuses_a_garbled_table(currents, gains, within_db):
+    with pytest.raises(sizing.SizingError):
+        sizing.band(currents, gains, within_db)
+
+
+def test_balance_slope_by_hand():
+    assert sizing.balance_slope([1e-4, 2e-4, 3e-4], [0.5, 0.1, -0.3]) == pytest.approx(-4000.0)
+    assert sizing.balance_slope([1e-4, 2e-4, 3e-4], [0.5, 0.2, 0.0]) == pytest.approx(-2000.0)
+    with pytest.raises(sizing.SizingError):
+        sizing.balance_slope([1e-4], [0.0])
+
+
+def test_gain_per_lsb_by_hand():
+    found = sizing.Balance(150e-6, 0.0, (1e-4, 2e-4), (0.5, -0.5))
+    assert sizing.gain_per_lsb_db(found, sizing.Dac(15, 2)) == pytest.approx(-1e4 * 2 * UNIT_A)
+
+
+PEAK_CURRENTS = [1e-4, 2e-4, 4e-4, 8e-4, 16e-4]
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["falling", "rising"])
+def test_gain_peak_of_an_even_turn(sign):
+    # 0.3 dB a doubling squared about 400 uA
+    gains = [sign * (0.3 * step ** 2 - 0.5) for step in (-2, -1, 0, 1, 2)]
+    assert sizing.gain_peak(PEAK_CURRENTS, gains) == pytest.approx(4e-4)
+
+
+def test_gain_peak_of_a_steep_fall_lies_before_the_turn():
+    peak = sizing.gain_peak(PEAK_CURRENTS, [0.7, -0.2, -0.5, 1.0, 3.0])
+    assert 2e-4 < peak < 4e-4
+
+
+def test_gain_peak_on_a_flat_step():
+    peak = sizing.gain_peak(PEAK_CURRENTS, [0.7, -0.2, -0.5, -0.5, 1.0])
+    assert 2e-4 < peak < 8e-4
+
+
+@pytest.mark.parametrize("gains", [[0.7, -0.2, -0.5, -0.6, -0.65], [0.7, -0.2, -0.5]],
+                         ids=["still_falling", "short_table"])
+def test_gain_peak_unseen(gains):
+    assert sizing.gain_peak(PEAK_CURRENTS[:len(gains)], gains) is None
+
+
+# ----------------------------------------------------------------------
+# Needs of the samples
+# ----------------------------------------------------------------------
+
+def test_need_of_a_sample_by_hand():
+    gains = (0.7, -0.2, -0.5, -0.2, 0.7)
+    entry = sizing.Sample("ss_hot@27", 3, 1e-4 * 2 ** (7 / 9), 1.0, 1.25, tuple(PEAK_CURRENTS),
+                          gains)
+    found = entry.need
+    low, high = sizing.band(PEAK_CURRENTS, list(gains))
+    assert found.balance_a == pytest.approx(entry.ibcs_a / 1.25)
+    assert (found.low_a, found.high_a) == pytest.approx((low / 1.25, high / 1.25))
+    assert found.db_per_a == pytest.approx(sizing.balance_slope(PEAK_CURRENTS, list(gains)) * 1.25)
+    assert found.peak_a == pytest.approx(4e-4 / 1.25)
+
+
+@pytest.mark.parametrize("chain, currents", [(1.0, ()), (NAN, (1e-4, 2e-4)), (0.0, (1e-4, 2e-4))],
+                         ids=["no_table", "nan_chain", "zero_chain"])
+def test_need_of_a_garbled_sample_fails(chain, currents):
+    gains = (0.5, -0.5)[:len(currents)]
+    entry = sizing.Sample("ff_cold@27", 1, 1.5e-4, 0.0, chain, currents, gains)
+    with pytest.raises(sizing.SizingError):
+        entry.need
+
+
+@pytest.mark.parametrize("values", [
+    dict(low_units=NAN, high_units=11), dict(low_units=10, high_units=math.inf),
+    dict(low_units=0.0, high_units=11), dict(low_units=-10, high_units=11),
+    dict(low_units=10, high_units=11, balance_units=11.5),
+    dict(low_units=10, high_units=11, balance_units=9.9),
+    dict(low_units=10, high_units=11, db_per_unit=NAN),
+    dict(low_units=10, high_units=11, peak_units=0.0),
+    dict(low_units=10, high_units=11, peak_units=NAN)], ids=str)
+def test_need_refuses_garbled_values(values):
+    with pytest.raises(sizing.SizingError):
+        need(**values)
+
+
+def test_spread_takes_the_short_form_and_the_crossings(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(RUNS, "views", lambda core, folder: {})
+    monkeypatch.setattr(RUNS.build, "extract", lambda cells, folder: {})
+    monkeypatch.setattr(RUNS, "sample", lambda task: seen.append(task[2:4]) or task[2:4])
+    found = sizing.spread(sizing.Candidate("core", lna.Core()), SPEC, tmp_path, 2, 1)
+    assert seen == [(corner, seed) for corner in ("ss_hot@27", "ff_cold@27", "ss_hot_rcl@27",
+                                                  "ff_hot_rch@27") for seed in (1, 2)]
+    assert len(found) == 8
+
+
+# ----------------------------------------------------------------------
 # DAC
 # ----------------------------------------------------------------------
 
-def test_dac_by_hand():
-    assert sizing.choose_dac([10 * UNIT_A, 12 * UNIT_A]) == sizing.Dac(3, 1)
-    assert sizing.choose_dac([32 * UNIT_A, 20 * UNIT_A]) == sizing.Dac(10, 2)
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_dac_by_hand(order):
+    # 10 and 12 units held by an LSB of 1, 1000b nearest the median of 11
+    assert sizing.choose_dac([need(9.5, 10.5), need(11.6, 12.4)][::order]) == sizing.Dac(3, 1)
+
+    # 20 and 34 units need an LSB of 2; 1000b at 26 or 28 units about 27, the lower
+    assert sizing.choose_dac([need(19.6, 20.4), need(33.6, 34.4)][::order]) == sizing.Dac(10, 2)
 
 
 def test_dac_at_the_edge_of_each_lsb():
-    # codes 2 and 13 exactly
-    dac = sizing.choose_dac([20 * UNIT_A, 31 * UNIT_A])
-    assert dac == sizing.Dac(18, 1)
-    assert (dac.reach(20 * UNIT_A), dac.reach(31 * UNIT_A)) == pytest.approx((2, 13))
-    assert sizing.choose_dac([20 * UNIT_A, 31.01 * UNIT_A]).lsb_units == 2
+    # codes 1 and 14 at the edges of the needs
+    dac = sizing.choose_dac([need(19.5, 20.0, 19.8), need(33.0, 33.5, 33.2)])
+    assert dac == sizing.Dac(19, 1)
+    assert (dac.reach(20 * UNIT_A), dac.reach(33 * UNIT_A)) == pytest.approx((1, 14))
+    assert sizing.choose_dac([need(19.5, 20.0, 19.8), need(33.01, 34.5)]).lsb_units == 2
 
     # the largest LSB
-    assert sizing.choose_dac([200 * UNIT_A, 893 * UNIT_A]) == sizing.Dac(74, 63)
-    with pytest.raises(sizing.SizingError, match="63-unit"):
-        sizing.choose_dac([200 * UNIT_A, 894 * UNIT_A])
+    assert sizing.choose_dac([need(100, 100), need(919, 919)]) == sizing.Dac(37, 63)
+    with pytest.raises(sizing.RangeError, match="63-unit"):
+        sizing.choose_dac([need(100, 100), need(920, 920)])
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
-@pytest.mark.parametrize("needs_units", NEEDS_UNITS + LOW_NEEDS_UNITS, ids=str)
-def test_dac_against_a_search(needs_units, order):
-    needs_a = [units * UNIT_A for units in sorted(needs_units)[::order]]
-    lsb, distance = dac_by_search(needs_units)
-    dac = sizing.choose_dac(needs_a)
-    assert dac.lsb_units == lsb
-    assert dac.fixed_units >= 0
-    assert all(2 - 1e-9 <= dac.reach(need) <= 13 + 1e-9 for need in needs_a)
-    assert abs(dac.current_a(8) / UNIT_A - (min(needs_units) + max(needs_units)) / 2) \
-        == pytest.approx(distance)
+def test_dac_refuses_a_need_at_code_0_or_15(order):
+    # 10 and 23 units sit at codes 1 and 14 of 9 + 1
+    assert sizing.choose_dac([need(10, 10), need(23, 23)][::order]) == sizing.Dac(9, 1)
+
+    # 10 and 24 units would sit at 0 and 14 of 10 + 1, or 1 and 15 of 9 + 1
+    dac = sizing.choose_dac([need(10, 10), need(24, 24)][::order])
+    assert dac == sizing.Dac(0, 2)
+    assert {dac.code_for(10 * UNIT_A), dac.code_for(24 * UNIT_A)} == {5, 12}
 
 
-@pytest.mark.parametrize("needs_a", [[], [NAN], [1e-4, math.inf], [0.0], [1e-4, -1e-4]],
-                         ids=["empty", "nan", "inf", "zero", "negative"])
-def test_dac_refuses_garbled_needs(needs_a):
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_dac_places_1000b_at_the_median_not_the_middle(order):
+    needs = [need(10, 10.4, 10.2), need(10.6, 11.4, 11.0), need(19, 19.4, 19.2)][::order]
+
+    # median 11 units; the middle of 10.2 and 19.2 would give 7 + 1
+    assert sizing.choose_dac(needs) == sizing.Dac(5, 1)
+    assert sizing.choose_dac(needs, 16 * UNIT_A) == sizing.Dac(8, 1)
+    assert sizing.choose_dac(needs, 14.7 * UNIT_A) == sizing.Dac(7, 1)
+
+
+@pytest.mark.parametrize("peak_units, fixed", [(21.5, 6), (22.0, 6), (22.01, 7), (None, 7)],
+                         ids=str)
+def test_dac_keeps_1111b_below_the_gain_peak(peak_units, fixed):
+    # 10 and 20 units hold 6 + 1 to 9 + 1, 1000b nearest 15.2 units at 7 + 1
+    needs = [need(10, 10.4), need(20, 20.4, peak_units=peak_units)]
+    assert sizing.choose_dac(needs) == sizing.Dac(fixed, 1)
+
+
+def test_dac_with_every_top_past_the_gain_peak_fails():
+    with pytest.raises(sizing.RangeError, match="gain peak"):
+        sizing.choose_dac([need(10, 10.4), need(20, 20.4, peak_units=21.0)])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("db_per_unit, dac", [
+    (0.05, sizing.Dac(0, 2)), (0.0499, sizing.Dac(0, 5)), (0.001, sizing.Dac(7, 1))], ids=str)
+def test_dac_prefers_steps_of_a_tenth_of_a_db(db_per_unit, dac, order):
+    # 0.05 dB a unit buys 0.1 dB at an LSB of 2; 0.0499 first at 5, the next
+    # LSB that holds both; 0.001 never, so the least LSB that holds them
+    needs = [need(10, 10.4, db_per_unit=db_per_unit), need(20, 20.4, db_per_unit=-db_per_unit)]
+    assert sizing.choose_dac(needs[::order]) == dac
+
+
+def test_dac_steps_judged_where_a_slope_is_known():
+    needs = [need(10, 10.4, db_per_unit=0.05), need(20, 20.4)]
+    assert sizing.choose_dac(needs) == sizing.Dac(0, 2)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("db_per_unit", [None, 0.04], ids=["no_slope", "slope"])
+@pytest.mark.parametrize("balances", NEEDS_UNITS + LOW_NEEDS_UNITS, ids=str)
+def test_dac_against_a_search(balances, db_per_unit, order):
+    needs = banded(sorted(balances)[::order], db_per_unit)
+    expected = dac_by_search(needs)
+    assert expected is not None
+    dac = sizing.choose_dac(needs)
+    assert dac == expected
+    assert all(dac.codes_within(item) for item in needs)
+
+
+def test_dac_refuses_needs_that_no_code_holds():
+    # 60 and 61 units need an LSB of 1, which cannot reach 95
+    needs = [need(59.8, 60.2), need(60.8, 61.2), need(94.8, 95.2)]
+    assert dac_by_search(needs) is None
+    with pytest.raises(sizing.RangeError, match="holds every need"):
+        sizing.choose_dac(needs)
+
+
+@pytest.mark.parametrize("needs", [[], [1e-4], [need(10, 11), 1e-4]],
+                         ids=["empty", "float", "mixed"])
+def test_dac_refuses_garbled_needs(needs):
+    # garbled input is no range that a later finalist could hold
+    with pytest.raises(sizing.SizingError) as refusal:
+        sizing.choose_dac(needs)
+    assert not isinstance(refusal.value, sizing.RangeError)
+
+
+@pytest.mark.parametrize("median_a", [NAN, 0.0, -1e-4], ids=["nan", "zero", "negative"])
+def test_dac_refuses_a_garbled_median(median_a):
     with pytest.raises(sizing.SizingError):
-        sizing.choose_dac(needs_a)
+        sizing.choose_dac([need(10, 11)], median_a)
 
 
 def test_dac_codes():
@@ -218,10 +452,29 @@ def test_dac_codes():
     assert dac.reach(2 * UNIT_A) == pytest.approx(-7)
     assert dac.reach(100 * UNIT_A) == pytest.approx(42)
 
+    # codes 1 to 14 within a need
+    assert dac.codes_within(need(19.9, 24.1)) == [2, 3, 4]
+    assert dac.codes_within(need(14, 18)) == [1]
+    assert dac.codes_within(need(44, 50)) == [14]
+    assert dac.codes_within(need(18.5, 19.5)) == []
+
 
 def test_dac_code_for_refuses_nan():
     with pytest.raises(sizing.SizingError):
         sizing.Dac(16, 2).code_for(NAN)
+
+
+def test_dac_summary_by_hand():
+    needs = [need(20, 21, 20.5, db_per_unit=0.1, peak_units=60),
+             need(30, 34, 32, db_per_unit=-0.02), need(40, 41, 40.5, peak_units=55)]
+    found = sizing.dac_summary(sizing.Dac(16, 2), needs, 32 * UNIT_A)
+    assert found["code_low"] == 2 and found["code_high"] == 12
+    assert found["held"] == 3 and found["count"] == 3 and found["peaks"] == 2
+    assert found["median_code"] == pytest.approx(8)
+    assert found["step_low_db"] == pytest.approx(0.04)
+    assert found["step_high_db"] == pytest.approx(0.2)
+    assert found["peak_low_a"] == pytest.approx(55 * UNIT_A)
+    assert (found["band_low_a"], found["band_high_a"]) == pytest.approx((20 * UNIT_A, 41 * UNIT_A))
 
 
 # ----------------------------------------------------------------------
@@ -249,15 +502,23 @@ def test_unit_side_by_hand():
     assert sizing.unit_side_um(2.0 * 2.1 ** 2) == pytest.approx(2.0)
 
 
+def trim_codes(trim: sizing.Trim, phases: list[float], deg_per_ff: float,
+               present_ff: float) -> list[float]:
+    """Unrounded code at which the bank brings each phase to zero."""
+    return [(present_ff - phase / deg_per_ff - trim.fixed_ff) / trim.step_ff for phase in phases]
+
+
 def test_trim_by_hand():
+    # phases -1 and 2 deg need 0 and 30 fF, codes 1 and 6 of 6 fF steps
     trim = sizing.choose_trim([-1.0, 2.0], -0.1, 10.0, 3.0, 1.0, "OUTP")
-    assert trim.step_deg == pytest.approx(0.5)
-    assert trim.step_ff == pytest.approx(5.0)
-    assert trim.fixed_ff == pytest.approx(-2.5)
-    assert trim.at_default_ff == pytest.approx(17.5)
-    assert trim.unit_ff == pytest.approx((5.0 + math.sqrt(105.0)) / 2)
+    assert trim.step_deg == pytest.approx(0.6)
+    assert trim.step_ff == pytest.approx(6.0)
+    assert trim.fixed_ff == pytest.approx(-6.0)
+    assert trim.at_default_ff == pytest.approx(18.0)
+    assert trim.unit_ff == pytest.approx((6.0 + math.sqrt(132.0)) / 2)
     assert trim.side_um == sizing.unit_side_um(trim.unit_ff)
     assert trim.output == "OUTP"
+    assert (trim.least_code, trim.most_code, trim.median_code) == pytest.approx((1.0, 6.0, 3.5))
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
@@ -266,35 +527,95 @@ def test_trim_bank_covers_every_phase(deg_per_ff, order):
     phases = sorted([-3.1, -0.4, 0.2, 1.7, 2.5])[::order]
     present_ff = 30.0
     trim = sizing.choose_trim(phases, deg_per_ff, present_ff, 1.0, 0.5, "OUTN")
-    assert trim.step_deg == pytest.approx((2.5 + 3.1) / 6)
+    assert trim.step_deg == pytest.approx((2.5 + 3.1) / 5)
 
-    # every phase within half a step
+    # every phase within half a step of a code from 001b to 110b
     for phase in phases:
-        codes = range(sizing.TRIM_CODES)
         left = [phase + deg_per_ff * (trim.fixed_ff + code * trim.step_ff - present_ff)
-                for code in codes]
+                for code in range(1, sizing.TRIM_CODES - 1)]
         assert min(abs(value) for value in left) <= trim.step_deg / 2 + 1e-9
+    codes = trim_codes(trim, phases, deg_per_ff, present_ff)
+    assert (min(codes), max(codes)) == pytest.approx((1.0, 6.0))
 
-    # 100b at the middle
-    middle = (max(phases) + min(phases)) / 2
+    # the median 0.2 deg within one code of 100b
     assert trim.at_default_ff == pytest.approx(trim.fixed_ff + 4 * trim.step_ff)
-    at_default = middle + deg_per_ff * (trim.at_default_ff - present_ff)
-    assert abs(at_default) == pytest.approx(trim.step_deg / 2)
+    median = trim_codes(trim, [0.2], deg_per_ff, present_ff)[0]
+    assert median == pytest.approx(trim.median_code)
+    assert abs(median - 4) <= 1
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("sign, step_ff, median_code", [(1.0, 48.5 / 4, 5.0),
+                                                        (-1.0, 48.5 / 3, 3.0)],
+                         ids=["median_low", "median_high"])
+def test_trim_step_grows_to_bring_the_median_within_one_code(sign, step_ff, median_code, order):
+    # three phases close together and one 5 deg away: the ends alone ask
+    # 10 fF a step, but the median then lies more than a code from 100b
+    phases = [sign * value for value in (0.0, 0.1, 0.2, 5.0)][::order]
+    trim = sizing.choose_trim(phases, 0.1, 0.0, 1.0, 0.5, "OUTP")
+    assert trim.step_ff == pytest.approx(step_ff)
+    assert trim.median_code == pytest.approx(median_code)
+    codes = trim_codes(trim, phases, 0.1, 0.0)
+    assert min(codes) >= 1 - 1e-9 and max(codes) <= 6 + 1e-9
+
+
+def test_trim_places_100b_at_the_median_where_the_step_leaves_room():
+    # a step of 0.1 deg, the least, leaves room to centre 100b on 0.05 deg
+    trim = sizing.choose_trim([0.0, 0.1], 0.1, 0.0, 1.0, 0.5, "OUTP")
+    assert trim.step_deg == pytest.approx(0.1)
+    assert trim.median_code == pytest.approx(4.0)
+    assert (trim.least_code, trim.most_code) == pytest.approx((3.5, 4.5))
+
+    # a median given apart from the phases
+    trim = sizing.choose_trim([0.0, 0.1], 0.1, 0.0, 1.0, 0.5, "OUTP", median_deg=0.0)
+    assert trim.median_code == pytest.approx(4.0)
+    assert trim_codes(trim, [0.0], 0.1, 0.0)[0] == pytest.approx(4.0)
 
 
 def test_trim_step_limit():
-    assert sizing.choose_trim([0.0, 5.99], 0.1, 0.0, 1.0, 0.5, "OUTP").step_deg < 1.0
-    with pytest.raises(sizing.SizingError, match="step"):
-        sizing.choose_trim([0.0, 6.0], 0.1, 0.0, 1.0, 0.5, "OUTP")
+    # phases 9.99 deg apart need five steps of just under 2 deg
+    assert sizing.choose_trim([0.0, 9.99], 0.1, 0.0, 1.0, 0.5, "OUTP").step_deg \
+        == pytest.approx(1.998)
+    with pytest.raises(sizing.RangeError, match="step"):
+        sizing.choose_trim([0.0, 10.01], 0.1, 0.0, 1.0, 0.5, "OUTP")
     assert sizing.choose_trim([1.2], 0.1, 0.0, 1.0, 0.5, "OUTP").step_deg == pytest.approx(0.1)
 
 
-@pytest.mark.parametrize("phases, deg_per_ff", [([], 0.1), ([0.0, NAN], 0.1),
-                                                ([0.0, 1.0], 0.0), ([0.0, 1.0], NAN)],
-                         ids=["empty", "nan_phase", "still", "nan_slope"])
-def test_trim_refuses_garbled_phases(phases, deg_per_ff):
+@pytest.mark.parametrize("phases, deg_per_ff, median_deg", [
+    ([], 0.1, None), ([0.0, NAN], 0.1, None), ([0.0, 1.0], 0.0, None), ([0.0, 1.0], NAN, None),
+    ([0.0, 1.0], 0.1, NAN), ([0.0, 1.0], 0.1, math.inf)],
+    ids=["empty", "nan_phase", "still", "nan_slope", "nan_median", "inf_median"])
+def test_trim_refuses_garbled_phases(phases, deg_per_ff, median_deg):
     with pytest.raises(sizing.SizingError):
-        sizing.choose_trim(phases, deg_per_ff, 0.0, 1.0, 0.5, "OUTP")
+        sizing.choose_trim(phases, deg_per_ff, 0.0, 1.0, 0.5, "OUTP", median_deg)
+
+
+@pytest.mark.parametrize("phases", [[], [0.0, NAN]], ids=["empty", "nan"])
+def test_median_phase_refuses_garbled_phases(phases):
+    with pytest.raises(sizing.SizingError):
+        sizing.median_phase_deg(phases)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_place_trim_loads_the_output_that_leads_at_the_median(monkeypatch, order):
+    # the middle of -1.2 and +1.1 deg lags but the median leads, so the
+    # bank goes on OUTP; the core's compensation is taken out first
+    monkeypatch.setattr(REPORT, "phase_per_farad", lambda model, output: -0.01e15)
+    item = sizing.Candidate("core", lna.Core(compensation_on="OUTN", compensation_units=1))
+    present_ff = sizing.compensation_unit_ff()
+    bare = [-1.2, 1.0, 1.0, 1.1][::order]
+    phases = [value - 0.01 * present_ff for value in bare]
+    found = {"coff_ff": 7.5, "plate_ff": 11.0}
+    trim, final = sizing.place_trim(item, None, phases, found)
+    assert trim == sizing.choose_trim(bare, -0.01, 0.0, 7.5, 11.0, "OUTP")
+    assert trim.at_default_ff == pytest.approx(45.0)
+    assert final.core.compensation_on == "OUTP"
+    assert final.core.compensation_units == 4
+
+    # the median of the short form's samples, when given, places 100b
+    trim, _ = sizing.place_trim(item, None, phases, found, 0.5 - 0.01 * present_ff)
+    assert trim == sizing.choose_trim(bare, -0.01, 0.0, 7.5, 11.0, "OUTP", 0.5)
+    assert trim.at_default_ff == pytest.approx(18.0)
 
 
 @pytest.mark.parametrize("coff_ff, plate_ff", [(NAN, 0.5), (1.0, NAN), (-100.0, 0.5)],
@@ -761,9 +1082,6 @@ def test_settle_fails_when_its_start_finds_no_balance(monkeypatch, tmp_path):
 # Drawn trim unit
 # ----------------------------------------------------------------------
 
-RUNS = importlib.import_module("yanbal.sizing.runs")
-
-
 def stepping(monkeypatch, slope_ff_per_um: float) -> list[float]:
     """A bank whose step rises by slope_ff_per_um from 2 um, and the sides tried."""
     tried = []
@@ -815,3 +1133,44 @@ def test_sample_supply_holds_the_27_c_code_at_the_corner(monkeypatch, tmp_path):
     # 190.5 uA needed, 30.5 units: code 5 gives 10 + 4 x 5 units
     assert found == sizing.SampleSupply("ff_cold", 7, 5, 6.5)
     assert seen == {"ibcs_a": pytest.approx(1.05 * 6.25e-6 * 30), "corner": "ff_cold", "seed": 7}
+
+
+# ----------------------------------------------------------------------
+# Choice from the spread
+# ----------------------------------------------------------------------
+
+def table_sample(corner: str, seed: int, balance_units: float, phase_deg: float) -> sizing.Sample:
+    """A sample whose gain imbalance falls 0.3 dB either side of its balance."""
+    balance_a = balance_units * UNIT_A
+    return sizing.Sample(corner, seed, balance_a, phase_deg, 1.0,
+                         (0.8 * balance_a, balance_a, 1.25 * balance_a), (0.3, 0.0, -0.3))
+
+
+def test_choice_spans_every_sample_about_the_short_form_median(monkeypatch, tmp_path):
+    # the short form's balances 20 to 42 units about 31, three crossings above
+    rows = [("ss_hot@27", 40, 1.0), ("ss_hot@27", 42, 1.4), ("ff_cold@27", 20, -1.0),
+            ("ff_cold@27", 22, -0.2), ("ss_hot_rcl@27", 44, -3.0), ("ss_hot_rcl@27", 46, -2.0),
+            ("ss_hot_rcl@27", 45, -2.5)]
+    samples = [table_sample(corner, seed, units, phase)
+               for seed, (corner, units, phase) in enumerate(rows, start=1)]
+    seen = {}
+
+    def place(item, model, phases, found, median_deg=None):
+        seen.update(phases=phases, median_deg=median_deg)
+        return None, item
+
+    monkeypatch.setattr(REPORT, "spread", lambda *args: samples)
+    monkeypatch.setattr(REPORT, "model_at", lambda *args: None)
+    monkeypatch.setattr(REPORT, "place_trim", place)
+    monkeypatch.setattr(REPORT, "hold_all", lambda *args: {})
+    monkeypatch.setattr(REPORT, "sample_supplies", lambda *args: [])
+    chosen = judged("a", {"tt": (3.0, 1.0, 1.0, 2.0)})
+    found = sizing.settle_choice(chosen, SPEC, tmp_path, 2, 1, {})
+
+    # every sample held, 1000b about 31 units, not the 42 of all seven
+    needs = [entry.need for entry in samples]
+    assert found.dac == sizing.choose_dac(needs, 31 * UNIT_A)
+    assert found.dac != sizing.choose_dac(needs)
+    assert all(found.dac.codes_within(item) for item in needs)
+    assert seen == {"phases": [entry.phase_deg for entry in samples],
+                    "median_deg": pytest.approx(0.4)}

@@ -340,7 +340,7 @@ CI_CORES = 2
 CI_LIMIT_S = 3600
 CI_STAGE = re.compile(r"^=== stage (\w+) (?:took (\d+) s|CPU ([\d.]+) s user, ([\d.]+) s system)$")
 CI_CONFIG = re.compile(r"^=== signoff ([\w-]+) CPU ([\d.]+) s user, ([\d.]+) s system$")
-CI_STAGES = ("install", "test", "signoff", "pending")
+CI_STAGES = ("install", "test", "signoff", "rules", "pending")
 CI_CONFIGS = ("primitives", "lna")
 
 
@@ -465,8 +465,8 @@ def projection(found: dict, ci: dict[str, dict[str, float]], pins: int) -> dict:
         lna_s = runs * cost["python"] + (parts_s - runs * cost["python"]) * growth
         checks_s = 0.0 if name == "extracted parts" else ci["signoff primitives"]["cpu_s"]
         signoff_s = ci["signoff primitives"]["cpu_s"] + lna_s + checks_s
-        wall_s = (ci["install"]["wall_s"] + ci["test"]["cpu_s"] + ci["pending"]["wall_s"]
-                  + signoff_s / CI_CORES)
+        wall_s = (ci["install"]["wall_s"] + ci["test"]["cpu_s"] + ci["rules"]["wall_s"]
+                  + ci["pending"]["wall_s"] + signoff_s / CI_CORES)
         views[name] = {"equations": equations_count, "growth": growth, "lna_s": lna_s,
                        "checks_s": checks_s, "signoff_s": signoff_s, "wall_s": wall_s,
                        "within": wall_s <= CI_LIMIT_S}

@@ -8,14 +8,14 @@ import re
 import resource
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from yanbal import lna, measure, spice
 
 MEASURED = ("ac", "s11", "noise")
 TONE_BENCHES = ("iip3",)
-BENCHES = MEASURED + TONE_BENCHES + ("cal", "reach")
+BENCHES = MEASURED + TONE_BENCHES + ("cal", "reach", "range")
 PARAMETERS = ("vdd", "cload", "fop", "fmin", "fmax", "rsrc", "gimb_max_db", "pimb_max_deg",
               "iip3_f1", "iip3_f2")
 SIGNED = ("iip3_pin_dbm",)
@@ -23,7 +23,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 
 STEP_HZ = 100e6                     # S11 grid of the specification
 ROOM_C = 27.0                       # codes are set once at room temperature
-TIE = 0.001                         # J within this of the least is a tie
+TIE = 0.1                           # J within this of the least, 0.05 dB or 0.4 deg
 PREROLL_S = 10e-9                   # two-tone start before the window
 BALANCE = 1e-6                      # dB or degrees from zero, taken as balance
 
@@ -53,6 +53,7 @@ class Setting:
     netlist: Path
     params: dict[str, float]
     temp_c: float
+    wiring_f: float = 0.0           # lumped on IN by the project's studies, none in sign-off
 
     def param(self, name: str) -> float:
         return self.params[name]
@@ -91,7 +92,7 @@ def setting(environment: dict[str, str] | None = None) -> Setting:
 
 
 def standalone(corner: str, netlist: str, folder: Path, path: Path | None = None,
-               seed: int | None = None) -> Setting:
+               seed: int | None = None, wiring_f: float = 0.0) -> Setting:
     """A setting as signoff hands it, written by the project for its own runs."""
     chosen = spice.corner(corner, path)
     folder.mkdir(parents=True, exist_ok=True)
@@ -104,7 +105,7 @@ def standalone(corner: str, netlist: str, folder: Path, path: Path | None = None
                    "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
                    "SIGNOFF_TEMP": repr(chosen.temp_c), "SIGNOFF_VDD": repr(chosen.vdd)}
     environment.update({f"SIGNOFF_{name.upper()}": repr(value) for name, value in chosen.params})
-    return setting(environment)
+    return replace(setting(environment), wiring_f=wiring_f)
 
 
 def band_points(fmin_hz: float, fmax_hz: float) -> int:
@@ -128,7 +129,7 @@ def circuit(chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
     supply = "(-i(vdd)" + "".join(f" - i({line})" for line in lines) + ") * 1e3"
     return dict(cell=lna.BLOCK_CELL, header=chosen.header, netlist=chosen.netlist,
                 ibias_a=lna.IBIAS_A, dac_bits=lna.DAC_BITS, trim_bits=lna.TRIM_BITS,
-                dac_code=dac_code, trim_code=trim_code, supply=supply)
+                dac_code=dac_code, trim_code=trim_code, supply=supply, wiring_f=chosen.wiring_f)
 
 
 def deck(bench: str, chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
@@ -152,7 +153,9 @@ def deck(bench: str, chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
 # those within TIE of the least J = max(gain / limit, phase / limit), and
 # the lowest DAC code and then the lowest trim code wins. Ranking against
 # the least J, not between neighbours, keeps the result independent of
-# the table's order.
+# the table's order. The DAC and the trim both move the gain and the
+# phase, so codes of nearly equal J lie along a valley from low codes to
+# high ones; the tie is wide enough that the least current wins there.
 
 class CalibrationError(BenchError):
     pass
@@ -263,12 +266,13 @@ def full_grid(chosen: Setting) -> Table:
 
 
 def agrees(grid: Table, code: tuple[int, int], gimb_max_db: float, pimb_max_deg: float) -> bool:
-    """A code as good as the grid's choice: it, or as many thresholds met within TIE of its J."""
+    """A code as good as the grid's choice: it, or as many thresholds met within TIE of least J."""
     best = choose(grid, gimb_max_db, pimb_max_deg)
     limits = gimb_max_db, pimb_max_deg
-    return code == best or (met(grid[code], *limits) == met(grid[best], *limits)
-                            and figure_j(grid[code], *limits)
-                            <= figure_j(grid[best], *limits) + TIE)
+    most = met(grid[best], *limits)
+    least = min(figure_j(value, *limits) for value in grid.values() if met(value, *limits) == most)
+    return code == best or (met(grid[code], *limits) == most
+                            and figure_j(grid[code], *limits) <= least + TIE)
 
 
 def neighbourhood(dac: int, trim: int) -> list[tuple[int, int]]:
@@ -314,6 +318,7 @@ class Calibration:
     points: int
     seconds: float
     centre: tuple[int, int]             # of the neighbourhood
+    supply_ma: float = math.nan         # chosen DAC code at the corner
 
 
 POINT_FIGURES = ("dac", "trim", "temp", "outp_re", "outp_im", "outn_re", "outn_im")
@@ -430,11 +435,23 @@ def searched(points: list[Point], chosen: Setting, seconds: float = 0.0) -> Cali
                        len(points), seconds, (dac, trim))
 
 
+def supplies(output: str, centre: tuple[int, int]) -> dict[int, float]:
+    """Supply in mA at each DAC code of the neighbourhood, from a search run."""
+    codes = sorted({dac for dac, _ in neighbourhood(*centre)})
+    found = spice.parse(output, [f"idd_{code}" for code in codes])
+    table = {code: found[f"idd_{code}"] for code in codes}
+    for code, value in table.items():
+        if not math.isfinite(value) or value <= 0:
+            raise CalibrationError(f"the supply at DAC code {code} reads {value!r} mA")
+    return table
+
+
 def search(chosen: Setting) -> Calibration:
     """Codes chosen at 27 C with the corner's process and the run's draw."""
     started = time.monotonic()
     output = spice.run(search_deck(chosen, "codes"), chosen.folder / "codes", "codes")
-    return searched(search_points(output), chosen, time.monotonic() - started)
+    found = searched(search_points(output), chosen, time.monotonic() - started)
+    return replace(found, supply_ma=supplies(output, found.centre)[found.dac])
 
 
 # ----------------------------------------------------------------------
@@ -472,6 +489,120 @@ def simulate(bench: str, chosen: Setting, dac_code: int = lna.DEFAULT_DAC_CODE,
     transfer = measure.at_frequency(found, "v(outp)", fop) - measure.at_frequency(found, "v(outn)", fop)
     return {"nf_db": measure.nf_db(measure.at_frequency(noise, "onoise_spectrum", fop), transfer,
                                    rsrc)}
+
+
+# ----------------------------------------------------------------------
+# Calibration range
+# ----------------------------------------------------------------------
+# One run at the corner's process, passives and supply. At 27 C, where a
+# code is set, every DAC code at the default trim, the top code with
+# whole LSBs of extra current into the CS replica to find where the CS
+# gain stops rising, and every trim code at the default DAC code. At the
+# corner's temperature, the supply at the top DAC code with the trim at
+# each end.
+
+BEYOND_LSB = 4                      # extra LSBs tried past the top code
+
+
+@dataclass(frozen=True)
+class Range:
+    dac: tuple[Point, ...]          # each DAC code at the default trim, 27 C
+    beyond: tuple[Point, ...]       # the top code and 1 to BEYOND_LSB more
+    trim: tuple[Point, ...]         # each trim code at the default DAC code, 27 C
+    supply_ma: tuple[float, ...]    # at each DAC code, 27 C
+    drain_v: tuple[float, ...]      # CS drain at each DAC code, 27 C
+    top_supply_ma: tuple[float, float]      # top DAC code, trim 000b and 111b, corner
+
+    @property
+    def signed_gain_db(self) -> list[float]:
+        return [measure.signed_gain_imbalance_db(point.outp, point.outn) for point in self.dac]
+
+    @property
+    def cs_gain_db(self) -> list[float]:
+        """OUTN over the EMF at the top code and each extra LSB."""
+        return [20 * math.log10(abs(point.outn)) for point in self.beyond]
+
+
+def range_deck(chosen: Setting, name: str, lsb_a: float) -> str:
+    return spice.render(
+        "lna_range.sp.j2", name=name, **circuit(chosen), fop=chosen.param("fop"),
+        vdd=chosen.param("vdd"), room_c=ROOM_C, temp_c=chosen.temp_c,
+        default_dac=lna.DEFAULT_DAC_CODE, default_trim=lna.DEFAULT_TRIM_CODE,
+        beyond=BEYOND_LSB, lsb_a=lsb_a)
+
+
+def range_points(output: str, labels: list[str], codes: list[tuple[int, int]]) -> tuple[Point, ...]:
+    names = [f"{side}_{part}_{label}" for label in labels for side in ("outp", "outn")
+             for part in ("re", "im")]
+    found = spice.parse(output, names)
+    return tuple(Point(dac, trim, ROOM_C,
+                       complex(found[f"outp_re_{label}"], found[f"outp_im_{label}"]),
+                       complex(found[f"outn_re_{label}"], found[f"outn_im_{label}"]))
+                 for label, (dac, trim) in zip(labels, codes))
+
+
+def range_of(output: str) -> Range:
+    """The calibration range from the output of a run of range_deck."""
+    dacs, trims = 1 << lna.DAC_BITS, 1 << lna.TRIM_BITS
+    top = dacs - 1
+    names = [f"{kind}_dac{code}" for code in range(dacs) for kind in ("idd", "drain")]
+    names += [f"idd_top_trim{code}" for code in (0, trims - 1)]
+    found = spice.parse(output, names)
+    supply = tuple(found[f"idd_dac{code}"] for code in range(dacs))
+    top_supply = (found["idd_top_trim0"], found[f"idd_top_trim{trims - 1}"])
+    for value in supply + top_supply:
+        if not math.isfinite(value) or value <= 0:
+            raise CalibrationError(f"a supply of the range run reads {value!r} mA")
+    dac = range_points(output, [f"dac{code}" for code in range(dacs)],
+                       [(code, lna.DEFAULT_TRIM_CODE) for code in range(dacs)])
+    beyond = range_points(output, [f"beyond{extra}" for extra in range(1, BEYOND_LSB + 1)],
+                          [(top, lna.DEFAULT_TRIM_CODE)] * BEYOND_LSB)
+    trim = range_points(output, [f"trim{code}" for code in range(trims)],
+                        [(lna.DEFAULT_DAC_CODE, code) for code in range(trims)])
+    return Range(dac, (dac[top],) + beyond, trim, supply,
+                 tuple(found[f"drain_dac{code}"] for code in range(dacs)), top_supply)
+
+
+def gain_steps_db(signed_db: list[float], falls: bool = lna.GAIN_FALLS_WITH_DAC) -> list[float]:
+    """Change of the signed gain imbalance at each DAC step, positive in the code's sense."""
+    if len(signed_db) < 2 or not all(math.isfinite(value) for value in signed_db):
+        raise CalibrationError(f"{len(signed_db)} gain imbalances give no usable DAC step")
+    sense = -1 if falls else 1
+    return [sense * (high - low) for low, high in zip(signed_db, signed_db[1:])]
+
+
+def peak_margin_lsb(gains_db: list[float]) -> int:
+    """Whole LSBs past the first entry over which the gain keeps rising, at most those given."""
+    if len(gains_db) < 2 or not all(math.isfinite(value) for value in gains_db):
+        raise CalibrationError(f"{len(gains_db)} gains give no rise past the top code")
+    for count, (low, high) in enumerate(zip(gains_db, gains_db[1:])):
+        if high <= low:
+            return count
+    return len(gains_db) - 1
+
+
+def nominal_lsb_a(block: lna.Lna | None = None) -> float:
+    block = block or lna.Lna()
+    return block.cs_current_a(1) - block.cs_current_a(0)
+
+
+def calibration_range(chosen: Setting, block: lna.Lna | None = None) -> Range:
+    output = spice.run(range_deck(chosen, "range", nominal_lsb_a(block)), chosen.folder / "range",
+                       "range")
+    return range_of(output)
+
+
+def range_figures(found: Range) -> dict[str, float]:
+    """Figures of the calibration range rules at one corner."""
+    steps = gain_steps_db(found.signed_gain_db)
+    trim_phase = [measure.signed_phase_imbalance_deg(point.outp, point.outn)
+                  for point in found.trim]
+    return {"step_least_db": min(steps), "step_least_code": steps.index(min(steps)) + 1,
+            "step_most_db": max(steps), "step_most_code": steps.index(max(steps)) + 1,
+            "peak_margin_lsb": peak_margin_lsb(found.cs_gain_db),
+            "top_idd_ma": max(found.top_supply_ma),
+            "gain_span_db": found.signed_gain_db[0] - found.signed_gain_db[-1],
+            "trim_span_deg": max(trim_phase) - min(trim_phase)}
 
 
 # ----------------------------------------------------------------------
@@ -591,6 +722,8 @@ def bench(name: str, chosen: Setting) -> dict[str, float | list[float]]:
     """A bench at the codes that calibration chooses for this corner and draw."""
     if name not in BENCHES:
         raise BenchError(f"no bench '{name}', only {', '.join(BENCHES)}")
+    if name == "range":
+        return range_figures(calibration_range(chosen))
     found = search(chosen)
     codes = {"dac_code": found.dac, "ptrim_code": found.trim}
     if name == "cal":
@@ -600,7 +733,8 @@ def bench(name: str, chosen: Setting) -> dict[str, float | list[float]]:
                 "gain_imb_ok": gain_ok, "phase_imb_ok": phase_ok,
                 "raw_gain_imb_db": found.default_far[0], "raw_phase_imb_deg": found.default_far[1],
                 "raw_gain_imb_ok": raw_gain_ok, "raw_phase_imb_ok": raw_phase_ok,
-                "code_table_s": found.seconds, "code_points": found.points}
+                "idd_ma": found.supply_ma, "code_table_s": found.seconds,
+                "code_points": found.points}
     if name == "reach":
         return {**codes, "trim_reach_ok": int(all(flags(found.room, chosen))),
                 "gain_imb_db": found.room[0], "phase_imb_deg": found.room[1]}

@@ -88,11 +88,12 @@ USES = {
     "gate_switch":        "gate switch of a CS bias DAC bit",
     "switch_trim":        "phase-trim bank switch",
     "mirror_turn":        "NMOS turnaround of IBIAS",
-    "mirror_dac":         "PMOS CS bias DAC and CG group in its n-tap ring",
+    "mirror_dac":         "PMOS CS bias DAC and CG group of the block in its n-tap ring",
+    "mirror_dac_wide":    "PMOS DAC of the earlier, wider range in its n-tap ring",
     "ring_nfet_rf":       "first RF body in its p-tap ring",
     "ring_nfet_rf_short": "RF body in its p-tap ring",
     "ring_switch_trim":   "trim switch in a deep n-well ring",
-    "mim_trim":           "phase-trim bank",
+    "mim_trim":           "size class of the phase-trim bank",
     "mim_coupling":       "size class of the CS input coupling capacitor",
     "mim_stack":          "CS input coupling capacitor, stacked sites",
     "mim2_coupling":      "CS input coupling capacitor, cap_mim_m3_2 units",
@@ -103,6 +104,12 @@ RING_NAMES = {"ptap": "a p-tap ring", "ntap": "an n-tap ring", "dnw": "a deep n-
 RF_BENCHES = ("nfet_rf", "nfet_rf_short")
 POLY_SHEET_OHM = 48.2               # Magic's extraction rules, allpoly
 REFERENCE_UA = 50.0                 # mirror bench, into or out of REF
+
+# DAC benches, the block's first
+DAC_BENCHES = {"mirror_dac": inventory.DAC, "mirror_dac_wide": inventory.DAC_WIDE}
+SPAN_BENCH = "mirror_dac_wide"
+LNA_CONFIG = build.ROOT / "signoff" / "lna.toml"
+CHOSEN_CODE_ROW = "chosen_dac"
 
 
 def figure(run: Run, name: str) -> float:
@@ -200,18 +207,13 @@ def dac_code(dac: mirror.Mirror, code: int) -> dict:
             "current_ua": units * REFERENCE_UA / dac.reference_units}
 
 
-def dac_sizing(dac: mirror.Mirror, limits: dict[str, dict], lsb_spread: float) -> dict:
-    """Codes, span margins and carry fold of the DAC against its span limits."""
+def dac_sizing(dac: mirror.Mirror, lsb_spread: float) -> dict:
+    """Codes and carry fold of a DAC by unit count."""
     if not dac.bits:
         raise DatasheetError(f"{dac.cell} has no binary bit groups BIT0, BIT1 ...")
-    for name, side in (("mirror_dac_span_low", "max"), ("mirror_dac_span_high", "min")):
-        if side not in limits.get(name, {}):
-            raise DatasheetError(f"signoff/primitives.toml gives row {name} no {side} limit")
     codes = 2 ** len(dac.bits)
     lowest, nominal, highest = (dac_code(dac, code) for code in (0, codes // 2, codes - 1))
     least_units = dac.bits[0][1]
-    low_limit = limits["mirror_dac_span_low"]["max"]
-    high_limit = limits["mirror_dac_span_high"]["min"]
 
     # carry into the top bit
     # The spread is of BIT0, a group of least_units units, so one unit has sqrt(least_units) of it.
@@ -220,24 +222,89 @@ def dac_sizing(dac: mirror.Mirror, limits: dict[str, dict], lsb_spread: float) -
     unit_spread = lsb_spread * math.sqrt(least_units)
     carry_spread_units = unit_spread * math.sqrt(top_units + lower_units)
     return {
-        "fixed_units": dict(dac.groups).get("FIXED", 0),
+        "fixed_units": dict(dac.groups).get("FIXED", 0), "cg_units": dict(dac.groups).get("CG", 0),
         "bit_units": [units for _, units in dac.bits],
         "bits": [name for name, _ in dac.bits], "least_units": least_units,
         "lsb_ua": least_units * REFERENCE_UA / dac.reference_units,
         "lowest": lowest, "nominal": nominal, "highest": highest,
         "span_low": lowest["units"] / nominal["units"],
         "span_high": highest["units"] / nominal["units"],
-        "low_limit": low_limit, "high_limit": high_limit,
-        "low_margin_lsb": (low_limit * nominal["units"] - lowest["units"]) / least_units,
-        "high_margin_lsb": (highest["units"] - high_limit * nominal["units"]) / least_units,
         "carry_from": dac_code(dac, codes // 2 - 1)["code"],
-        "top_units": top_units, "lower_units": lower_units,
+        "lsb_spread": lsb_spread, "top_units": top_units, "lower_units": lower_units,
         "unit_spread": unit_spread, "carry_spread_units": carry_spread_units,
         "fold_sigmas": least_units / carry_spread_units,
     }
 
 
-def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.toml") -> str:
+def span_margins(codes: dict, limits: dict[str, dict], bench: str) -> dict:
+    """Margins of the end codes against the span rows of a DAC bench."""
+    low_row, high_row = f"{bench}_span_low", f"{bench}_span_high"
+    for name, side in ((low_row, "max"), (high_row, "min")):
+        if side not in limits.get(name, {}):
+            raise DatasheetError(f"signoff/primitives.toml gives row {name} no {side} limit")
+    low_limit, high_limit = limits[low_row]["max"], limits[high_row]["min"]
+    nominal_units, least_units = codes["nominal"]["units"], codes["least_units"]
+    return {
+        "low_row": low_row, "high_row": high_row,
+        "low_limit": low_limit, "high_limit": high_limit,
+        "low_margin_lsb": (low_limit * nominal_units - codes["lowest"]["units"]) / least_units,
+        "high_margin_lsb": (codes["highest"]["units"] - high_limit * nominal_units) / least_units,
+    }
+
+
+def dac_measured(entries: dict[str, dict], bench: str) -> dict:
+    """Worst measured figures of a DAC bench over its corners."""
+    names = {figure: f"{bench}_{figure}" for figure in ("nominal", "step", "ratio", "monotonic")}
+    missing = [name for name in names.values() if name not in entries]
+    if missing:
+        raise DatasheetError(f"the datasheet has no rows {', '.join(missing)}")
+    nominal = entries[names["nominal"]]["figures"]
+    step = entries[names["step"]]["figures"]
+    ratio = entries[names["ratio"]]["figures"]
+    monotonic = entries[names["monotonic"]]
+    samples = monotonic.get("samples")
+    if not isinstance(samples, int) or samples < 1:
+        raise DatasheetError(f"row {names['monotonic']} gives no count of samples")
+    if not 0 <= monotonic["figures"][0] <= 1:
+        raise DatasheetError(f"row {names['monotonic']} gives a yield of {monotonic['figures'][0]}")
+    return {
+        "nominal_error_pct": max(nominal, key=abs),
+        "step_least_lsb": min(step),
+        "ratio_error_pct": max(ratio),
+        "monotonic_yield": monotonic["figures"][0],
+        "monotonic_samples": round(monotonic["figures"][0] * samples),
+        "samples": samples,
+    }
+
+
+def chosen_codes(dac: mirror.Mirror, config: Path = LNA_CONFIG) -> dict:
+    """End codes that the LNA's calibration row leaves to the DAC."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(config.read_text()).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"cannot read the rows of {config}: {error}") from error
+    row = rows.get(CHOSEN_CODE_ROW)
+    if row is None:
+        raise DatasheetError(f"{config} has no row {CHOSEN_CODE_ROW}")
+    bench, _, figure_name = str(row.get("figure", "")).partition(".")
+    if not bench or not figure_name:
+        raise DatasheetError(f"row {CHOSEN_CODE_ROW} of {config} names no bench figure")
+    codes = 2 ** len(dac.bits)
+    found = {side: row.get(side) for side in ("min", "max")}
+    for side, code in found.items():
+        if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < codes:
+            raise DatasheetError(f"row {CHOSEN_CODE_ROW} of {config} gives {side} {code!r}, "
+                                 f"not a code of {len(dac.bits)} bits")
+    if found["min"] > found["max"]:
+        raise DatasheetError(f"row {CHOSEN_CODE_ROW} of {config} has min above max")
+    return {"row": CHOSEN_CODE_ROW, "bench": bench,
+            "lowest": dac_code(dac, found["min"])["code"],
+            "highest": dac_code(dac, found["max"])["code"],
+            "corners": list(row.get("corners", [])), "samples": row.get("samples")}
+
+
+def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.toml",
+               lna_config: Path = LNA_CONFIG) -> str:
     specification = tomllib.loads(config.read_text())["spec"]
     cells = []
     for bench, item in inventory.primitives().items():
@@ -250,16 +317,28 @@ def primitives(run: Run, config: Path = build.ROOT / "signoff" / "primitives.tom
     for row in specification:
         values = row_values(run, row)
         entry = {"name": row["name"], "unit": run.units[row["name"]] or "", "about": row["about"],
-                 "limit": limit(row), "figures": values,
+                 "limit": limit(row), "figures": values, "samples": row.get("samples"),
                  "statistic": row.get("statistic", f"worst of {row.get('samples', '')}")}
         (spread if "samples" in row else rows).append(entry)
     tt = {row["name"]: row["figures"][0] for row in rows + spread}
     gates = [gate_resistance(bench, tt[f"{bench}_rg"]) for bench in RF_BENCHES]
     limits = {row["name"]: {side: row[side] for side in ("min", "max") if side in row}
               for row in specification}
-    codes = dac_sizing(inventory.DAC, limits, tt["mirror_dac_lsb_spread"])
+
+    # both DACs, the block's first
+    entries = {entry["name"]: entry for entry in rows + spread}
+    dacs = []
+    for bench, dac in DAC_BENCHES.items():
+        codes = dac_sizing(dac, tt[f"{bench}_lsb_spread"])
+        codes.update(bench=bench, cell=inventory.MIRRORS[bench].cell,
+                     measured=dac_measured(entries, bench))
+        dacs.append(codes)
+    fitted, wide = dacs
+    span = span_margins(wide, limits, SPAN_BENCH)
+    chosen = chosen_codes(inventory.DAC, lna_config)
     return spice.render("primitives.rst.j2", run=run, cells=cells, rows=rows, spread=spread,
-                        corners=CORNERS, tt=tt, gates=gates, dac=inventory.DAC, codes=codes,
+                        corners=CORNERS, tt=tt, gates=gates, dac=inventory.DAC, dacs=dacs,
+                        fitted=fitted, wide=wide, span=span, chosen=chosen,
                         limits=limits, plates=plate_choice(tt), trim=inventory.MIMS["mim_trim"].inner,
                         turn=inventory.MIRRORS["mirror_turn"], rings=inventory.RINGS,
                         poly_sheet_ohm=POLY_SHEET_OHM, reference_ua=REFERENCE_UA)

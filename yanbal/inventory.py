@@ -11,8 +11,9 @@ from yanbal.primitives import gate_switch, mim, mimstack, mirror, nfet, resistor
 # The mirror unit, the 5 um body of the first RF devices and its
 # successor of short fingers, then the switch of the phase-trim bank and
 # the gate switch of a DAC bit, the NMOS turnaround mirror, the PMOS DAC
-# with its bits switched at their gates and the group that feeds the CG
-# replica, the MIM arrays and the poly resistor arrays.
+# of the block with its bits switched at their gates and the group that
+# feeds the CG replica, the wide DAC that it replaced, the MIM arrays
+# and the poly resistor arrays.
 
 NFETS = {
     "nfet_unit":     nfet.Nfet(finger_width_um=1.0, length_um=0.5,  fingers=2,  dummies=1, bus_width_um=0.4),
@@ -28,13 +29,22 @@ GATE_SWITCHES = {
 }
 DAC = mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
                     reference_units=8,
-                    groups=(("FIXED", 10), ("BIT0", 4), ("BIT1", 8), ("BIT2", 16), ("BIT3", 32),
+                    groups=(("FIXED", 20), ("BIT0", 2), ("BIT1", 4), ("BIT2", 8), ("BIT3", 16),
                             ("CG", 26)),
                     gated=("BIT0", "BIT1", "BIT2", "BIT3"))
+
+# The DAC before its range was fitted to the codes in use, twice the
+# LSB and a top past the CS gain peak
+DAC_WIDE = mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
+                         reference_units=8,
+                         groups=(("FIXED", 10), ("BIT0", 4), ("BIT1", 8), ("BIT2", 16), ("BIT3", 32),
+                                 ("CG", 26)),
+                         gated=("BIT0", "BIT1", "BIT2", "BIT3"))
 MIRRORS = {
-    "mirror_turn":   mirror.Mirror(polarity="n", finger_width_um=2.0, length_um=1.0, unit_fingers=2,
-                                   reference_units=4, groups=(("OUT", 4),)),
-    "mirror_dac":    ring.Ring(kind="ntap", inner=DAC, tie="VDD", port="VDD"),
+    "mirror_turn":     mirror.Mirror(polarity="n", finger_width_um=2.0, length_um=1.0, unit_fingers=2,
+                                     reference_units=4, groups=(("OUT", 4),)),
+    "mirror_dac":      ring.Ring(kind="ntap", inner=DAC, tie="VDD", port="VDD"),
+    "mirror_dac_wide": ring.Ring(kind="ntap", inner=DAC_WIDE, tie="VDD", port="VDD"),
 }
 
 # MIM arrays: the phase-trim bank of binary groups and a coupling array

@@ -193,10 +193,12 @@ def tapped(inner, tie: str = "VSS") -> ring.Ring:
 # the steps stay equal. The trim bank hangs on the output of the core's
 # compensation, beside its fixed part.
 #
-# The sizing draws the bank's units so that the drawn bank steps as its
-# trim needs, and the drawn bank at 100b gives 110 fF at tt against the
-# ten units (106 fF) of the sized core. The core draws at least one
-# unit, so the block keeps one 2 um unit beside the bank.
+# The DAC and the trim are fitted to the codes that calibration chooses
+# over the short form's samples and the crossings at 27 C: the DAC's top
+# sits below the CS gain peak, and the trim's unit is sized from the
+# phases of the samples and the crossings together. The core draws at
+# least one compensation unit, so the block keeps one 2 um unit beside
+# the bank.
 
 FIXED_COMPENSATION_UNITS = 1
 
@@ -204,18 +206,20 @@ FIXED_COMPENSATION_UNITS = 1
 @dataclass(frozen=True)
 class Lna:
     core: Core = Core(compensation_units=FIXED_COMPENSATION_UNITS)
-    dac_fixed_units: int = 10
-    dac_lsb_units: int = 4
-    trim_side_um: float = 2.75
+    dac_fixed_units: int = 20
+    dac_lsb_units: int = 2
+    trim_side_um: float = 3.4
+    counter_units: int = 2          # 2 um units on the lagging output
     dac_switch: gate_switch.GateSwitch = inventory.GATE_SWITCHES["gate_switch"]
 
     def __post_init__(self):
         if not isinstance(self.core, Core):
             raise ValueError(f"core is {self.core!r}, not a Core")
-        for name in ("dac_fixed_units", "dac_lsb_units"):
+        for name in ("dac_fixed_units", "dac_lsb_units", "counter_units"):
             value = getattr(self, name)
-            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                raise ValueError(f"{name} is {value}, a whole number of at least 1 is needed")
+            least = 0 if name == "counter_units" else 1
+            if not isinstance(value, int) or isinstance(value, bool) or value < least:
+                raise ValueError(f"{name} is {value}, a whole number of at least {least} is needed")
         if self.core.cascode_bodies:
             raise ValueError(f"core: cascode_bodies is {self.core.cascode_bodies}, the block "
                              "biases no cascode")
@@ -258,6 +262,11 @@ class Lna:
     def cg_current_a(self) -> float:
         return self.core.ibcg_a
 
+    @property
+    def counter_on(self) -> str:
+        """The output opposite the compensation and the trim bank."""
+        return next(output for output in OUTPUTS if output != self.core.compensation_on)
+
     def parts(self) -> dict[str, object]:
         return {
             **self.core.parts(),
@@ -266,11 +275,14 @@ class Lna:
             "dac_switch":  self.dac_switch,
             "trim":        tapped(self.trim_bank),
             "trim_switch": tapped(inventory.SWITCHES["switch_trim"]),
+            **({"counter": tapped(capacitor(self.counter_units, 2.0, row=True))}
+               if self.counter_units else {}),
         }
 
     def settings(self) -> dict:
         return {"core": self.core.settings(), "dac_fixed_units": self.dac_fixed_units,
                 "dac_lsb_units": self.dac_lsb_units, "trim_side_um": self.trim_side_um,
+                "counter_units": self.counter_units,
                 "dac_switch": self.dac_switch.settings()}
 
 

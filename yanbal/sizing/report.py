@@ -7,6 +7,7 @@ import copy
 import math
 import os
 import pickle
+import statistics
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -18,11 +19,12 @@ from yanbal import build, lna, spice
 from yanbal.sizing.model import (WIRING_IN_F, Model, SizingError, Specification,
                                  balance_figures, capacitance_limit_f, closed_forms, figures,
                                  specification)
-from yanbal.sizing.runs import (BALANCE_HIGH_A, BALANCE_LOW_A, BIAS_CHAIN_A, SINK_LENGTH_UM,
-                                SINK_WIDTH_UM, SPREAD_CORNERS, UNIT_A, Balance, Candidate, Held,
-                                Sample, SampleSupply, bank_ff, chain_cells, crossing, drawn_side,
-                                full_form, hold_all, model_at, primitive_figures,
-                                sample_supplies, settled, sink_budget, spread)
+from yanbal.sizing.runs import (BALANCE_HIGH_A, BALANCE_LOW_A, BAND_DB, BIAS_CHAIN_A,
+                                CROSSING_CORNERS, SINK_LENGTH_UM, SINK_WIDTH_UM, SPREAD_CORNERS,
+                                UNIT_A, Balance, Candidate, Held, Need, Sample, SampleSupply,
+                                balance_slope, bank_ff, chain_cells, drawn_side, full_form,
+                                hold_all, model_at, primitive_figures, sample_supplies, settled,
+                                sink_budget, spread)
 from yanbal.sizing.search import (AIM_CORNERS, AIMS, GAIN_MARGIN_DB, NF_MARGIN_DB, ROWS,
                                   S11_MARGIN_DB, SAMPLE_SUPPLY_MARGIN_MA, SCREEN_CORNER,
                                   SCREEN_CORNERS, SHORT_FORM, SUPPLY_MARGIN_MA, Judged,
@@ -34,10 +36,18 @@ from yanbal.sizing.search import (AIM_CORNERS, AIMS, GAIN_MARGIN_DB, NF_MARGIN_D
 # DAC and trim
 # ----------------------------------------------------------------------
 
-CODES = 16
-SPARE_CODES = 2
-TRIM_CODES = 8
-TRIM_STEP_MAX_DEG = 1.0
+class RangeError(SizingError):
+    """No DAC or trim meets the calibration range's rules on a spread."""
+
+
+CODES             = 16
+END_CODES         = 1               # spare codes at each end of a range
+OFFSET_CODES      = 1               # default code to the median, at most
+STEP_MIN_DB       = 0.1             # least gain imbalance a DAC step buys
+LSB_MOST_UNITS    = 63
+TRIM_CODES        = 8
+TRIM_STEP_MIN_DEG = 0.1
+TRIM_STEP_MAX_DEG = 2.0             # above the 1.5 deg step asked, residual within 1 deg
 
 
 @dataclass(frozen=True)
@@ -61,21 +71,98 @@ class Dac:
         """Position of a current in codes, unclamped."""
         return (current_a / UNIT_A - self.fixed_units) / self.lsb_units
 
+    def codes_within(self, need: Need) -> list[int]:
+        """The codes from 1 to 14 whose current lies within a need."""
+        first = max(END_CODES, math.ceil(self.reach(need.low_a) - 1e-9))
+        last = min(CODES - 1 - END_CODES, math.floor(self.reach(need.high_a) + 1e-9))
+        return list(range(first, last + 1))
 
-def choose_dac(needed_a: list[float]) -> Dac:
-    """The least LSB whose codes 2 to 13 hold every need, 1000b nearest the middle."""
-    if not needed_a or any(not math.isfinite(value) or value <= 0 for value in needed_a):
-        raise SizingError("no usable DAC current to cover")
-    low, high = min(needed_a) / UNIT_A, max(needed_a) / UNIT_A
-    middle = (low + high) / 2
-    top = CODES - 1 - SPARE_CODES
-    for lsb in range(1, 64):
-        most = math.floor(low - SPARE_CODES * lsb + 1e-9)
-        least = max(0, math.ceil(high - top * lsb - 1e-9))
-        if least > most:
+    def below_peak(self, need: Need) -> bool:
+        """Whether 1111b lies below the need's CS gain peak, or the peak is unknown."""
+        return need.peak_a is None or self.current_a(CODES - 1) < need.peak_a
+
+    def step_db(self, need: Need) -> float | None:
+        """Gain imbalance that one LSB buys at the need's balance, None without a slope."""
+        if need.db_per_a is None:
+            return None
+        return abs(need.db_per_a) * self.lsb_units * UNIT_A
+
+
+def checked_needs(needs: list[Need]) -> list[Need]:
+    if not needs:
+        raise SizingError("no DAC need to cover")
+    for need in needs:
+        if not isinstance(need, Need):
+            raise SizingError(f"{need!r} is no DAC need")
+    return list(needs)
+
+
+def median_current_a(needs: list[Need]) -> float:
+    """The median of the balancing currents."""
+    return statistics.median(need.balance_a for need in checked_needs(needs))
+
+
+def choose_dac(needs: list[Need], median_a: float | None = None) -> Dac:
+    """The least LSB whose codes 1 to 14 hold every need below its gain peak, 1000b at the median.
+
+    An LSB whose step buys STEP_MIN_DB at every need with a slope is
+    preferred; without one, the least LSB that holds every need. 1000b is
+    placed nearest median_a, by default the median of the needs' balances,
+    the lower fixed part on a tie.
+    """
+    needs = checked_needs(needs)
+    if median_a is None:
+        median_a = median_current_a(needs)
+    if not math.isfinite(median_a) or median_a <= 0:
+        raise SizingError(f"a median of {median_a} A is not a current")
+    least_high = min(need.high_a for need in needs) / UNIT_A
+    covering = None
+    for lsb in range(1, LSB_MOST_UNITS + 1):
+        fitting = [dac for dac in (Dac(fixed, lsb) for fixed in
+                                   range(0, math.floor(least_high - END_CODES * lsb + 1e-9) + 1))
+                   if all(dac.codes_within(need) and dac.below_peak(need) for need in needs)]
+        if not fitting:
             continue
-        return Dac(min(max(round(middle - 8 * lsb), least), most), lsb)
-    raise SizingError(f"no DAC of up to 63-unit steps covers {low:.1f} to {high:.1f} units")
+        # Round the distance, so that a float tie goes to the lower fixed part.
+        best = min(fitting, key=lambda dac: (
+            round(abs(dac.current_a(lna.DEFAULT_DAC_CODE) - median_a) / UNIT_A, 6),
+            dac.fixed_units))
+        steps = [best.step_db(need) for need in needs]
+        if all(step is None or step >= STEP_MIN_DB - 1e-12 for step in steps):
+            return best
+        covering = covering or best
+    if covering:
+        return covering
+    low = min(need.low_a for need in needs) / UNIT_A
+    high = max(need.high_a for need in needs) / UNIT_A
+    raise RangeError(f"no DAC of up to {LSB_MOST_UNITS}-unit steps holds every need at codes "
+                     f"{END_CODES} to {CODES - 1 - END_CODES} below its gain peak, needs "
+                     f"{low:.1f} to {high:.1f} units")
+
+
+def dac_code_of(dac: Dac, need: Need) -> int:
+    """The code within a need nearest its balance, else the code nearest its balance."""
+    codes = dac.codes_within(need) or [dac.code_for(need.balance_a)]
+    return min(codes, key=lambda code: (abs(dac.current_a(code) - need.balance_a), code))
+
+
+def dac_summary(dac: Dac, needs: list[Need], median_a: float) -> dict:
+    """Codes, steps and gain peaks of the needs on a DAC, for the report."""
+    needs = checked_needs(needs)
+    codes = [dac_code_of(dac, need) for need in needs]
+    steps = [step for step in (dac.step_db(need) for need in needs) if step is not None]
+    peaks = [need.peak_a for need in needs if need.peak_a is not None]
+    return {"band_low_a": min(need.low_a for need in needs),
+            "band_high_a": max(need.high_a for need in needs),
+            "balance_low_a": min(need.balance_a for need in needs),
+            "balance_high_a": max(need.balance_a for need in needs),
+            "code_low": min(codes), "code_high": max(codes),
+            "held": sum(bool(dac.codes_within(need)) for need in needs),
+            "median_code": dac.reach(median_a),
+            "step_low_db": min(steps) if steps else None,
+            "step_high_db": max(steps) if steps else None,
+            "peak_low_a": min(peaks) if peaks else None,
+            "peaks": len(peaks), "count": len(needs)}
 
 
 @dataclass(frozen=True)
@@ -87,6 +174,9 @@ class Trim:
     fixed_ff: float                 # beside the bank, negative on the other output
     at_default_ff: float            # fixed and the bank at 100b, as plain capacitance
     output: str
+    least_code: float               # unrounded codes of the phases
+    most_code: float
+    median_code: float
 
 
 MIM_FF_PER_UM2 = 2.0                # kit model, sw_cap_mim_ca
@@ -112,13 +202,20 @@ def unit_side_um(unit_ff: float) -> float:
     return max(MIM_SIDE_MIN_UM, round(side * 20) / 20)
 
 
+def median_phase_deg(phases_deg: list[float]) -> float:
+    if not phases_deg or any(not math.isfinite(value) for value in phases_deg):
+        raise SizingError("no usable phase imbalance to take the median of")
+    return statistics.median(phases_deg)
+
+
 def choose_trim(phases_deg: list[float], deg_per_ff: float, present_ff: float, coff_ff: float,
-                plate_ff: float, output: str) -> Trim:
-    """Unit and fixed compensation so that the bank spans the phases, 100b in the middle.
+                plate_ff: float, output: str, median_deg: float | None = None) -> Trim:
+    """The least unit whose codes 1 to 6 reach every phase, 100b nearest the median phase.
 
     deg_per_ff is the change of the signed phase imbalance for capacitance
     added on output, and present_ff the compensation on it while the
-    phases were taken.
+    phases were taken. 100b lies within one code of median_deg, by
+    default the median of the phases, and the step grows until it does.
     """
     if not phases_deg or any(not math.isfinite(value) for value in phases_deg):
         raise SizingError("no usable phase imbalance to cover")
@@ -127,21 +224,38 @@ def choose_trim(phases_deg: list[float], deg_per_ff: float, present_ff: float, c
     for name, value in (("coff_ff", coff_ff), ("plate_ff", plate_ff), ("present_ff", present_ff)):
         if not math.isfinite(value) or value < 0:
             raise SizingError(f"{name} {value} is not a capacitance")
-    span = max(phases_deg) - min(phases_deg)
-    step_deg = max(span / (TRIM_CODES - 2), 0.1)
-    if step_deg >= TRIM_STEP_MAX_DEG:
-        raise SizingError(f"a phase spread of {span:.2f} deg needs a step of {step_deg:.2f} deg, "
-                          f"not under {TRIM_STEP_MAX_DEG:g}")
-    step_ff = step_deg / abs(deg_per_ff)
-    middle = (max(phases_deg) + min(phases_deg)) / 2
+    if median_deg is None:
+        median_deg = median_phase_deg(phases_deg)
+    if not math.isfinite(median_deg):
+        raise SizingError(f"a median phase of {median_deg} is not a number")
 
-    # capacitance on the output that brings the middle to zero at 100b
+    # balancing capacitance of each phase
+    balancing_ff = [present_ff - phase / deg_per_ff for phase in phases_deg]
+    low_ff, high_ff = min(balancing_ff), max(balancing_ff)
+    median_ff = present_ff - median_deg / deg_per_ff
+    first, last = END_CODES, TRIM_CODES - 1 - END_CODES
+    default = lna.DEFAULT_TRIM_CODE
+
+    # least step for the ends and the median
+    step_ff = max((high_ff - low_ff) / (last - first),
+                  (high_ff - median_ff) / (last - default + OFFSET_CODES),
+                  (median_ff - low_ff) / (default + OFFSET_CODES - first),
+                  TRIM_STEP_MIN_DEG / abs(deg_per_ff))
+    step_deg = step_ff * abs(deg_per_ff)
+    if step_deg > TRIM_STEP_MAX_DEG:
+        raise RangeError(f"phases over {high_ff - low_ff:.1f} fF of capacitance need a step of "
+                         f"{step_deg:.2f} deg, over {TRIM_STEP_MAX_DEG:g}")
+
+    # fixed part, 100b nearest the median
     # A negative fixed part sits on the other output.
-    centre_ff = present_ff - middle / deg_per_ff
-    fixed_ff = centre_ff - (TRIM_CODES - 1) / 2 * step_ff
+    least_ff = max(high_ff - last * step_ff, median_ff - (default + OFFSET_CODES) * step_ff)
+    most_ff = min(low_ff - first * step_ff, median_ff - (default - OFFSET_CODES) * step_ff)
+    fixed_ff = min(max(median_ff - default * step_ff, least_ff), most_ff)
     unit_ff = trim_unit_ff(step_ff, coff_ff, plate_ff)
-    default_ff = centre_ff + 0.5 * step_ff
-    return Trim(step_deg, step_ff, unit_ff, unit_side_um(unit_ff), fixed_ff, default_ff, output)
+    default_ff = fixed_ff + default * step_ff
+    return Trim(step_deg, step_ff, unit_ff, unit_side_um(unit_ff), fixed_ff, default_ff, output,
+                (low_ff - fixed_ff) / step_ff, (high_ff - fixed_ff) / step_ff,
+                (median_ff - fixed_ff) / step_ff)
 
 
 def phase_per_farad(model: Model, output: str) -> float:
@@ -182,21 +296,24 @@ def block_fixed_units(final: Candidate, bank_at_default_ff: float) -> int:
 
 
 def place_trim(item: Candidate, model: Model, phases_deg: list[float],
-               found: dict[str, float]) -> tuple[Trim, Candidate]:
-    """The bank on the output that leads without compensation, and the core at 100b."""
+               found: dict[str, float], median_deg: float | None = None) -> tuple[Trim, Candidate]:
+    """The bank on the output that leads at the median without compensation, the core at 100b."""
     core = item.core
+    if median_deg is None:
+        median_deg = median_phase_deg(phases_deg)
     present_ff = core.compensation_units * compensation_unit_ff()
     slopes = {output: phase_per_farad(model, output) * 1e-15 for output in lna.OUTPUTS}
     bare = [phase - slopes[core.compensation_on] * present_ff for phase in phases_deg]
-    middle = (max(bare) + min(bare)) / 2
-    output = "OUTP" if middle > 0 else "OUTN"
-    trim = choose_trim(bare, slopes[output], 0.0, found["coff_ff"], found["plate_ff"], output)
+    median = median_deg - slopes[core.compensation_on] * present_ff
+    output = "OUTP" if median > 0 else "OUTN"
+    trim = choose_trim(bare, slopes[output], 0.0, found["coff_ff"], found["plate_ff"], output,
+                       median)
 
     # the compensation at 100b as one array
     units = round(trim.at_default_ff / compensation_unit_ff())
     if units < 1:
-        raise SizingError(f"the bank at 100b on {output} needs {trim.at_default_ff:.1f} fF, "
-                          "under one compensation unit")
+        raise RangeError(f"the bank at 100b on {output} needs {trim.at_default_ff:.1f} fF, "
+                         "under one compensation unit")
     settled = replace(core, compensation_on=output, compensation_units=units)
     return trim, Candidate(item.name + "_trimmed", settled)
 
@@ -238,9 +355,8 @@ class Report:
         return [(row, *least_margin(table, row)) for row in ROWS]
 
     @property
-    def needed(self) -> tuple[float, float]:
-        values = [entry.needed_a for entry in self.choice.samples]
-        return min(values), max(values)
+    def short_form_samples(self) -> list[Sample]:
+        return [entry for entry in self.choice.samples if entry.corner in SPREAD_CORNERS]
 
 
 # ----------------------------------------------------------------------
@@ -270,17 +386,24 @@ def run(folder: Path, samples: int, workers: int, log=print) -> Report:
             log(f"{aim:<9} {line(item)}")
 
     # choice, the finalists in turn until one keeps the gain and supply aims
-    choices = []
+    # A finalist whose spread no DAC or trim can hold gives way to the next.
+    choices, refusals = [], []
     for chosen in [item for item in ranked(finals) if item.within][:CHOICE_TRIES]:
         log(f"\nfinalist {chosen.candidate.name}: spread of {samples} samples at "
-            f"{', '.join(SPREAD_CORNERS)}")
-        choice = settle_choice(chosen, spec, folder, samples, workers, found)
+            f"{', '.join(SPREAD_CORNERS + CROSSING_CORNERS)}")
+        try:
+            choice = settle_choice(chosen, spec, folder, samples, workers, found)
+        except RangeError as error:
+            refusals.append(f"{chosen.candidate.name}: {error}")
+            log(f"no DAC and trim: {error}")
+            continue
         choices.append(choice)
         log(f"DAC {choice.dac}, trim {choice.trim}, {choice.verdict}")
         if choice.kept:
             break
     if not choices:
-        raise SizingError("no finalist keeps the gain and supply aims at the aim corners")
+        raise SizingError("no finalist keeps the gain and supply aims at the aim corners"
+                          + "".join(f"; {reason}" for reason in refusals))
     choice = next((entry for entry in choices if entry.kept), choices[0])
 
     # analysis of the trade
@@ -351,11 +474,13 @@ def settle_choice(chosen: Judged, spec: Specification, folder: Path, samples: in
                   found: dict[str, float]) -> Choice:
     """DAC and trim from the spread, the core at 100b at the aim corners, the samples' supply."""
     spread_found = spread(chosen.candidate, spec, folder, samples, workers)
-    dac = choose_dac([entry.needed_a for entry in spread_found])
+    short_form = [entry for entry in spread_found if entry.corner in SPREAD_CORNERS]
+    dac = choose_dac([entry.need for entry in spread_found],
+                     median_current_a([entry.need for entry in short_form]))
     tt = model_at(chosen.candidate, chosen.points["tt"], spec, folder,
                   folder / "chosen" / chosen.candidate.name)
     trim, final = place_trim(chosen.candidate, tt, [entry.phase_deg for entry in spread_found],
-                             found)
+                             found, median_phase_deg([entry.phase_deg for entry in short_form]))
     short = hold_all(final, spec, dac, list(AIM_CORNERS), False, folder, workers)
     supplies = sample_supplies(final, spec, dac, spread_found, folder, workers)
     return Choice(chosen, spread_found, dac, trim, final, short, supplies)
@@ -363,12 +488,7 @@ def settle_choice(chosen: Judged, spec: Specification, folder: Path, samples: in
 
 def gain_per_lsb_db(found: Balance, dac: Dac) -> float:
     """Change of the gain imbalance for one LSB, from the balance table at its zero."""
-    index, current, _ = crossing(list(found.currents_a), list(found.gain_imb_db),
-                                 [0.0] * len(found.currents_a))
-    index = min(index, len(found.currents_a) - 2)
-    low, high = found.currents_a[index], found.currents_a[index + 1]
-    slope = (found.gain_imb_db[index + 1] - found.gain_imb_db[index]) / (high - low)
-    return slope * dac.lsb_units * UNIT_A
+    return balance_slope(list(found.currents_a), list(found.gain_imb_db)) * dac.lsb_units * UNIT_A
 
 
 # ----------------------------------------------------------------------
@@ -395,15 +515,21 @@ def document(report: Report) -> str:
     analysis = sorted(report.analysis.items(), key=lambda pair: pair[1]["cs_path_ff"])
     rests = [values["rest_ff"] for _, values in analysis]
     rows = {}
-    for corner in SPREAD_CORNERS:
+    for corner in SPREAD_CORNERS + CROSSING_CORNERS:
         chosen = [entry for entry in report.choice.samples if entry.corner == corner]
-        rows[corner] = {"need_low": min(entry.needed_a for entry in chosen),
-                        "need_high": max(entry.needed_a for entry in chosen),
+        needs = [entry.need for entry in chosen]
+        rows[corner] = {"need_low": min(need.balance_a for need in needs),
+                        "need_high": max(need.balance_a for need in needs),
+                        "band_low": min(need.low_a for need in needs),
+                        "band_high": max(need.high_a for need in needs),
                         "phase_low": min(entry.phase_deg for entry in chosen),
                         "phase_high": max(entry.phase_deg for entry in chosen),
                         "chain_low": min(entry.chain for entry in chosen),
                         "chain_high": max(entry.chain for entry in chosen)}
     phases = [entry.phase_deg for entry in report.choice.samples]
+    short_form = report.short_form_samples
+    dac = dac_summary(report.choice.dac, [entry.need for entry in report.choice.samples],
+                      median_current_a([entry.need for entry in short_form]))
     other = [output for output in lna.OUTPUTS if output != report.choice.trim.output][0]
     supplies = {}
     for entry in report.choice.supplies:
@@ -437,7 +563,12 @@ def document(report: Report) -> str:
         spread_rows=list(rows.items()), unit_ua=UNIT_A * 1e6, phase_span=max(phases) - min(phases),
         other_output=other, bias_chain_ua=BIAS_CHAIN_A * 1e6,
         balance_low_ua=BALANCE_LOW_A * 1e6, balance_high_ua=BALANCE_HIGH_A * 1e6,
-        sink_width_um=SINK_WIDTH_UM, sink_length_um=SINK_LENGTH_UM)
+        sink_width_um=SINK_WIDTH_UM, sink_length_um=SINK_LENGTH_UM, dac=dac, band_db=BAND_DB,
+        step_min_db=STEP_MIN_DB, spread_corners=SPREAD_CORNERS,
+        crossing_corners=CROSSING_CORNERS,
+        samples_each=len(report.choice.samples) // len(SPREAD_CORNERS + CROSSING_CORNERS),
+        short_phase_span=max(entry.phase_deg for entry in short_form)
+        - min(entry.phase_deg for entry in short_form))
 
 
 def load(path: Path) -> Report:

@@ -234,6 +234,75 @@ def instance_of(name: str) -> str | None:
 
 
 # ----------------------------------------------------------------------
+# Reading a balance table
+# ----------------------------------------------------------------------
+# A code may leave BAND_DB of signed gain imbalance, so each table gives
+# the currents within that band about its zero, the slope there, and the
+# current where the CS gain stops rising.
+
+BAND_DB = 0.1
+
+
+def band(currents_a: list[float], gain_imb_db: list[float],
+         within_db: float = BAND_DB) -> tuple[float, float]:
+    """Least and most current about the first zero where the gain imbalance stays within_db."""
+    if not math.isfinite(within_db) or within_db <= 0:
+        raise SizingError(f"a band of {within_db} dB is no band")
+    index, current, _ = crossing(currents_a, gain_imb_db, [0.0] * len(gain_imb_db))
+    below = list(range(index, -1, -1))
+    above = list(range(index + 1, len(currents_a)))
+
+    def edge(steps: list[int], end: float) -> float:
+        last_a, last_db = current, 0.0
+        for step in steps:
+            value_a, value_db = currents_a[step], abs(gain_imb_db[step])
+            if value_db >= within_db:
+                share = (within_db - last_db) / (value_db - last_db)
+                low, high = math.log(last_a), math.log(value_a)
+                return math.exp(low + share * (high - low))
+            last_a, last_db = value_a, value_db
+        return end
+
+    low = edge(below, currents_a[0])
+    high = edge(above, currents_a[-1])
+    return min(low, current), max(high, current)
+
+
+def balance_slope(currents_a: list[float], gain_imb_db: list[float]) -> float:
+    """Change of the signed gain imbalance per ampere on the step that holds its first zero."""
+    if len(currents_a) < 2:
+        raise SizingError("a balance table of one current has no slope")
+    index, _, _ = crossing(currents_a, gain_imb_db, [0.0] * len(gain_imb_db))
+    index = min(index, len(currents_a) - 2)
+    return ((gain_imb_db[index + 1] - gain_imb_db[index])
+            / (currents_a[index + 1] - currents_a[index]))
+
+
+def gain_peak(currents_a: list[float], gain_imb_db: list[float]) -> float | None:
+    """Current past the zero where the CS gain stops rising, None if the table never shows it.
+
+    The gain imbalance turns back where the CS gain peaks. The peak is
+    the vertex of a parabola in log current through the table's turning
+    point and its neighbours.
+    """
+    index, _, _ = crossing(currents_a, gain_imb_db, [0.0] * len(gain_imb_db))
+    if len(currents_a) < 3:
+        return None
+    sense = math.copysign(1.0, balance_slope(currents_a, gain_imb_db))
+    for step in range(max(index + 1, 1), len(currents_a) - 1):
+        if (gain_imb_db[step + 1] - gain_imb_db[step]) * sense > 0:
+            continue
+        points = [(math.log(currents_a[at]), gain_imb_db[at]) for at in (step - 1, step, step + 1)]
+        (u1, g1), (u2, g2), (u3, g3) = points
+        bend = (u2 - u1) * (g2 - g3) - (u2 - u3) * (g2 - g1)
+        if bend == 0:
+            return currents_a[step]
+        vertex = u2 - ((u2 - u1) ** 2 * (g2 - g3) - (u2 - u3) ** 2 * (g2 - g1)) / (2 * bend)
+        return math.exp(min(max(vertex, u1), u3))
+    return None
+
+
+# ----------------------------------------------------------------------
 # Parts at the core's bias
 # ----------------------------------------------------------------------
 
@@ -360,10 +429,37 @@ def evaluate(candidate: Candidate, spec: Specification, corner: str, folder: Pat
 # ----------------------------------------------------------------------
 # The DAC code and the trim are set once at room temperature, so the
 # spread that they must cover is that of the extreme processes, with
-# their resistors and capacitors, at 27 C.
+# their resistors and capacitors, at 27 C. The crossings' samples at
+# 27 C widen the range that both must reach, while the default codes sit
+# at the median of the short form's samples, where calibration runs
+# under mismatch.
 
-SPREAD_CORNERS = ("ss_hot@27", "ff_cold@27")
-HOLD_V = 0.75                       # replica gate, the DAC's output
+SPREAD_CORNERS   = ("ss_hot@27", "ff_cold@27")
+CROSSING_CORNERS = ("ss_hot_rcl@27", "ff_hot_rch@27")
+HOLD_V           = 0.75             # replica gate, the DAC's output
+
+
+@dataclass(frozen=True)
+class Need:
+    """Nominal DAC currents that bring one sample within BAND_DB of balance."""
+    low_a: float
+    balance_a: float
+    high_a: float
+    db_per_a: float | None = None       # signed gain imbalance per DAC ampere at balance
+    peak_a: float | None = None         # where the CS gain stops rising
+
+    def __post_init__(self):
+        currents = {"low_a": self.low_a, "balance_a": self.balance_a, "high_a": self.high_a}
+        for name, value in currents.items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise SizingError(f"a need's {name} of {value} is not a current")
+        if not self.low_a <= self.balance_a <= self.high_a:
+            raise SizingError(f"a need's balance of {self.balance_a * 1e6:.2f} uA lies outside "
+                              f"{self.low_a * 1e6:.2f} to {self.high_a * 1e6:.2f} uA")
+        if self.db_per_a is not None and not math.isfinite(self.db_per_a):
+            raise SizingError(f"a need's slope of {self.db_per_a} dB/A is not a number")
+        if self.peak_a is not None and (not math.isfinite(self.peak_a) or self.peak_a <= 0):
+            raise SizingError(f"a need's gain peak of {self.peak_a} A is not a current")
 
 
 @dataclass(frozen=True)
@@ -373,11 +469,30 @@ class Sample:
     ibcs_a: float                   # balancing IBCS, core mismatch only
     phase_deg: float                # signed, at that IBCS
     chain: float                    # the chain's 1000b current over its nominal
+    currents_a: tuple[float, ...] = ()  # the balance table
+    gain_imb_db: tuple[float, ...] = ()
 
     @property
     def needed_a(self) -> float:
         """The nominal DAC current that balances this sample with its chain."""
         return self.ibcs_a / self.chain
+
+    @property
+    def need(self) -> Need:
+        """The nominal DAC currents within BAND_DB of balance, from the balance table."""
+        if not math.isfinite(self.chain) or self.chain <= 0:
+            raise SizingError(f"{self.corner} seed {self.seed}: a chain of {self.chain} "
+                              "is no current ratio")
+        currents, gains = list(self.currents_a), list(self.gain_imb_db)
+        try:
+            low, high = band(currents, gains)
+            peak = gain_peak(currents, gains)
+            slope = balance_slope(currents, gains)
+        except SizingError as error:
+            raise SizingError(f"{self.corner} seed {self.seed}: {error}") from error
+        low, high = min(low, self.ibcs_a), max(high, self.ibcs_a)
+        return Need(low / self.chain, self.needed_a, high / self.chain, slope * self.chain,
+                    None if peak is None else peak / self.chain)
 
 
 def chain_cells() -> list:
@@ -412,14 +527,15 @@ def sample(task: tuple[Candidate, Specification, str, int, Path]) -> Sample | st
         chain = chain_gain(corner, seed, folder / "spread")
     except (SizingError, spice.SpiceError, build.ExtractError) as error:
         return f"{corner} seed {seed}: {error}"
-    return Sample(corner, seed, found.ibcs_a, found.phase_deg, chain)
+    return Sample(corner, seed, found.ibcs_a, found.phase_deg, chain, found.currents_a,
+                  found.gain_imb_db)
 
 
 def spread(item: Candidate, spec: Specification, folder: Path, samples: int,
            workers: int) -> list[Sample]:
     views(item.core, folder)
     build.extract(chain_cells(), folder / "spread" / "chain_cells")
-    tasks = [(item, spec, corner, seed, folder) for corner in SPREAD_CORNERS
+    tasks = [(item, spec, corner, seed, folder) for corner in SPREAD_CORNERS + CROSSING_CORNERS
              for seed in range(1, samples + 1)]
     return settled(pooled(sample, tasks, workers), "mismatch samples")
 

@@ -1,4 +1,4 @@
-* Test stand-in for the PMOS DAC mirror, ideal sources and resistors
+* Test stand-in for the wide PMOS DAC mirror, ideal sources and resistors
 * ----------------------------------------------------------------------
 * dac_non_monotonic.sp      BIT3 below the three lower bits together
 * ----------------------------------------------------------------------

@@ -1,4 +1,4 @@
-* Test stand-in for the PMOS DAC mirror, ideal sources and resistors
+* Test stand-in for the wide PMOS DAC mirror, ideal sources and resistors
 * ----------------------------------------------------------------------
 * dac_worse_late.sp         BIT1 2 % low, BIT3 5 % high
 * ----------------------------------------------------------------------

@@ -16,6 +16,7 @@ The commands below are run from the root of the repository.
 |---|---|
 | `make signoff` | builds every netlist, layout and bench from source, then runs `signoff run` on each configuration of the short form in `signoff/` |
 | `make test` | runs the project's tests with pytest |
+| `make rules` | reads the codes that calibration chose in the last `make signoff` run of `signoff/lna.toml` and judges the default code against their median, with `signoff/pending` for a rule not met yet |
 | `make characterise` | runs the full form of the LNA, `signoff/lna_full.toml`, with all 11 corners and 40 mismatch samples at each extreme corner, outside CI (17 minutes on eight cores for the schematic, the first run) |
 | `make crossings` | runs `signoff/lna_crossings.toml`, the short form and the six crossings of supply, process and passives, on the view that `signoff/lna.toml` names, outside CI |
 | `make dac` | writes `doc/dac.rst`, the CS bias DAC at all 16 codes at each process at 27 °C, at every −40 °C corner and at 1.71 V, with the least step of each, outside CI |
@@ -23,7 +24,8 @@ The commands below are run from the root of the repository.
 | `make sizing` | runs the primitives' sign-off that it reads, then the LNA sizing on a core of extracted primitives, and writes its report, outside CI (14 minutes with eight workers for the run that wrote the report, with the parts already extracted by earlier runs in its build folder) |
 
 Each installs the package first (`pip install -e '.[test]'`). `.ci/run` runs
-`make test` and `make signoff` in turn and prints `signoff/pending`.
+`make test`, `make signoff` and `make rules` in turn and prints
+`signoff/pending`.
 
 ## 2. Tools
 
