@@ -77,9 +77,9 @@ def test_trim_bank_sits_on_the_compensated_output():
 
 
 def test_dac_current_from_unit_ratios():
-    # 20 fixed and 8 LSBs of 2 units, 6.25 uA each
-    assert BLOCK.cs_current_a(lna.DEFAULT_DAC_CODE) == pytest.approx(225e-6)
-    assert BLOCK.cs_current_a(0) == pytest.approx(125e-6)
+    # 16 fixed and 8 LSBs of 2 units, 6.25 uA each
+    assert BLOCK.cs_current_a(lna.DEFAULT_DAC_CODE) == pytest.approx(200e-6)
+    assert BLOCK.cs_current_a(0) == pytest.approx(100e-6)
     assert BLOCK.cg_current_a == pytest.approx(162.5e-6)
 
 
@@ -127,7 +127,7 @@ def test_dac_current_refuses_a_code_past_the_bits():
     for code in (-1, 16, 8.0):
         with pytest.raises(ValueError, match="code"):
             BLOCK.cs_current_a(code)
-    assert BLOCK.cs_current_a(15) == pytest.approx(437.5e-6)
+    assert BLOCK.cs_current_a(15) == pytest.approx(287.5e-6)
 
 
 # ----------------------------------------------------------------------

@@ -208,8 +208,8 @@ def test_dac_codes_of_the_signed_off_dacs(dac):
 
 def test_fitted_dac_by_unit_count():
     codes = datasheet.dac_sizing(inventory.DAC, 0.02)
-    assert [codes[name]["units"] for name in ("lowest", "nominal", "highest")] == [20, 36, 50]
-    assert codes["nominal"]["current_ua"] == pytest.approx(225.0)
+    assert [codes[name]["units"] for name in ("lowest", "nominal", "highest")] == [16, 32, 46]
+    assert codes["nominal"]["current_ua"] == pytest.approx(200.0)
     assert codes["lsb_ua"] == pytest.approx(12.5)
     assert (codes["top_units"], codes["lower_units"]) == (16, 14)
 

@@ -23,7 +23,7 @@ REFERENCE_A = 50e-6
 DAC_PORTS           = ["VDD", "REF", "FIXED", "BIT0", "BIT1", "BIT2", "BIT3", "CG",
                        "GBIT0", "GBIT1", "GBIT2", "GBIT3"]
 DAC_REFERENCE_UNITS = 8
-DAC_UNITS           = {"fixed": 20, "bit0": 2, "bit1": 4, "bit2": 8, "bit3": 16, "cg": 26}
+DAC_UNITS           = {"fixed": 16, "bit0": 2, "bit1": 4, "bit2": 8, "bit3": 16, "cg": 26}
 WIDE_UNITS          = {"fixed": 10, "bit0": 4, "bit1": 8, "bit2": 16, "bit3": 32, "cg": 26}
 BENCH_UNITS         = {"mirror_dac": DAC_UNITS, "mirror_dac_wide": WIDE_UNITS}
 UNIT_UA             = REFERENCE_A * 1e6 / DAC_REFERENCE_UNITS
@@ -202,7 +202,7 @@ def test_dac_span_nominal_and_least_step(tmp_path, decks):
 
 
 # group currents of dac_fitted_codes.sp, uA
-FITTED_CODES_UA = {"fixed": 123.75, "bit0": 13, "bit1": 25, "bit2": 48.5, "bit3": 102, "cg": 162.5}
+FITTED_CODES_UA = {"fixed": 99, "bit0": 13, "bit1": 25, "bit2": 48.5, "bit3": 102, "cg": 162.5}
 
 
 def test_fitted_dac_nominal_against_its_units_and_least_step(tmp_path, decks):
@@ -213,9 +213,9 @@ def test_fitted_dac_nominal_against_its_units_and_least_step(tmp_path, decks):
         assert figures[f"ratio_{group}"] == pytest.approx(ratio, rel=1e-6), group
     assert figures["ratio_error_pct"] == pytest.approx(4.0, rel=1e-5)
 
-    # code 1000b against 36 units of 6.25 uA
+    # code 1000b against 32 units of 6.25 uA
     nominal_ua = known["fixed"] + known["bit3"]
-    assert NOMINAL_UA == pytest.approx(225.0)
+    assert NOMINAL_UA == pytest.approx(200.0)
     assert figures["dac_nominal_error_pct"] == pytest.approx((nominal_ua / NOMINAL_UA - 1) * 100,
                                                              rel=1e-5)
     assert figures["dac_span_low"]          == pytest.approx(known["fixed"] / nominal_ua, rel=1e-6)

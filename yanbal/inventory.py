@@ -29,7 +29,7 @@ GATE_SWITCHES = {
 }
 DAC = mirror.Mirror(polarity="p", finger_width_um=4.0, length_um=1.0, unit_fingers=2,
                     reference_units=8,
-                    groups=(("FIXED", 20), ("BIT0", 2), ("BIT1", 4), ("BIT2", 8), ("BIT3", 16),
+                    groups=(("FIXED", 16), ("BIT0", 2), ("BIT1", 4), ("BIT2", 8), ("BIT3", 16),
                             ("CG", 26)),
                     gated=("BIT0", "BIT1", "BIT2", "BIT3"))
 

@@ -206,10 +206,10 @@ FIXED_COMPENSATION_UNITS = 1
 @dataclass(frozen=True)
 class Lna:
     core: Core = Core(compensation_units=FIXED_COMPENSATION_UNITS)
-    dac_fixed_units: int = 20
+    dac_fixed_units: int = 16
     dac_lsb_units: int = 2
     trim_side_um: float = 3.4
-    counter_units: int = 2          # 2 um units on the lagging output
+    counter_units: int = 1          # 2 um units on the lagging output
     dac_switch: gate_switch.GateSwitch = inventory.GATE_SWITCHES["gate_switch"]
 
     def __post_init__(self):
