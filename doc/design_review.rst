@@ -2,9 +2,9 @@
     design_review.rst         findings on the plan and their tests
     --------------------------------------------------------------------
 
-=======================================
+========================================
 Yanbal design review: findings and cover
-=======================================
+========================================
 
 1. Scope
 ========
@@ -471,3 +471,115 @@ and stay in ``signoff/pending`` through the LNA's rows and
        code, checks the code lines' high level of the code table at
        1.71 V, and meets a second deck of the same corner within 0.1 %,
        against 6.001 mA at ss_hot and 1.8 V
+
+6. Fifth review
+===============
+
+The findings below were shown by a separate bench on the block built from
+the primitives' extracted views, before any top-level wiring, with a full
+128-code grid at 27 °C and the chosen code held at the corner (R20), and
+by a review of the range's repair (R21 to R24). R20, R22 and R24 are
+built. R21 stays open, since the step window is out of reach on this
+core. R23 is built on the schematic view that the short form judges, and
+its runs on the extracted layout belong to the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25 12
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - R20
+     - high
+     - The top DAC codes bought almost no gain and cost current. A
+       full-grid search chose 1101b to 1111b for five of 20 samples at
+       ss_hot, which drew 7.96 to 8.09 mA at 125 °C, and no sign-off run
+       saw it, since the supply row is judged without mismatch.
+     - The range is fitted to the codes in use, no code may break 8 mA,
+       the default code sits at the median chosen code, and the supply at
+       each sample's chosen code is a project row.
+     - ``cal`` prints ``idd_ma``, and the project row takes the most over
+       the samples. The range rules are judged on the short form's report.
+     - built: ``cal`` prints the supply at the chosen DAC code at the
+       corner's temperature from the search run
+       (``benches/lna_search.sp.j2``), and
+       ``test_cal_supply_against_the_ac_bench`` meets the ``ac`` bench at
+       the same code and corner within 0.5 %. The rows ``sample_supply`` of
+       ``signoff/lna.toml`` and ``signoff/lna_full.toml`` and
+       ``crossing_sample_supply`` of ``signoff/lna_crossings.toml`` take
+       the most over the samples, and ``top_supply`` reads the supply at
+       1111b with the trim at 000b and 111b from the ``range`` bench at
+       every corner. The DAC's top now lies at 46 units of 6.25 µA in
+       place of 70. In the ``signoff run signoff/lna.toml`` of the change
+       the samples draw at most 6.42 mA and 1111b at most 6.92 mA
+       (ff_cold), on the schematic
+   * - R21
+     - high
+     - The step window and "no chosen code at either end" could not both
+       hold. The gain gm·(R‖ro) of the 0.15 µm CS device peaks at the
+       top codes, so the last steps bought 0.001 dB.
+     - The cause is named as the gain peak, 1111b must sit two LSBs below
+       it, and the CS device, the CS load and the DAC are the levers.
+     - The range study in Yanbal CS bias DAC at code with three ways
+       compared, and the step rule at each code-setting condition.
+     - open: the ``range`` bench judges every step, the peak margin and
+       the top supply at 27 °C at every corner of each form. The DAC of
+       16 fixed units and an LSB of 2 units keeps every step under
+       0.5 dB (at most 0.376 dB) and 1111b more than four LSBs below the
+       gain peak, but its least step is 0.038 dB at ff_cold on the
+       schematic. The study (section 5 there) compares the block, a way
+       fitted to the extracted parts, a wider CS device and a lighter CS
+       load, and shows that no linear DAC meets the floor of 0.1 dB on
+       this core. The row ``dac_step_least`` stays pending with the
+       records of the three attempts in ``doc/attempts``
+   * - R22
+     - high
+     - ``choose()`` with ties of 0.001 in J still landed on 1111b along
+       the valley of nearly equal imbalance, at 8.09 mA on one ss_hot
+       sample.
+     - ``choose()`` keeps the codes within 0.1 of the least J and returns
+       the lowest DAC code among them.
+     - A valley of three codes within 0.1 of J returns the lowest DAC
+       code in both orders, and a code 0.11 worse loses.
+     - built: ``calibrate.TIE`` is 0.1, and ``tests/test_calibrate.py``
+       holds the valley, the chain of three codes and a pair just inside
+       and just past the tie in both orders. The search against the
+       128-code grid at an ss_hot sample (seed 7) is a listed miss: the
+       search's path ends at 1000b/010b, two DAC codes above the grid's
+       least J at 0111b/010b, both within the thresholds
+   * - R23
+     - high
+     - The trim range was passed at both ends: 111b at ff_cold and
+       ss_hot_rcl, 000b at ff_hot_rch, and one sample kept 0.510 dB of
+       gain imbalance after trim.
+     - The trim's unit is sized from the 27 °C phase of the samples and
+       the crossings together, near 1.5° a step.
+     - No chosen trim code at 000b or 111b on the short form's report,
+       and ``make crossings`` and ``make characterise`` on the extracted
+       layout.
+     - built on the schematic: the trim bank has 3.4 µm units in place of
+       2.75 µm, with one 2 µm unit of counter compensation on OUTP that
+       centres the codes, and the phase step runs 1.4° to 2.7° over the
+       code-setting conditions. The short form's 80 samples choose trim
+       011b to 110b and DAC 0010b to 1110b. The sizing spans the trim over
+       ss_hot_rcl and ff_hot_rch with the short form (Yanbal LNA sizing,
+       section 12). The crossings and the full form on the extracted
+       layout, pending
+   * - R24
+     - medium
+     - Rules judged on the full form's 400 samples would need their code
+       tables in CI, about 115 minutes on 2 cores.
+     - CI judges the rules on the short form's corners and samples from
+       the same run's report, and the full form and the crossings outside
+       CI.
+     - The rules' time printed by ``.ci/run``.
+     - built: ``python -m yanbal.rules`` reads the codes that ``cal``
+       printed for every sample of a run and judges the default code
+       against their median. ``.ci/run`` runs it as the stage ``rules``,
+       which prints its time, and ``make characterise`` and ``make
+       crossings`` run it on their own runs. It reads the short form's 80
+       samples in under 0.01 s

@@ -805,8 +805,8 @@ def record(study: "Study", command: str) -> str:
              f"attempt    {study.way.name}, core change: {study.way.change}",
              f"DAC        {block.dac_fixed_units} fixed and {block.dac_lsb_units} LSB units of "
              f"{lna.BIAS_UNIT_A * 1e6:g} uA",
-             f"trim       {block.trim_side_um:g} um units, {block.counter_units} units on "
-             f"{block.counter_on}",
+             f"trim       {block.trim_side_um:g} um units",
+             f"counter    {block.counter_units} x 2 um on {block.counter_on}",
              "condition      least dB  into  most dB  into  peak LSB  top mA"]
     for row in study.rows:
         lines.append(f"{row.condition:<14} {row.step_least_db:8.3f}  {row.step_least_code:4d}  "
