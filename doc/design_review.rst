@@ -547,10 +547,14 @@ its runs on the extracted layout belong to the layout.
        code in both orders, and a code 0.11 worse loses.
      - built: ``calibrate.TIE`` is 0.1, and ``tests/test_calibrate.py``
        holds the valley, the chain of three codes and a pair just inside
-       and just past the tie in both orders. The search against the
-       128-code grid at an ss_hot sample (seed 7) is a listed miss: the
-       search's path ends at 1000b/010b, two DAC codes above the grid's
-       least J at 0111b/010b, both within the thresholds
+       and just past the tie in both orders. With the larger trim step the
+       search's 3 × 3 neighbourhood around the first codes past balance
+       missed the valley: at an ss_hot sample (seed 7) it ended at
+       1000b/010b with J 0.365 against the grid's least J 0.176 at
+       0111b/010b. The neighbourhood now lies one code below the first
+       codes past balance (``calibrate.near``), so it holds the codes
+       either side of balance, and the search agrees with the 128-code
+       grid at tt and at that sample (``test_search_against_the_full_grid``)
    * - R23
      - high
      - The trim range was passed at both ends: 111b at ff_cold and

@@ -281,6 +281,12 @@ def test_choose_fails_on_a_bad_threshold(limits):
         calibrate.choose({(1, 4): (0.1, 0.1)}, *limits)
 
 
+@pytest.mark.parametrize("centre, found", [((5, 3), (4, 2)), ((0, 3), (0, 2)), ((5, 0), (4, 0)),
+                                           ((0, 0), (0, 0)), ((15, 7), (14, 6))])
+def test_near_takes_the_codes_one_below_balance(centre, found):
+    assert calibrate.near(*centre) == found
+
+
 def test_neighbourhood_stays_inside_the_codes():
     assert calibrate.neighbourhood(0, 0) == [(0, 0), (0, 1), (1, 0), (1, 1)]
     assert len(calibrate.neighbourhood(8, 4)) == 9
@@ -291,13 +297,7 @@ def test_neighbourhood_stays_inside_the_codes():
 # Coordinate search against the full grid
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner, seed", [
-    ("tt", None),
-    pytest.param("ss_hot", 7, marks=pytest.mark.xfail(strict=True, reason=(
-        "miss: the search's path ends at 1000b/010b (J 0.365), two DAC codes above the grid's "
-        "least J 0.176 at 0111b/010b, outside its 3 x 3 neighbourhood; both codes meet the "
-        "thresholds, and the grid's choice 0110b/010b draws two LSBs less"))),
-])
+@pytest.mark.parametrize("corner, seed", [("tt", None), ("ss_hot", 7)])
 def test_search_against_the_full_grid(tmp_path, corner, seed):
     chosen = calibrate.standalone(corner, NETLIST.read_text(), tmp_path, seed=seed)
     found = calibrate.search(chosen)
@@ -520,7 +520,7 @@ def planned(gain_cross: float, phase_cross: float, temp_c: float,
     dac, _ = calibrate.replay([(p.dac, signed_gain(p.dac, trim)) for p in again], 16, True,
                               "second DAC")
     steps += again
-    codes = calibrate.neighbourhood(dac, trim)
+    codes = calibrate.neighbourhood(*calibrate.near(dac, trim))
     points += steps + [point(*code, 27.0) for code in codes]
     if temp_c != 27.0:
         points += [point(*code, temp_c) for code in codes]
@@ -531,7 +531,7 @@ def test_points_give_the_neighbourhood_choice(environment):
     chosen = calibrate.setting(environment)
     found = calibrate.searched(planned(4.5, 2.5, 27.0), chosen)
     assert found.centre == (5, 3)
-    assert (found.dac, found.trim) in calibrate.neighbourhood(5, 3)
+    assert (found.dac, found.trim) in calibrate.neighbourhood(4, 2)
 
 
 @pytest.mark.parametrize("change", ["dropped", "extra", "moved_temperature", "moved_code"])
@@ -567,13 +567,15 @@ def test_cal_supply_against_the_ac_bench(tmp_path):
 
 
 def test_supplies_of_the_neighbourhood_codes():
-    output = "idd_7 = 6.1\nidd_8 = 6.4\nidd_9 = 6.7\n"
-    assert calibrate.supplies(output, (8, 4)) == {7: 6.1, 8: 6.4, 9: 6.7}
+    # around one code below the first past balance
+    output = "idd_6 = 5.8\nidd_7 = 6.1\nidd_8 = 6.4\n"
+    assert calibrate.supplies(output, (8, 4)) == {6: 5.8, 7: 6.1, 8: 6.4}
     assert calibrate.supplies("idd_0 = 2.0\nidd_1 = 2.3\n", (0, 0)) == {0: 2.0, 1: 2.3}
 
 
-@pytest.mark.parametrize("output", ["idd_7 = 6.1\nidd_8 = 6.4\n", "idd_7 = 6.1\nidd_8 = -6.4\nidd_9 = 6.7\n",
-                                    "idd_7 = 6.1\nidd_8 = nan\nidd_9 = 6.7\n", ""])
+@pytest.mark.parametrize("output", ["idd_6 = 5.8\nidd_7 = 6.1\n",
+                                    "idd_6 = 5.8\nidd_7 = -6.1\nidd_8 = 6.4\n",
+                                    "idd_6 = 5.8\nidd_7 = nan\nidd_8 = 6.4\n", ""])
 def test_supplies_fail_on_a_missing_or_garbled_line(output):
     with pytest.raises((calibrate.CalibrationError, spice.SpiceError)):
         calibrate.supplies(output, (8, 4))

@@ -275,6 +275,11 @@ def agrees(grid: Table, code: tuple[int, int], gimb_max_db: float, pimb_max_deg:
                             and figure_j(grid[code], *limits) <= least + TIE)
 
 
+def near(dac: int, trim: int) -> tuple[int, int]:
+    """Centre of the neighbourhood: one code below the first past balance, at least 0."""
+    return max(dac - 1, 0), max(trim - 1, 0)
+
+
 def neighbourhood(dac: int, trim: int) -> list[tuple[int, int]]:
     return [(d, t) for d in (dac - 1, dac, dac + 1) for t in (trim - 1, trim, trim + 1)
             if 0 <= d < 1 << lna.DAC_BITS and 0 <= t < 1 << lna.TRIM_BITS]
@@ -317,7 +322,7 @@ class Calibration:
     default_far: tuple[float, float]    # default code at the corner
     points: int
     seconds: float
-    centre: tuple[int, int]             # of the neighbourhood
+    centre: tuple[int, int]             # first codes past balance
     supply_ma: float = math.nan         # chosen DAC code at the corner
 
 
@@ -415,7 +420,7 @@ def searched(points: list[Point], chosen: Setting, seconds: float = 0.0) -> Cali
     held(steps, [(point.dac, trim) for point in steps], ROOM_C, "the second DAC bisection")
 
     # neighbourhood, at 27 C and at the corner
-    codes = neighbourhood(dac, trim)
+    codes = neighbourhood(*near(dac, trim))
     room_points = taken(left, len(codes), "the neighbourhood at 27 C")
     held(room_points, codes, ROOM_C, "the neighbourhood at 27 C")
     far_points = room_points
@@ -437,7 +442,7 @@ def searched(points: list[Point], chosen: Setting, seconds: float = 0.0) -> Cali
 
 def supplies(output: str, centre: tuple[int, int]) -> dict[int, float]:
     """Supply in mA at each DAC code of the neighbourhood, from a search run."""
-    codes = sorted({dac for dac, _ in neighbourhood(*centre)})
+    codes = sorted({dac for dac, _ in neighbourhood(*near(*centre))})
     found = spice.parse(output, [f"idd_{code}" for code in codes])
     table = {code: found[f"idd_{code}"] for code in codes}
     for code, value in table.items():
