@@ -515,7 +515,7 @@ its runs on the extracted layout belong to the layout.
        1111b with the trim at 000b and 111b from the ``range`` bench at
        every corner. The DAC's top now lies at 46 units of 6.25 µA in
        place of 70. In the ``signoff run signoff/lna.toml`` of the change
-       the samples draw at most 6.42 mA and 1111b at most 6.92 mA
+       the samples draw at most 6.26 mA and 1111b at most 6.92 mA
        (ff_cold), on the schematic
    * - R21
      - high
@@ -535,7 +535,15 @@ its runs on the extracted layout belong to the layout.
        fitted to the extracted parts, a wider CS device and a lighter CS
        load, and shows that no linear DAC meets the floor of 0.1 dB on
        this core. The row ``dac_step_least`` stays pending with the
-       records of the three attempts in ``doc/attempts``
+       records of the three attempts in ``doc/attempts``. The sizing's DAC
+       rule now takes the currents within 0.1 dB of each sample's balance
+       and spans the trim over ss_hot_rcl and ff_hot_rch with the short
+       form. Run on a clean clone at commit ``5dc1e7b``
+       (``python -m yanbal.sizing --workers 6``), it found no DAC of up to
+       63-unit steps that holds every need at codes 0001b to 1110b below
+       the gain peak for any finalist, the needs spanning 21.8 to 69.6
+       units of 6.25 µA, so that run ended without a choice and Yanbal LNA
+       sizing was not written again
    * - R22
      - high
      - ``choose()`` with ties of 0.001 in J still landed on 1111b along
@@ -569,7 +577,8 @@ its runs on the extracted layout belong to the layout.
        2.75 µm, with one 2 µm unit of counter compensation on OUTP that
        centres the codes, and the phase step runs 1.4° to 2.7° over the
        code-setting conditions. The short form's 80 samples choose trim
-       011b to 110b and DAC 0010b to 1110b. The sizing spans the trim over
+       011b to 110b and DAC 0001b to 1110b, with medians of 0111b and
+       100b. The sizing spans the trim over
        ss_hot_rcl and ff_hot_rch with the short form (Yanbal LNA sizing,
        section 12). The crossings and the full form on the extracted
        layout, pending

@@ -210,9 +210,9 @@ def bank_rows() -> list[str]:
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "miss: the drawn bank at 100b alone puts more on OUTN than the ten units of the sized core, "
-    "and the core draws at least one fixed unit, so the block holds about 1.4 trim steps more "
-    "than the sized core at 100b (Yanbal LNA sizing, section 12)"))
+    "miss: the drawn bank of 3.4 um units at 100b with the block's fixed unit puts about 52 fF "
+    "more on OUTN than the ten units of the sized core, which the block's counter unit on OUTP "
+    "offsets in part; the sizing was not run again on the fitted bank"))
 def test_fixed_compensation_and_bank_match_the_sized_core(views):
     sized = replace(BLOCK.core, compensation_units=SIZED_COMPENSATION_UNITS).parts()
     rows = bank_rows() + ["Vsized sized 0 dc 0 ac 1",
