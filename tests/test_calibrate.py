@@ -762,3 +762,17 @@ def test_range_code_step_against_the_unit_ratio(ss_hot_range):
     assert top[1] > top[0]
     assert found.supply_ma[8] - found.supply_ma[7] == pytest.approx(
         lsb * 100 / 6 * 1e3, rel=0.2)
+
+
+def test_range_extra_lsb_against_the_next_code(tmp_path):
+    # one LSB of ideal current into the replica at 0111b against the DAC's 1000b
+    chosen = calibrate.standalone("tt", NETLIST.read_text(), tmp_path)
+    entries = [calibrate.Entry(7, 4, calibrate.ROOM_C)]
+    deck = calibrate.cal_deck(chosen, entries, "extra")
+    extra = f"Iextra  vdd    xdut.ibcs  dc {calibrate.nominal_lsb_a()!r}\n"
+    deck = deck.replace(".options klu\n", extra + ".options klu\n", 1)
+    output = spice.run(deck, tmp_path / "extra", "extra")
+    with_extra = next(iter(calibrate.code_table(output, entries).values()))
+    next_code = next(iter(calibrate.code_runs(
+        chosen, [calibrate.Entry(8, 4, calibrate.ROOM_C)], "next").values()))
+    assert with_extra[0] == pytest.approx(next_code[0], abs=0.02)
