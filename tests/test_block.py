@@ -76,6 +76,11 @@ def test_trim_bank_sits_on_the_compensated_output():
     assert line[0:6:2] == [BLOCK.core.compensation_on] * lna.TRIM_BITS
 
 
+def test_lsb_of_the_block():
+    # two units of 6.25 uA
+    assert BLOCK.lsb_a == pytest.approx(12.5e-6)
+
+
 def test_dac_current_from_unit_ratios():
     # 16 fixed and 8 LSBs of 2 units, 6.25 uA each
     assert BLOCK.cs_current_a(lna.DEFAULT_DAC_CODE) == pytest.approx(200e-6)

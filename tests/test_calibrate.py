@@ -719,7 +719,7 @@ def test_range_fails_on_a_missing_supply(environment, monkeypatch):
 
 def test_range_fails_on_a_negative_supply(environment, monkeypatch):
     chosen = calibrate.setting(environment)
-    output = spice.run(calibrate.range_deck(chosen, "range", calibrate.nominal_lsb_a()),
+    output = spice.run(calibrate.range_deck(chosen, "range", lna.Lna().lsb_a),
                        chosen.folder / "range", "range")
     garbled = re.sub(r"^idd_top_trim7 = .*$", "idd_top_trim7 = -8.0", output, flags=re.MULTILINE)
     assert garbled != output
@@ -756,7 +756,7 @@ def test_range_top_supply_against_the_ac_bench(ss_hot_range):
 def test_range_code_step_against_the_unit_ratio(ss_hot_range):
     # one LSB of 2 units into the replica, 100/6 times in the CS device
     chosen, found = ss_hot_range
-    lsb = calibrate.nominal_lsb_a()
+    lsb = lna.Lna().lsb_a
     assert lsb == pytest.approx(12.5e-6)
     top = found.cs_gain_db
     assert top[1] > top[0]
@@ -769,7 +769,7 @@ def test_range_extra_lsb_against_the_next_code(tmp_path):
     chosen = calibrate.standalone("tt", NETLIST.read_text(), tmp_path)
     entries = [calibrate.Entry(7, 4, calibrate.ROOM_C)]
     deck = calibrate.cal_deck(chosen, entries, "extra")
-    extra = f"Iextra  vdd    xdut.ibcs  dc {calibrate.nominal_lsb_a()!r}\n"
+    extra = f"Iextra  vdd    xdut.ibcs  dc {lna.Lna().lsb_a!r}\n"
     deck = deck.replace(".options klu\n", extra + ".options klu\n", 1)
     output = spice.run(deck, tmp_path / "extra", "extra")
     with_extra = next(iter(calibrate.code_table(output, entries).values()))

@@ -289,7 +289,7 @@ def test_peak_code_where_the_gain_stops_rising(gains_db, code):
 def test_peak_code_refuses_a_garbled_gain():
     with pytest.raises(dac.DacError, match="CS gain 1"):
         dac.peak_code([1.0, "garbled", 2.0])
-    with pytest.raises(dac.DacError, match="1 CS gains"):
+    with pytest.raises(dac.DacError, match="1 gains give no rise"):
         dac.peak_code([1.0])
 
 

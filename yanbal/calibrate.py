@@ -586,14 +586,9 @@ def peak_margin_lsb(gains_db: list[float]) -> int:
     return len(gains_db) - 1
 
 
-def nominal_lsb_a(block: lna.Lna | None = None) -> float:
-    block = block or lna.Lna()
-    return block.cs_current_a(1) - block.cs_current_a(0)
-
-
 def calibration_range(chosen: Setting, block: lna.Lna | None = None) -> Range:
-    output = spice.run(range_deck(chosen, "range", nominal_lsb_a(block)), chosen.folder / "range",
-                       "range")
+    lsb_a = (block or lna.Lna()).lsb_a
+    output = spice.run(range_deck(chosen, "range", lsb_a), chosen.folder / "range", "range")
     return range_of(output)
 
 

@@ -149,10 +149,6 @@ def switch_area_um2(block: lna.Lna, switching: str) -> float:
 # Runs
 # ----------------------------------------------------------------------
 
-def lsb_a(block: lna.Lna) -> float:
-    return block.cs_current_a(1) - block.cs_current_a(0)
-
-
 def drive_v(points: list[calibrate.DacPoint], vdd: float, switching: str) -> float:
     top = points[-1]
     if switching == "gate":
@@ -168,7 +164,7 @@ def run_one(task: tuple[str, str, Path, lna.Lna, str]) -> Row | str:
     try:
         points = calibrate.dac_table(calibrate.standalone(condition, netlist, where), block=block)
         currents = [point.cs_a for point in points]
-        least, code = least_step_lsb(currents, lsb_a(block))
+        least, code = least_step_lsb(currents, block.lsb_a)
         drive = drive_v(points, spice.corner(condition).vdd, switching)
     except (spice.SpiceError, calibrate.BenchError, DacError) as error:
         return f"{condition}: {error}"
@@ -220,7 +216,7 @@ def spread(netlist: str, folder: Path, block: lna.Lna, samples: int = SPREAD_SAM
     found = settled(sample_one, tasks, workers, "mismatch samples")
     steps = [step for step, _ in found]
     defaults = [value for _, value in found]
-    return Spread(samples, statistics.stdev(steps) / lsb_a(block),
+    return Spread(samples, statistics.stdev(steps) / block.lsb_a,
                   statistics.stdev(defaults) / statistics.mean(defaults))
 
 
@@ -306,12 +302,10 @@ def refit(balance_units: dict[str, float],
 def peak_code(gains_db: list[float]) -> int:
     """The code, counted on past the top in LSBs, after which the CS gain stops rising."""
     values = numbers(gains_db, "CS gain")
-    if len(values) < 2:
-        raise DacError(f"{len(values)} CS gains give no rise")
-    for code, (low, high) in enumerate(zip(values, values[1:])):
-        if high <= low:
-            return code
-    return len(values) - 1
+    try:
+        return calibrate.peak_margin_lsb(values)
+    except calibrate.CalibrationError as error:
+        raise DacError(str(error)) from error
 
 
 @dataclass(frozen=True)
@@ -765,7 +759,7 @@ def document(views: list[View], spreads: dict[str, Spread], areas: dict[str, flo
     spec = sizing.specification()
     return spice.render("dac.rst.j2", views=views, spreads=spreads, areas=areas, block=block,
                         about=about, drives=DRIVES, earlier=EARLIER_SWITCH,
-                        lsb_ua=lsb_a(block) * 1e6, unit_ua=lna.BIAS_UNIT_A * 1e6,
+                        lsb_ua=block.lsb_a * 1e6, unit_ua=lna.BIAS_UNIT_A * 1e6,
                         least_bar=LEAST_STEP_LSB, conditions=CONDITIONS, workers=workers,
                         codes=1 << lna.DAC_BITS, spread_corner=SPREAD_CORNER,
                         studies=studies, rules=[study.rules(spec) for study in studies],
@@ -846,7 +840,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"dac: {error}", file=sys.stderr)
         return 1
     for view in views:
-        print(f"{view.name}: least step of each condition, in LSBs of {lsb_a(block) * 1e6:g} uA")
+        print(f"{view.name}: least step of each condition, in LSBs of {block.lsb_a * 1e6:g} uA")
         for row in view.rows:
             verdict = "meets" if row.met else "misses"
             print(f"  {row.condition:<14} {row.least_lsb:6.3f} into code {row.least_code:2d}, "

@@ -259,6 +259,11 @@ class Lna:
         return BIAS_UNIT_A * (self.dac_fixed_units + self.dac_lsb_units * code)
 
     @property
+    def lsb_a(self) -> float:
+        """The nominal DAC step into the CS replica."""
+        return self.cs_current_a(1) - self.cs_current_a(0)
+
+    @property
     def cg_current_a(self) -> float:
         return self.core.ibcg_a
 
