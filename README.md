@@ -3,6 +3,10 @@
 Yanbal is a Python 3.11 library of SKY130 layout primitives and the RF
 receive blocks built from them. Release 0.1 holds the primitives and an
 inductorless single-input, differential-output balun LNA for 0.5 to 2.5 GHz.
+The LNA's input IN is the source of its common-gate device and carries that
+device's DC bias, so the 50 Ω source must drive it through an external
+series DC block (1 µF in the project's benches); without the block the bias
+collapses and the LNA fails its S11 and supply rows.
 Release 0.2 adds a 3-bit switched attenuator behind the LNA and a bias cell
 on sky130_fd_pr__pnp_05v5. Python writes every netlist from Jinja2 templates
 and every layout as Magic Tcl, and each block is signed off after extraction
